@@ -1,0 +1,5 @@
+# ------------------------------------------------------------------------------
+# pkgIndex.tcl    package index for the Orivane measurements
+# ------------------------------------------------------------------------------
+
+package ifneeded orivane::measure 1.0 [list source [file join $dir measure.tcl]]
