@@ -59,6 +59,13 @@ proc percent {current} {
     return [expr {100.0 * ($current - $::target_a) / $::target_a}]
 }
 
+# rounded first, so that no figure reads -0.000
+proc decimals {value places} {
+    set scale [expr {10.0 ** $places}]
+    set value [expr {round($value * $scale) / $scale}]
+    return [format %.${places}f [expr {$value == 0.0 ? 0.0 : $value}]]
+}
+
 # ==============================================================================
 # Points
 # ==============================================================================
@@ -192,15 +199,14 @@ close $channel
 set status [catch {
     exec stdbuf -oL ngspice -b $deck_path >& $log_path
 } result]
-if {$status} {
-    fail "ngspice failed on $deck_path: $result; see $log_path"
-}
 
 # ==============================================================================
 # Log
 # ==============================================================================
 
-set channel [open $log_path r]
+if {[catch {open $log_path r} channel]} {
+    fail "ngspice left no log: $channel"
+}
 set log [read $channel]
 close $channel
 
@@ -209,15 +215,22 @@ close $channel
 # solution confirms.
 set fatal {^\s*(?:Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|no such command|is not a valid .* line|Undefined parameter|Unable to open|cannot open|Too (?:few|many) parameters|Transient op|DC solution failed}
 
-set records [dict create]
-set current ""
-set chosen_by_ngspice ""
 set number 0
 foreach line [split $log \n] {
     incr number
     if {[regexp $fatal $line]} {
         fail "ngspice log line $number: [string trim $line]; see $log_path"
     }
+}
+if {$status} {
+    fail "ngspice failed on $deck_path: $result; see $log_path"
+}
+
+# points and the held code
+set records [dict create]
+set current ""
+set chosen_by_ngspice ""
+foreach line [split $log \n] {
     if {[regexp {^trim_point (\S+)$} $line -> current]} {
         if {[dict exists $records $current]} {
             fail "point $current appears twice in $log_path"
@@ -351,10 +364,10 @@ dict for {name error} $errors {
     set worst [expr {max($worst, abs($error))}]
 }
 
-puts [format "%-24s = %.3f" ic1_error_pct $worst]
-puts [format "%-24s = %d"   code          $chosen]
-puts [format "%-24s = %.3f" untrimmed_pct [percent [lindex $sweep $nominal_code 0]]]
-puts [format "%-24s = %.4f" vcc1_ma       [expr {1e3 * [lindex $sweep $chosen 1]}]]
+puts [format "%-24s = %s" ic1_error_pct [decimals $worst 3]]
+puts [format "%-24s = %d" code          $chosen]
+puts [format "%-24s = %s" untrimmed_pct [decimals [percent [lindex $sweep $nominal_code 0]] 3]]
+puts [format "%-24s = %s" vcc1_ma       [decimals [expr {1e3 * [lindex $sweep $chosen 1]}] 4]]
 dict for {name error} $errors {
-    puts [format "%-24s = %.3f" ic1_error_$name $error]
+    puts [format "%-24s = %s" ic1_error_$name [decimals $error 3]]
 }

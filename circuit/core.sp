@@ -23,16 +23,19 @@ Cw_e1    E1    GND   4f                                   ; estimated wire load
 * emitter footer
 * The footer opens Q1's emitter path in power-down, so a transmit burst that
 * forward-biases Q1 only charges the decap and draws nothing from X.
-XMFOOT   E1B   ENA   GND GND   sg13_hv_nmos w=300u l=0.45u ng=30 ; 5 ohm, 16 mV at 3.2 mA
-XCE1A    E1B   GND   cap_cmim  w=51.6u l=51.6u            ; 4 pF, the footer noise is shorted at RF
-XCE1B    E1B   GND   cap_cmim  w=51.6u l=51.6u            ; 4 pF
+XMFOOT   E1B   ENA   GND GND   sg13_hv_nmos w=600u l=0.45u ng=60 ; 2.4 ohm, 8 mV at 3.2 mA
+XCE1     E1B   GND   cap_cmim  w=18.3u l=18.3u            ; 500 fF, small because a burst charges it from X
+
+* In power-down E1B is tied to X, so Q1 has no collector-emitter voltage and
+* a burst has no emitter capacitance left to charge.
+XMEX     E1B   ENB   X   GND   sg13_hv_nmos w=4u  l=0.45u
 
 * collector load and reuse coupling
 XRLX     C1    X     GND rsil  w=4u    l=30u              ; 60 ohm across Lx, keeps Q1 input resistance positive below band
 XC3      C1    B2    cap_cmim  w=14.1u l=14.1u            ; 300 fF into Q2 base
 Cw_c1    C1    GND   10f                                  ; estimated wire load
-XC4L     X     GND   cap_cmim  w=25.8u l=25.8u            ; 1 pF, half of the Q2 emitter bypass
-XC4H     X     VCC   cap_cmim  w=25.8u l=25.8u            ; 1 pF, other half to VCC so X follows a supply ramp
+XC4L     X     GND   cap_cmim  w=51.6u l=51.6u            ; 4 pF, half of the Q2 emitter bypass
+XC4H     X     VCC   cap_cmim  w=51.6u l=51.6u            ; 4 pF, other half to VCC so X follows a supply ramp
 
 * upper device as a second common-emitter stage
 XRB2     VB2   B2    GND rppd  w=1u    l=7.6u             ; 2 kohm base feed
@@ -42,20 +45,47 @@ XRL1     VCC1  S1OUT GND rppd  w=4u    l=3u               ; 200 ohm across L1, s
 Cw_s1    S1OUT GND   10f                                  ; estimated wire load
 
 * ==============================================================================
-* EN buffer
+* EN buffer and reference detect
 * ==============================================================================
 
-XMINV1N  ENB   EN    GND GND   sg13_hv_nmos w=1u  l=0.45u
-XMINV1P  ENB   EN    VCC VCC   sg13_hv_pmos w=2u  l=0.45u
-XMINV2N  ENA   ENB   GND GND   sg13_hv_nmos w=4u  l=0.45u
-XMINV2P  ENA   ENB   VCC VCC   sg13_hv_pmos w=8u  l=0.45u
+* The internal enable ENA needs EN high and IREF present, so a lost reference
+* puts the stacks into the clamped power-down state, and its return is an
+* ordinary wake. Only the IREF clamp follows EN alone.
+XMINV1N  ENX   EN    GND GND   sg13_hv_nmos w=1u  l=0.45u
+XMINV1P  ENX   EN    VCC VCC   sg13_hv_pmos w=2u  l=0.45u
+
+XMDET    IOKB  IREF  GND GND   sg13_hv_nmos w=2u  l=1u          ; on above about 0.7 V on the IREF diode
+XMDETL   IOKB  GND   VCC VCC   sg13_hv_pmos w=0.5u l=8u         ; weak pull-up, a few uA with IREF present
+XMIOKN   IOK   IOKB  GND GND   sg13_hv_nmos w=1u  l=0.45u
+XMIOKP   IOK   IOKB  VCC VCC   sg13_hv_pmos w=2u  l=0.45u
+
+* NAND of EN and IOK gives ENB, high in power-down
+XMNA1    ENB   EN    NAND GND  sg13_hv_nmos w=4u  l=0.45u
+XMNA2    NAND  IOK   GND  GND  sg13_hv_nmos w=4u  l=0.45u
+XMNA3    ENB   EN    VCC  VCC  sg13_hv_pmos w=4u  l=0.45u
+XMNA4    ENB   IOK   VCC  VCC  sg13_hv_pmos w=4u  l=0.45u
+
+XMINV2N  ENA   ENB   GND GND   sg13_hv_nmos w=8u  l=0.45u
+XMINV2P  ENA   ENB   VCC VCC   sg13_hv_pmos w=16u l=0.45u       ; drives the 600 um footer gate
+
+* The divider top switches turn on after ENA and its delayed copy are both
+* high, and off as soon as ENA falls, so a divider is never on at its top
+* alone while ENA is moving.
+XMINV3N  ENBD  ENA   GND GND   sg13_hv_nmos w=1u  l=0.45u
+XMINV3P  ENBD  ENA   VCC VCC   sg13_hv_pmos w=2u  l=0.45u
+XMINV4N  ENAD  ENBD  GND GND   sg13_hv_nmos w=1u  l=0.45u
+XMINV4P  ENAD  ENBD  VCC VCC   sg13_hv_pmos w=2u  l=0.45u
+XMNT1    TOPG  ENA   NTOP GND  sg13_hv_nmos w=4u  l=0.45u
+XMNT2    NTOP  ENAD  GND  GND  sg13_hv_nmos w=4u  l=0.45u
+XMNT3    TOPG  ENA   VCC  VCC  sg13_hv_pmos w=4u  l=0.45u
+XMNT4    TOPG  ENAD  VCC  VCC  sg13_hv_pmos w=4u  l=0.45u
 
 * ==============================================================================
 * Trim DAC, IREF x (0.68 + 0.04 x code) / 2 into the PMOS mirror
 * ==============================================================================
 
 XMREF    IREF  IREF  GND GND   sg13_hv_nmos w=50u l=2u ng=10     ; 50 units of 4 uA
-XMIREFCL IREF  ENB   GND GND   sg13_hv_nmos w=10u  l=0.45u       ; IREF clamp in power-down
+XMIREFCL IREF  ENX   GND GND   sg13_hv_nmos w=10u  l=0.45u       ; IREF clamp, EN low only
 
 XMFIX    PDAC  IREF  GND GND   sg13_hv_nmos w=17u  l=2u ng=2     ; 0.68 share, 17 units
 XMB0     D0    IREF  GND GND   sg13_hv_nmos w=1u   l=2u
@@ -76,19 +106,18 @@ XMS3     PDAC  TRIM3 D3  GND   sg13_hv_nmos w=4u   l=0.45u
 
 XMP0     PDAC  PDAC  VCC VCC   sg13_hv_pmos w=20u l=1u ng=2
 XMPOFF   PDAC  ENA   VCC VCC   sg13_hv_pmos w=4u  l=0.45u    ; turns every copy off in power-down
-XMP1A    VB1   PDAC  VCC VCC   sg13_hv_pmos w=10u l=1u       ; stage-one reference, 4 x 50 uA
+XMP1A    VB1   PDAC  VCC VCC   sg13_hv_pmos w=10u l=1u       ; stage-one reference, 8 x 50 uA
 XMP1B    VB1   PDAC  VCC VCC   sg13_hv_pmos w=10u l=1u
 XMP1C    VB1   PDAC  VCC VCC   sg13_hv_pmos w=10u l=1u
 XMP1D    VB1   PDAC  VCC VCC   sg13_hv_pmos w=10u l=1u
+XMP1E    VB1   PDAC  VCC VCC   sg13_hv_pmos w=10u l=1u
+XMP1F    VB1   PDAC  VCC VCC   sg13_hv_pmos w=10u l=1u
+XMP1G    VB1   PDAC  VCC VCC   sg13_hv_pmos w=10u l=1u
+XMP1H    VB1   PDAC  VCC VCC   sg13_hv_pmos w=10u l=1u
 XMP3A    VB3   PDAC  VCC VCC   sg13_hv_pmos w=10u l=1u       ; stage-two reference, 4 x 50 uA
 XMP3B    VB3   PDAC  VCC VCC   sg13_hv_pmos w=10u l=1u
 XMP3C    VB3   PDAC  VCC VCC   sg13_hv_pmos w=10u l=1u
 XMP3D    VB3   PDAC  VCC VCC   sg13_hv_pmos w=10u l=1u
-XMP2A    VB2   PDAC  VCC VCC   sg13_hv_pmos w=10u l=1u       ; stage-one upper replica, 2 x 50 uA
-XMP2B    VB2   PDAC  VCC VCC   sg13_hv_pmos w=10u l=1u
-XMP4A    VB4   PDAC  VCC VCC   sg13_hv_pmos w=10u l=1u       ; stage-two upper replica, 2 x 50 uA
-XMP4B    VB4   PDAC  VCC VCC   sg13_hv_pmos w=10u l=1u
-XMP5     NSNK  PDAC  VCC VCC   sg13_hv_pmos w=10u l=1u       ; tap sink reference
 
 * ==============================================================================
 * Lower-base references
@@ -96,66 +125,77 @@ XMP5     NSNK  PDAC  VCC VCC   sg13_hv_pmos w=10u l=1u       ; tap sink referenc
 
 * Each replica runs at its RF device's current density, and its base
 * resistor is N times the RF base feed, so both base drops match.
-XQ1R     VB1   B1R   E1R GND   npn13G2 Nx=1               ; 1/16 of Q1
-XMFOOTR  E1R   ENA   GND GND   sg13_hv_nmos w=20u l=0.45u ng=2  ; footer replica, 1/15 of the footer
-XRB1R    VB1   B1R   GND rppd  w=1u    l=122u             ; 32 kohm, 16 x RB1
-XCVB1    VB1   GND   cap_cmim  w=36.5u l=36.5u            ; 2 pF, filters mirror noise
-XMVB1CL  VB1   ENB   GND GND   sg13_hv_nmos w=4u l=0.45u
+XQ1R     VB1   B1R   E1R GND   npn13G2 Nx=2               ; 1/8 of Q1, so Q1's base current is a small share of the leg
+XMFOOTR  E1R   ENA   GND GND   sg13_hv_nmos w=75u l=0.45u ng=8  ; footer replica, 1/8 of the footer
+XRB1R    VB1   B1R   GND rppd  w=1u    l=61u              ; 16 kohm, 8 x RB1
+XCVB1    VB1   GND   cap_cmim  w=51.6u l=51.6u            ; 4 pF, filters mirror noise
+XMVB1CL  VB1   ENB   GND GND   sg13_hv_nmos w=10u l=0.45u
 
 XQ3R     VB3   B3R   GND GND   npn13G2 Nx=1               ; 1/10 of Q3
 XRB3R    VB3   B3R   GND rppd  w=1u    l=76u              ; 20 kohm, 10 x RB3
-XCVB3    VB3   GND   cap_cmim  w=28.3u l=28.3u            ; 1.2 pF, VB3 must lead VB4 on wake
-XMVB3CL  VB3   ENB   GND GND   sg13_hv_nmos w=4u l=0.45u
+XCVB3    VB3   GND   cap_cmim  w=36.5u l=36.5u            ; 2 pF
+XMVB3CL  VB3   ENB   GND GND   sg13_hv_nmos w=10u l=0.45u
 
 * ==============================================================================
 * Upper-base generators
 * ==============================================================================
 
-* Each upper base is its tap plus the VBE of a replica that carries a copy of
-* the same DAC current, and an equal copy is sunk back out of the tap. With no
-* current the upper base sits at the tap, so no stack can be lifted.
-XQD2     VB2   VB2   TAP1 GND  npn13G2 Nx=1               ; 100 uA, half of Q2 density
-* VB2 and VB1 must rise together on wake, so VB2 with its base load carries
-* half the VB1 capacitance for half its current.
-XCVB2L   VB2   GND   cap_cmim  w=18.3u l=18.3u            ; 250 fF
-XCVB2H   VB2   VCC   cap_cmim  w=18.3u l=18.3u            ; 250 fF
-XQD4     VB4   VB4   TAP2 GND  npn13G2 Nx=1               ; 100 uA, half of Q4 density, charges C6 fast
+* Each upper base is its tap plus the VBE of a replica diode fed from VCC
+* through a resistor. A matching diode and resistor below the tap take the
+* same current back out, (VCC/2 - VBE)/R on both sides, so the tap carries
+* no net current at any supply or temperature. Both paths are switched off
+* in power-down, and the upper bases then rest at their taps.
+XMUP2    NUP2  ENB   VCC VCC   sg13_hv_pmos w=20u l=1u ng=2
+XRUP2    NUP2  VB2   GND rppd  w=1u    l=38u              ; 10 kohm, about 40 uA
+XQD2     VB2   VB2   TAP1 GND  npn13G2 Nx=1               ; a fifth of Q2 density
+XCVB2L   VB2   GND   cap_cmim  w=12.9u l=12.9u            ; 250 fF
+XCVB2H   VB2   VCC   cap_cmim  w=12.9u l=12.9u            ; 250 fF
+XQS1     TAP1  TAP1  NE1 GND   npn13G2 Nx=1
+XRS1     NE1   NS1   GND rppd  w=1u    l=38u              ; 10 kohm
+XMSK1    NS1   ENA   GND GND   sg13_hv_nmos w=4u  l=1u
 
-* The sinks must rise no sooner than the replica sources, or they drag the
-* taps and the upper bases down on wake. CNSNK matches their rise times.
-XMNS0    NSNK  NSNK  GND GND   sg13_hv_nmos w=10u l=2u
-XCNSNK   NSNK  GND   cap_cmim  w=16.3u l=16.3u            ; 400 fF
-XMNS1A   TAP1  NSNK  GND GND   sg13_hv_nmos w=10u l=2u         ; two copies, as QD2 carries 100 uA
-XMNS1B   TAP1  NSNK  GND GND   sg13_hv_nmos w=10u l=2u
-XMNS2A   TAP2  NSNK  GND GND   sg13_hv_nmos w=10u l=2u         ; two copies, as QD4 carries 100 uA
-XMNS2B   TAP2  NSNK  GND GND   sg13_hv_nmos w=10u l=2u
+XMUP4    NUP4  ENB   VCC VCC   sg13_hv_pmos w=20u l=1u ng=2
+XRUP4    NUP4  VB4   GND rppd  w=1u    l=38u              ; 10 kohm
+XQD4     VB4   VB4   TAP2 GND  npn13G2 Nx=1               ; a fifth of Q4 density
+XQS2     TAP2  TAP2  NE2 GND   npn13G2 Nx=1
+XRS2     NE2   NS2   GND rppd  w=1u    l=38u              ; 10 kohm
+XMSK2    NS2   ENA   GND GND   sg13_hv_nmos w=4u  l=1u
 
 * ==============================================================================
 * Tap dividers
 * ==============================================================================
 
-* receive divider, 40 kohm, switched off in power-down
-XMTOP    TTOP  ENB   VCC VCC   sg13_hv_pmos w=20u l=0.45u
-XRTT     TTOP  TAP2  GND rppd  w=1u    l=54.7u            ; 14.4 kohm, taps sit high by the base-current load
-XRTM     TAP2  TAP1  GND rppd  w=1u    l=3.7u             ; 1.0 kohm, stage-two tap above stage one
-XRTB     TAP1  TBOT  GND rppd  w=1u    l=79u              ; 20.7 kohm
-XMBOT    TBOT  ENA   GND GND   sg13_hv_nmos w=10u l=0.45u
+* receive dividers, 16 kohm each, switched off in power-down
+* The two taps have dividers of their own, so that nothing but the hold
+* string joins them in power-down. The 4 kohm source keeps the source and
+* sink currents from moving the taps by more than a few tens of mV on wake.
+XMTOP1   TTOP1 TOPG  VCC VCC   sg13_hv_pmos w=40u l=1u ng=4
+XRTT1    TTOP1 TAP1  GND rppd  w=1u    l=27.6u            ; 7.28 kohm
+XRTB1    TAP1  TBOT1 GND rppd  w=1u    l=33u              ; 8.72 kohm, TAP1 at 0.545 VCC unloaded
+XMBOT1   TBOT1 ENA   GND GND   sg13_hv_nmos w=20u l=1u ng=2
+
+XMTOP2   TTOP2 TOPG  VCC VCC   sg13_hv_pmos w=40u l=1u ng=4
+XRTT2    TTOP2 TAP2  GND rppd  w=1u    l=27.3u            ; 7.2 kohm
+XRTB2    TAP2  TBOT2 GND rppd  w=1u    l=33.3u            ; 8.8 kohm, TAP2 at 0.550 VCC unloaded
+XMBOT2   TBOT2 ENA   GND GND   sg13_hv_nmos w=20u l=1u ng=2
 
 * hold divider, 1.6 Mohm, always on
-* Its ratio sits 4 % of VCC below the receive divider's, because at 125 C the
-* leakage of the off PMOS copies lifts both taps by about 60 mV.
-XRHT     VCC   TAP2  GND rhigh w=0.5u  l=257.6u           ; 771 kohm
-XRHM     TAP2  TAP1  GND rhigh w=0.5u  l=13.7u            ; 41 kohm
-XRHB     TAP1  GND   GND rhigh w=0.5u  l=256.6u           ; 768 kohm
+* Its ratios sit below the receive dividers', because at 125 C the leakage
+* of the off PMOS switches lifts both held taps by about 50 mV.
+XRHT     VCC   TAP2  GND rhigh w=0.5u  l=267.4u           ; 800 kohm
+XRHM     TAP2  TAP1  GND rhigh w=0.5u  l=5.35u            ; 16 kohm
+XRHB     TAP1  GND   GND rhigh w=0.5u  l=262u             ; 784 kohm, TAP1 at 0.49 VCC
 
 * tap decoupling, split so the taps follow a supply ramp
-XCT1L    TAP1  GND   cap_cmim  w=12.9u l=12.9u            ; 250 fF
-XCT1H    TAP1  VCC   cap_cmim  w=12.9u l=12.9u            ; 250 fF
-XCT2L    TAP2  GND   cap_cmim  w=12.9u l=12.9u            ; 250 fF
-XCT2H    TAP2  VCC   cap_cmim  w=12.9u l=12.9u            ; 250 fF
+XCT1L    TAP1  GND   cap_cmim  w=25.8u l=25.8u            ; 1 pF
+XCT1H    TAP1  VCC   cap_cmim  w=25.8u l=25.8u            ; 1 pF
+XCT2L    TAP2  GND   cap_cmim  w=25.8u l=25.8u            ; 1 pF
+XCT2H    TAP2  VCC   cap_cmim  w=25.8u l=25.8u            ; 1 pF
 
 * isolating legs to the held nodes
-XRHX     TAP1  X     GND rppd  w=1u    l=38u              ; 10 kohm, no current in power-down
+XRHX     TAP1  X     GND rppd  w=1u    l=19u              ; 5 kohm, no current in power-down
 XRHV2    TAP1  VB2   GND rhigh w=0.5u  l=67u              ; 200 kohm
 XRHV4    TAP2  VB4   GND rhigh w=0.5u  l=67u              ; 200 kohm
+
+
 .ends core
