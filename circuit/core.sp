@@ -68,17 +68,11 @@ XMNA4    ENB   IOK   VCC  VCC  sg13_hv_pmos w=4u  l=0.45u
 XMINV2N  ENA   ENB   GND GND   sg13_hv_nmos w=8u  l=0.45u
 XMINV2P  ENA   ENB   VCC VCC   sg13_hv_pmos w=16u l=0.45u       ; drives the 600 um footer gate
 
-* The divider top switches turn on after ENA and its delayed copy are both
-* high, and off as soon as ENA falls, so a divider is never on at its top
-* alone while ENA is moving.
-XMINV3N  ENBD  ENA   GND GND   sg13_hv_nmos w=1u  l=0.45u
-XMINV3P  ENBD  ENA   VCC VCC   sg13_hv_pmos w=2u  l=0.45u
-XMINV4N  ENAD  ENBD  GND GND   sg13_hv_nmos w=1u  l=0.45u
-XMINV4P  ENAD  ENBD  VCC VCC   sg13_hv_pmos w=2u  l=0.45u
-XMNT1    TOPG  ENA   NTOP GND  sg13_hv_nmos w=4u  l=0.45u
-XMNT2    NTOP  ENAD  GND  GND  sg13_hv_nmos w=4u  l=0.45u
-XMNT3    TOPG  ENA   VCC  VCC  sg13_hv_pmos w=4u  l=0.45u
-XMNT4    TOPG  ENAD  VCC  VCC  sg13_hv_pmos w=4u  l=0.45u
+* A lightly loaded copy of ENA switches the tap dividers and sinks, so their
+* bottom switches move within one gate delay of the top ones on ENB. The
+* main ENA is slowed by the footer gate.
+XMINV3N  ENS   ENB   GND GND   sg13_hv_nmos w=2u  l=0.45u
+XMINV3P  ENS   ENB   VCC VCC   sg13_hv_pmos w=4u  l=0.45u
 
 * ==============================================================================
 * Trim DAC, IREF x (0.68 + 0.04 x code) / 2 into the PMOS mirror
@@ -152,14 +146,14 @@ XCVB2L   VB2   GND   cap_cmim  w=12.9u l=12.9u            ; 250 fF
 XCVB2H   VB2   VCC   cap_cmim  w=12.9u l=12.9u            ; 250 fF
 XQS1     TAP1  TAP1  NE1 GND   npn13G2 Nx=1
 XRS1     NE1   NS1   GND rppd  w=1u    l=38u              ; 10 kohm
-XMSK1    NS1   ENA   GND GND   sg13_hv_nmos w=4u  l=1u
+XMSK1    NS1   ENS   GND GND   sg13_hv_nmos w=4u  l=1u
 
 XMUP4    NUP4  ENB   VCC VCC   sg13_hv_pmos w=20u l=1u ng=2
 XRUP4    NUP4  VB4   GND rppd  w=1u    l=38u              ; 10 kohm
 XQD4     VB4   VB4   TAP2 GND  npn13G2 Nx=1               ; a fifth of Q4 density
 XQS2     TAP2  TAP2  NE2 GND   npn13G2 Nx=1
 XRS2     NE2   NS2   GND rppd  w=1u    l=38u              ; 10 kohm
-XMSK2    NS2   ENA   GND GND   sg13_hv_nmos w=4u  l=1u
+XMSK2    NS2   ENS   GND GND   sg13_hv_nmos w=4u  l=1u
 
 * ==============================================================================
 * Tap dividers
@@ -169,22 +163,24 @@ XMSK2    NS2   ENA   GND GND   sg13_hv_nmos w=4u  l=1u
 * The two taps have dividers of their own, so that nothing but the hold
 * string joins them in power-down. The 4 kohm source keeps the source and
 * sink currents from moving the taps by more than a few tens of mV on wake.
-XMTOP1   TTOP1 TOPG  VCC VCC   sg13_hv_pmos w=40u l=1u ng=4
+XMTOP1   TTOP1 ENB   VCC VCC   sg13_hv_pmos w=40u l=1u ng=4
 XRTT1    TTOP1 TAP1  GND rppd  w=1u    l=27.6u            ; 7.28 kohm
 XRTB1    TAP1  TBOT1 GND rppd  w=1u    l=33u              ; 8.72 kohm, TAP1 at 0.545 VCC unloaded
-XMBOT1   TBOT1 ENA   GND GND   sg13_hv_nmos w=20u l=1u ng=2
+XMBOT1   TBOT1 ENS   GND GND   sg13_hv_nmos w=20u l=1u ng=2
 
-XMTOP2   TTOP2 TOPG  VCC VCC   sg13_hv_pmos w=40u l=1u ng=4
+XMTOP2   TTOP2 ENB   VCC VCC   sg13_hv_pmos w=40u l=1u ng=4
 XRTT2    TTOP2 TAP2  GND rppd  w=1u    l=27.3u            ; 7.2 kohm
 XRTB2    TAP2  TBOT2 GND rppd  w=1u    l=33.3u            ; 8.8 kohm, TAP2 at 0.550 VCC unloaded
-XMBOT2   TBOT2 ENA   GND GND   sg13_hv_nmos w=20u l=1u ng=2
+XMBOT2   TBOT2 ENS   GND GND   sg13_hv_nmos w=20u l=1u ng=2
 
 * hold divider, 1.6 Mohm, always on
 * Its ratios sit below the receive dividers', because at 125 C the leakage
 * of the off PMOS switches lifts both held taps by about 50 mV.
-XRHT     VCC   TAP2  GND rhigh w=0.5u  l=267.4u           ; 800 kohm
-XRHM     TAP2  TAP1  GND rhigh w=0.5u  l=5.35u            ; 16 kohm
-XRHB     TAP1  GND   GND rhigh w=0.5u  l=262u             ; 784 kohm, TAP1 at 0.49 VCC
+* TAP2 is held below TAP1, so M3 keeps its margin while the transmitter
+* couples into stage two.
+XRHT     VCC   TAP1  GND rhigh w=0.5u  l=272.9u           ; 816 kohm
+XRHM     TAP1  TAP2  GND rhigh w=0.5u  l=5.35u            ; 16 kohm, TAP1 at 0.49 VCC
+XRHB     TAP2  GND   GND rhigh w=0.5u  l=256.9u           ; 768 kohm, TAP2 at 0.48 VCC
 
 * tap decoupling, split so the taps follow a supply ramp
 XCT1L    TAP1  GND   cap_cmim  w=25.8u l=25.8u            ; 1 pF
@@ -193,7 +189,7 @@ XCT2L    TAP2  GND   cap_cmim  w=25.8u l=25.8u            ; 1 pF
 XCT2H    TAP2  VCC   cap_cmim  w=25.8u l=25.8u            ; 1 pF
 
 * isolating legs to the held nodes
-XRHX     TAP1  X     GND rppd  w=1u    l=19u              ; 5 kohm, no current in power-down
+XRHX     TAP1  X     GND rppd  w=2u    l=19u              ; 2.5 kohm, no current in power-down
 XRHV2    TAP1  VB2   GND rhigh w=0.5u  l=67u              ; 200 kohm
 XRHV4    TAP2  VB4   GND rhigh w=0.5u  l=67u              ; 200 kohm
 

@@ -15,14 +15,14 @@ XQ4      S2    B4    M3  GND   npn13G2 Nx=10
 Cw_m3    M3    GND   4f                                   ; estimated wire load
 
 * upper base
-XC6L     VB4   GND   cap_cmim  w=14.1u l=14.1u            ; 300 fF
-XC6H     VB4   VCC   cap_cmim  w=14.1u l=14.1u            ; 300 fF, split so VB4 follows a supply ramp
+XC6L     VB4   GND   cap_cmim  w=17.3u l=17.3u            ; 450 fF
+XC6H     VB4   VCC   cap_cmim  w=17.3u l=17.3u            ; 450 fF, split so VB4 follows a supply ramp
 XRB4     VB4   B4    GND rsil  w=2u    l=10u              ; 40 ohm, damps the common-base loop above band
 
 * mid-node hold
 * A stiff leg is used because it carries no current in power-down, and it
 * keeps Q4 from lifting M3 through its base capacitance on wake.
-XRHM3    TAP2  M3    GND rppd  w=1u    l=19u              ; 5 kohm
+XRHM3    TAP2  M3    GND rppd  w=2u    l=19u              ; 2.5 kohm
 
 * load and output
 XRL2     VCC   S2    GND rppd  w=4u    l=2.2u             ; 150 ohm across L2

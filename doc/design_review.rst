@@ -60,10 +60,11 @@ run is not built yet names the part that will carry it.
        device into a follower that lifts the mid node above 1.5 V across
        the lower device.
      - high
-     - Upper bases are the tap plus a replica VBE from the same DAC, rails
-       are clamped and released together, and the rise times of each
-       stack's two rails are matched. M3 is held from its tap through
-       10 kohm, which carries no current in power-down.
+     - Upper bases are the tap plus a replica VBE, rails are clamped and
+       released together, and each upper base rises ahead of its lower
+       rail. X and M3 are held from their taps through 2.5 kohm, which
+       bounds the lift to about 0.2 V and carries no current in power-down.
+       A lost IREF forces the clamped power-down state (D3).
      - ``headroom`` phases for EN rising, EN falling and IREF removed;
        ``wake`` prints the stack VCE during the wake.
    * - R6
@@ -71,8 +72,8 @@ run is not built yet names the part that will carry it.
        transmitter rectifies in Q1's base and pulls X down.
      - high
      - An hv NMOS clamp at Q1's base and, added in the design, an hv NMOS
-       footer under Q1's emitter that opens in power-down, so the burst only
-       charges the emitter decap.
+       footer under Q1's emitter that opens in power-down, with E1B tied to
+       X (D1).
      - ``headroom`` transmit phase at +17 dBm.
    * - R7
      - A 1 us supply ramp with EN low leaves C4 charging through the hold
@@ -83,7 +84,9 @@ run is not built yet names the part that will carry it.
    * - R8
      - A split within 0.15 V leaves Q4 with 40 mV of swing before 1.5 V.
      - medium
-     - Stage-one split within 0.05 V at typical and fast_hot. The
+     - X sits 0.05 to 0.065 V below VCC/2 and M3 0.03 to 0.04 V below it
+       over the three corners (scratch operating points), lower than the
+       plan's targets because the lift on wake is bounded from there. The
        compression sweep that stops at 1.5 V belongs to the model bench.
      - ``wake`` vce_max_v with its tone; the model bench is not built.
    * - R9
@@ -103,10 +106,10 @@ run is not built yet names the part that will carry it.
      - A 5 ns transmit burst cannot show the held nodes drifting, because
        X moves only 50 mV in 5 ns with 10 uA. A real slot lasts far longer.
      - high
-     - The footer removes the DC path that pulled X down, so no rectified
-       current reaches X. The burst runs 20 ns, the drift of X over its
+     - The footer and the E1B tie remove every path by which the burst
+       could pull X down. The burst runs 20 ns, the drift of X over its
        last 7 ns is printed, and EN rises at its end so one wake starts from
-       the transmit state.
+       the transmit state. A longer burst is not run in CI.
      - ``headroom`` x_drift_mv_per_us and the wake after the burst.
    * - S2
      - The trim bench read Q1's internal collector current, which a user
@@ -123,3 +126,53 @@ run is not built yet names the part that will carry it.
      - low
      - The measurement tests check 3.10 dB at 290 K and 3.17 dB at 27 C.
      - ``tests/measure.test``.
+
+2. Changes made during design
+-----------------------------
+
+The changes below alter the plan. Each was forced by a failing simulation,
+named in the failure notes. They have not yet been through a review by
+reviewers outside the design, which is listed as open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Change
+     - Test or run
+   * - D1
+     - A +17 dBm burst with only the base clamp drew 5.5 mA through Q1 and
+       left Q2 at 3.6 V at fast_hot.
+     - high
+     - hv NMOS footer under Q1's emitter with a 500 fF decap and its own
+       replica footer, open in power-down. E1B is tied to X in power-down
+       and C4 is 8 pF.
+     - ``headroom`` transmit phase; ``noise`` (the footer adds about
+       0.15 dB).
+   * - D2
+     - DAC-copy replicas and sinks on the taps could not be timed to track
+       each other on wake, at EN falling and on IREF return.
+     - high
+     - Upper-base replicas fed from VCC through 10 kohm, with a matching
+       diode and 10 kohm below each tap, both switched. Separate 16 kohm
+       receive dividers for the two taps. The upper bases no longer carry
+       a copy of the DAC current, so a trim code step moves X by about
+       VT ln(1.3), 7 mV.
+     - ``headroom``, ``wake``.
+   * - D3
+     - With IREF removed and EN high, the rails decayed at different rates
+       and their return overstressed Q2.
+     - high
+     - A detector on the IREF diode gates the internal enable, so a lost
+       reference is the clamped power-down state and its return a wake.
+     - ``headroom`` IREF phase.
+   * - D4
+     - Q1's base current was 2 to 6 % of a 200 uA reference leg and drifted
+       the trimmed current over temperature.
+     - high
+     - Stage-one replica at an eighth of Q1 on a 400 uA leg. Bias current
+       rises to about 1.2 mA, 6.4 mA in all, against the plan's 0.8 mA.
+     - ``trim``, ``trim_mismatch``, ``power``.

@@ -718,6 +718,103 @@ foreach {script prefix data arguments} {
 }
 
 # ==============================================================================
+# dc_settle and post_startup
+# ==============================================================================
+
+# first-order records: 5 % band is left at -tau ln 0.05 = 2.9957 tau
+proc dc_record {tau t_stop step shape} {
+    set times  {}
+    set values {}
+    for {set time 0.0} {$time <= $t_stop} {set time [expr {$time + $step}]} {
+        lappend times  $time
+        lappend values [apply $shape $time $tau]
+    }
+    return [list $times $values]
+}
+
+test dc-settle-rising {rising first-order step, 5 % band} -body {
+    lassign [dc_record 100e-9 3e-6 1e-9 {{t tau} {expr {2e-3 * (1.0 - exp(-$t / $tau))}}}] times values
+    lassign [dc_settle $times $values 0.05 500e-9] settled final
+    list [within $settled 299.57e-9 0.01] [within $final 2e-3 0.001]
+} -result {1 1}
+
+test dc-settle-falling {overshoot decaying from above, same answer} -body {
+    lassign [dc_record 100e-9 3e-6 1e-9 {{t tau} {expr {2e-3 * (1.0 + exp(-$t / $tau))}}}] times values
+    lassign [dc_settle $times $values 0.05 500e-9] settled final
+    within $settled 299.57e-9 0.01
+} -result 1
+
+test dc-settle-late-dip {a late dip restarts the count} -body {
+    lassign [dc_record 100e-9 3e-6 1e-9 {{t tau} {
+        expr {1.0 - exp(-$t / $tau) - (abs($t - 1.2e-6) < 20e-9 ? 0.2 : 0.0)}}}] times values
+    lassign [dc_settle $times $values 0.05 500e-9] settled
+    expr {$settled > 1.2e-6 && $settled < 1.23e-6}
+} -result 1
+
+test dc-settle-unsettled {still outside the band at the last point} -body {
+    lassign [dc_record 100e-9 3e-6 1e-9 {{t tau} {expr {$t > 2.99e-6 ? 2.0 : 1.0}}}] times values
+    dc_settle $times $values 0.05 500e-9
+} -returnCodes error -match glob -result {*still outside the band*}
+
+test dc-settle-short {record shorter than the final window} -body {
+    dc_settle {0 1e-9 2e-9} {1 1 1} 0.05 500e-9
+} -returnCodes error -match glob -result {*shorter than*}
+
+# supply ramp to 2.5 V over 1 us, so it passes 90 % at 0.9 us
+proc startup_file {dir tau_one tau_two} {
+    set text {}
+    for {set step 0} {$step <= 3000} {incr step} {
+        set time [expr {$step * 1e-9}]
+        set supply [expr {min(2.5, 2.5 * $time / 1e-6)}]
+        set one [expr {3.2e-3 * (1.0 - exp(-$time / $tau_one))}]
+        set two [expr {2.0e-3 * (1.0 - exp(-$time / $tau_two))}]
+        foreach value [list $time $supply $time $one $time $two] {
+            append text [format "% .8e " $value]
+        }
+        append text \n
+    }
+    spill [file join $dir startup.dat] $text
+}
+
+test post-startup-stage-two-late {stage two sets the time, 2.9957 x 400 ns less 0.9 us} -body {
+    set dir [fresh_dir startup-late]
+    startup_file $dir 100e-9 400e-9
+    set result [post_figures post_startup.tcl $dir]
+    list [within [dict get $result settle_us] 0.29828 0.01] \
+        [within [dict get $result stage_one_ma] 3.2 0.001] \
+        [within [dict get $result stage_two_ma] 2.0 0.005]
+} -result {1 1 1}
+
+test post-startup-stage-one-late {the same with the stages swapped} -body {
+    set dir [fresh_dir startup-swapped]
+    startup_file $dir 400e-9 100e-9
+    set result [post_figures post_startup.tcl $dir]
+    within [dict get $result settle_us] 0.29828 0.01
+} -result 1
+
+test post-startup-missing {no startup.dat} -body {
+    lassign [run_post post_startup.tcl [fresh_dir startup-missing]] status out err
+    list $status $out [string match -nocase {*cannot read*} $err]
+} -result {1 {} 1}
+
+test post-startup-columns {a file with four columns} -body {
+    set dir [fresh_dir startup-columns]
+    spill [file join $dir startup.dat] " 0.0 0.0 0.0 1.0 \n 1e-9 2.5 1e-9 1.0 \n"
+    lassign [run_post post_startup.tcl $dir] status out err
+    list $status $out [string match -nocase {*columns, expected 6*} $err]
+} -result {1 {} 1}
+
+test post-startup-nan {a nan in a current column} -body {
+    set dir [fresh_dir startup-nan]
+    startup_file $dir 100e-9 400e-9
+    set text [slurp [file join $dir startup.dat]]
+    regsub {(\n\s*\S+\s+\S+\s+\S+\s+)\S+} $text {\1nan} text
+    spill [file join $dir startup.dat] $text
+    lassign [run_post post_startup.tcl $dir] status out err
+    list $status $out [string match -nocase {*nan*} $err]
+} -result {1 {} 1}
+
+# ==============================================================================
 # Summary
 # ==============================================================================
 
