@@ -23,6 +23,14 @@ set repeat_limit    1e-6
 set q1_devices      {xdut.xcore.xq1a.qnpn13g2 xdut.xcore.xq1b.qnpn13g2}
 set printed         {ic1 ivcc1 v(vcc) v(vcc1) v(trim0) v(trim1) v(trim2) v(trim3)}
 
+# supply-ramp transient for the points whose op fails
+set ramp_s          1e-6
+set stop_s          3e-6
+set step_s          2e-9
+set window_s        200e-9
+set settle_limit    1e-3
+set fallback_limit  2e-3
+
 # ==============================================================================
 # Helpers
 # ==============================================================================
@@ -30,6 +38,10 @@ set printed         {ic1 ivcc1 v(vcc) v(vcc1) v(trim0) v(trim1) v(trim2) v(trim3
 proc fail {message} {
     puts stderr "error: trim: $message"
     exit 1
+}
+
+proc note {message} {
+    puts stderr "note: trim: $message"
 }
 
 proc setting {name} {
@@ -92,18 +104,12 @@ if {![file isdirectory $folder]} {
 }
 set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "unnamed"}]
 
-set q1_ic [join [lmap device $q1_devices {format "@q.%s\[ic\]" $device}] " + "]
+set q1_parameters [lmap device $q1_devices {format "@q.%s\[ic\]" $device}]
+set q1_ic         [join $q1_parameters " + "]
 
-# The mismatch sample is drawn when the deck is parsed and each reset draws
-# it again from the same seed, so every point must stay in this one session.
-# A reset also restores .temp from the header, so the temperature option
-# follows it at every point.
-set lines {}
-foreach {name kind code temp vdd} $points {
-    if {$code eq "chosen"} {
-        set code {$chosen}
-    }
-    lappend lines \
+# op at one point
+proc op_lines {name code temp vdd} {
+    return [list \
         "echo trim_point $name" \
         "alterparam code=$code" \
         "alterparam vdd=$vdd" \
@@ -111,9 +117,59 @@ foreach {name kind code temp vdd} $points {
         "option temp=$temp" \
         "destroy all" \
         "op" \
-        "let ic1 = $q1_ic" \
+        "let ic1 = $::q1_ic" \
         "let ivcc1 = -i(vvcc1)" \
-        "print $printed"
+        "print $::printed"]
+}
+
+# name of a quantity averaged over a window, v(vcc) as late_vcc
+proc averaged {window quantity} {
+    return ${window}_[regsub {^v\((\w+)\)$} $quantity {\1}]
+}
+
+# supply-ramp transient at one point, every quantity averaged over the last
+# window and both currents over the window before it
+proc ramp_lines {name code temp vdd} {
+    set windows [dict create \
+        early [list [expr {$::stop_s - 2 * $::window_s}] [expr {$::stop_s - $::window_s}]] \
+        late  [list [expr {$::stop_s - $::window_s}] $::stop_s]]
+    set probes [lsearch -all -inline -glob $::printed v(*)]
+    set lines [list \
+        "echo trim_point $name" \
+        "alterparam code=$code" \
+        "alterparam vdd=$vdd" \
+        "reset" \
+        "option temp=$temp" \
+        "destroy all" \
+        "save [join $::q1_parameters] i(vvcc1) [join $probes]" \
+        [format "tran %g %g" $::step_s $::stop_s] \
+        "let ic1 = $::q1_ic" \
+        "let ivcc1 = -i(vvcc1)" \
+        "let end_s = vecmax(time)"]
+    set shown end_s
+    foreach {window quantities} [list late $::printed early {ic1 ivcc1}] {
+        lassign [dict get $windows $window] from to
+        foreach quantity $quantities {
+            set average [averaged $window $quantity]
+            lappend lines [format "meas tran %s avg %s from=%g to=%g" $average $quantity $from $to]
+            lappend shown $average
+        }
+    }
+    lappend lines "print $shown"
+    return $lines
+}
+
+# Points stay in one session as far as they can: the mismatch sample is drawn
+# when the deck is parsed and each reset draws it again from the same seed.
+# A session built from the same header and netlist draws the same sample,
+# which the fallback checks on a converged point. A reset also restores
+# .temp from the header, so the temperature option follows it at every point.
+set lines [list "set best = $nominal_code" "set best_miss = 1" ""]
+foreach {name kind code temp vdd} $points {
+    if {$code eq "chosen"} {
+        set code {$chosen}
+    }
+    lappend lines {*}[op_lines $name $code $temp $vdd]
 
     # nearest VCC1 current so far
     if {$kind eq "sweep"} {
@@ -134,15 +190,18 @@ foreach {name kind code temp vdd} $points {
     lappend lines ""
 }
 
-set deck [string map [list \
-    @CORNER@  $corner \
-    @HEADER@  $header \
-    @NETLIST@ $netlist \
-    @ROOT@    $root \
-    @CODE@    $nominal_code \
-    @IREF@    $iref_a \
-    @POINTS@  [join $lines \n] \
-] {* trim bench, corner @CORNER@
+# one deck, supplies as {vdd} for the op or ramped for the transient
+proc write_deck {path supply lines} {
+    set deck [string map [list \
+        @CORNER@  $::corner \
+        @HEADER@  $::header \
+        @NETLIST@ $::netlist \
+        @ROOT@    $::root \
+        @CODE@    $::nominal_code \
+        @IREF@    $::iref_a \
+        @SUPPLY@  $supply \
+        @POINTS@  [join $lines \n] \
+    ] {* trim bench, corner @CORNER@
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@ROOT@/circuit/passives.sp"
@@ -162,9 +221,9 @@ Rload      RFOUT  0      50
 Cload      RFOUT  0      20f
 
 * supplies and reference
-Vvcc       VCC    0      {vdd}
-Vvcc1      VCC1   0      {vdd}
-Ven        EN     0      {vdd}
+Vvcc       VCC    0      @SUPPLY@
+Vvcc1      VCC1   0      @SUPPLY@
+Ven        EN     0      @SUPPLY@
 Iref       0      IREF   @IREF@
 
 * trim word, TRIM3 the MSB
@@ -177,84 +236,125 @@ Vtrim3     TRIM3  0      {vdd * (floor(code / 8) - 2 * floor(code / 16))}
 if $?num_threads = 0
   set num_threads=1
 end
-set best = @CODE@
-set best_miss = 1
 
 @POINTS@
 .endc
 .end
 }]
-
-set deck_path [file join $folder trim.sp]
-set log_path  [file join $folder trim.log]
-set channel [open $deck_path w]
-puts -nonewline $channel $deck
-close $channel
-
-# ==============================================================================
-# Run
-# ==============================================================================
-
-# Line buffering keeps ngspice's stderr notes from splitting a printed number.
-set status [catch {
-    exec stdbuf -oL ngspice -b $deck_path >& $log_path
-} result]
-
-# ==============================================================================
-# Log
-# ==============================================================================
-
-if {[catch {open $log_path r} channel]} {
-    fail "ngspice left no log: $channel"
+    set channel [open $path w]
+    puts -nonewline $channel $deck
+    close $channel
 }
-set log [read $channel]
-close $channel
+
+# ==============================================================================
+# Sessions
+# ==============================================================================
 
 # A converged op here usually needs dynamic gmin stepping, which is accepted.
-# The transient fallback is not: it can settle on a state that no DC
-# solution confirms.
-set fatal {^\s*(?:Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|no such command|is not a valid .* line|Undefined parameter|Unable to open|cannot open|Too (?:few|many) parameters|Transient op|DC solution failed}
+# The transient fallback of ngspice's op is not: it can settle on a state that
+# no DC solution confirms. Such a point, or one whose op fails outright, is
+# simulated again as a supply-ramp transient in a session of its own.
+set fatal      {^\s*(?:Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|no such command|is not a valid .* line|Undefined parameter|Unable to open|cannot open|Too (?:few|many) parameters|Transient op|DC solution failed}
+set op_failure {Transient op|DC solution failed}
 
-set number 0
-foreach line [split $log \n] {
-    incr number
-    if {[regexp $fatal $line]} {
-        fail "ngspice log line $number: [string trim $line]; see $log_path"
+# One ngspice session, its log split by point. Line buffering keeps ngspice's
+# stderr notes from splitting a printed number.
+proc session {tag analysis supply lines} {
+    set deck_path [file join $::folder $tag.sp]
+    set log_path  [file join $::folder $tag.log]
+    write_deck $deck_path $supply $lines
+    set status [catch {
+        exec stdbuf -oL ngspice -b $deck_path >& $log_path
+    } result]
+
+    if {[catch {open $log_path r} channel]} {
+        fail "ngspice left no log: $channel"
     }
-}
-if {$status} {
-    fail "ngspice failed on $deck_path: $result; see $log_path"
-}
+    set log [read $channel]
+    close $channel
 
-# points and the held code
-set records [dict create]
-set current ""
-set chosen_by_ngspice ""
-foreach line [split $log \n] {
-    if {[regexp {^trim_point (\S+)$} $line -> current]} {
-        if {[dict exists $records $current]} {
-            fail "point $current appears twice in $log_path"
+    # points, the held code, and errors outside any point
+    set records [dict create]
+    set outside {}
+    set current ""
+    set chosen ""
+    set number 0
+    foreach line [split $log \n] {
+        incr number
+        if {[regexp {^trim_point (\S+)$} $line -> current]} {
+            if {[dict exists $records $current]} {
+                fail "point $current appears twice in $log_path"
+            }
+            dict set records $current analyses 0
+            dict set records $current rows ""
+            dict set records $current values {}
+            dict set records $current errors {}
+            continue
         }
-        dict set records $current analyses 0
-        dict set records $current rows ""
-        continue
-    }
-    if {[regexp {^trim_chosen (\S*)$} $line -> chosen_by_ngspice]} {
-        set current ""
-        continue
-    }
-    if {$current eq ""} {
-        continue
-    }
-    if {[regexp {^Doing analysis at TEMP = (\S+)} $line -> temp]} {
-        dict set records $current temp $temp
-        dict set records $current analyses [expr {[dict get $records $current analyses] + 1}]
-    } elseif {[regexp {^No\. of Data Rows : (\S+)} $line -> rows]} {
-        dict set records $current rows $rows
-    } elseif {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
-        if {$name in $printed} {
+        if {[regexp {^trim_chosen (\S*)$} $line -> chosen]} {
+            set current ""
+            continue
+        }
+        if {[regexp $::fatal $line]} {
+            set error "ngspice log line $number: [string trim $line]; see $log_path"
+            if {$current eq ""} {
+                lappend outside $error
+            } else {
+                set errors [dict get $records $current errors]
+                dict set records $current errors [linsert $errors end $error]
+            }
+        }
+        if {$current eq ""} {
+            continue
+        }
+        if {[regexp {^Doing analysis at TEMP = (\S+)} $line -> temp]} {
+            dict set records $current temp $temp
+            dict set records $current analyses [expr {[dict get $records $current analyses] + 1}]
+        } elseif {[regexp {^No\. of Data Rows : (\S+)} $line -> rows]} {
+            dict set records $current rows $rows
+        } elseif {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
             dict set records $current values $name $value
         }
+    }
+    if {[llength $outside]} {
+        fail [lindex $outside 0]
+    }
+
+    return [dict create \
+        tag $tag analysis $analysis deck $deck_path log $log_path \
+        status $status result $result records $records chosen $chosen]
+}
+
+# points whose op failed; any other error voids the run as before
+proc failed_ops {session} {
+    set failed {}
+    dict for {name record} [dict get $session records] {
+        set errors [dict get $record errors]
+        if {![llength $errors]} {
+            continue
+        }
+        if {![regexp $::op_failure [join $errors \n]]} {
+            fail [lindex $errors 0]
+        }
+        lappend failed $name
+        regexp {line (\d+)} [lindex $errors 0] -> number
+        note "op failed at $name, ngspice log line $number of [dict get $session log]"
+    }
+    if {[dict get $session status] && ![llength $failed]} {
+        fail "ngspice failed on [dict get $session deck]: [dict get $session result]; see [dict get $session log]"
+    }
+    return $failed
+}
+
+# the fallback session must be clean throughout
+proc clean {session} {
+    dict for {name record} [dict get $session records] {
+        if {[llength [dict get $record errors]]} {
+            fail [lindex [dict get $record errors] 0]
+        }
+    }
+    if {[dict get $session status]} {
+        fail "ngspice failed on [dict get $session deck]: [dict get $session result]; see [dict get $session log]"
     }
 }
 
@@ -266,30 +366,59 @@ proc bits {code} {
     return [lmap bit {0 1 2 3} {expr {($code >> $bit) & 1}}]
 }
 
-# one op at the asked corner, sane currents
-proc point_currents {name code temp vdd} {
-    if {![dict exists $::records $name]} {
-        fail "point $name is missing from $::log_path"
+proc printed_number {name record quantity} {
+    if {![dict exists $record values $quantity]} {
+        fail "point $name printed no $quantity"
     }
-    set record [dict get $::records $name]
-    if {[dict get $record analyses] != 1 || [dict get $record rows] ne "1"} {
-        fail "point $name has no single converged op in $::log_path"
+    set text [dict get $record values $quantity]
+    if {![finite $text]} {
+        fail "point $name: $quantity is not a finite number: $text"
+    }
+    return [expr {double($text)}]
+}
+
+# one op, or one settled transient, at the asked corner, sane currents
+proc point_currents {session name code temp vdd} {
+    set records  [dict get $session records]
+    set log_path [dict get $session log]
+    set ramp     [expr {[dict get $session analysis] eq "tran"}]
+    if {![dict exists $records $name]} {
+        fail "point $name is missing from $log_path"
+    }
+    set record [dict get $records $name]
+    set rows   [dict get $record rows]
+    if {$ramp} {
+        if {[dict get $record analyses] != 1 || ![string is integer -strict $rows] || $rows < 2} {
+            fail "point $name has no single transient in $log_path"
+        }
+    } elseif {[dict get $record analyses] != 1 || $rows ne "1"} {
+        fail "point $name has no single converged op in $log_path"
     }
     if {![dict exists $record temp] || ![finite [dict get $record temp]]
             || abs([dict get $record temp] - $temp) > 1e-6} {
         fail "point $name ran at [dict get $record temp] C, expected $temp C"
     }
 
+    # the transient's figures are its averages over the last window
     set values {}
     foreach quantity $::printed {
-        if {![dict exists $record values $quantity]} {
-            fail "point $name printed no $quantity"
+        set printed_as [expr {$ramp ? [averaged late $quantity] : $quantity}]
+        dict set values $quantity [printed_number $name $record $printed_as]
+    }
+
+    # transient run to its end and settled
+    if {$ramp} {
+        set end_s [printed_number $name $record end_s]
+        if {$end_s < $::stop_s * (1.0 - 1e-9)} {
+            fail "point $name: the transient stopped at $end_s s, not $::stop_s s"
         }
-        set text [dict get $record values $quantity]
-        if {![finite $text]} {
-            fail "point $name: $quantity is not a finite number: $text"
+        foreach quantity {ic1 ivcc1} {
+            set early [printed_number $name $record [averaged early $quantity]]
+            set late  [dict get $values $quantity]
+            if {$early == 0.0 || abs($late / $early - 1.0) > $::settle_limit} {
+                fail "point $name: $quantity is not settled, $early A then $late A over the last two windows of $::window_s s"
+            }
         }
-        dict set values $quantity [expr {double($text)}]
     }
 
     foreach pin {v(vcc) v(vcc1)} {
@@ -315,14 +444,103 @@ proc point_currents {name code temp vdd} {
 }
 
 # ==============================================================================
+# Results
+# ==============================================================================
+
+# name -> {ic1 ivcc1}, where each came from, and the converged ops
+set results   [dict create]
+set sources   [dict create]
+set converged {}
+
+proc keep {name currents source} {
+    dict set ::results $name $currents
+    dict set ::sources $name $source
+}
+
+# ops of a session at the given points; the failed ones are returned
+proc take_ops {session failed targets} {
+    set left {}
+    foreach target $targets {
+        lassign $target name code temp vdd
+        if {$name in $failed} {
+            lappend left $target
+            continue
+        }
+        keep $name [point_currents $session $name $code $temp $vdd] [dict get $session tag]
+        lappend ::converged $target
+    }
+    return $left
+}
+
+# The failed points as supply-ramp transients, and one converged op again
+# as the check that this session holds the same mismatch sample: the one
+# nearest the first failed point, same code first, then temperature, supply.
+proc fallback {tag targets} {
+    lassign [lindex $targets 0] - code temp vdd
+    set check ""
+    foreach candidate $::converged {
+        lassign $candidate - other_code other_temp other_vdd
+        set distance [expr {1e4 * abs($other_code - $code) + 10 * abs($other_temp - $temp) + abs($other_vdd - $vdd)}]
+        if {$check eq "" || $distance < $nearest} {
+            set check   $candidate
+            set nearest $distance
+        }
+    }
+    if {$check eq ""} {
+        fail "no op converged, so nothing shows that the fallback holds the same mismatch sample"
+    }
+
+    set lines {}
+    foreach target [list {*}$targets $check] {
+        lassign $target name code temp vdd
+        if {$target eq $check} {
+            set name check_$name
+        }
+        lappend lines {*}[ramp_lines $name $code $temp $vdd] ""
+    }
+    set session [session $tag tran [format "pwl(0 0 %g {vdd})" $::ramp_s] $lines]
+    clean $session
+
+    foreach target $targets {
+        lassign $target name code temp vdd
+        keep $name [point_currents $session $name $code $temp $vdd] $tag
+        note "point $name taken from the supply-ramp transient in [dict get $session log]"
+    }
+
+    # same sample as the op
+    lassign $check name code temp vdd
+    set again [point_currents $session check_$name $code $temp $vdd]
+    foreach quantity {ic1 ivcc1} op [dict get $::results $name] ramp $again {
+        set apart [expr {abs($ramp / $op - 1.0)}]
+        if {$apart > $::fallback_limit} {
+            fail "point $name: $quantity is $op A by op and $ramp A by the fallback in [dict get $session log], more than [expr {100 * $::fallback_limit}] % apart"
+        }
+        note "point $name: $quantity by the fallback is [decimals [expr {100 * $apart}] 4] % from its op"
+    }
+}
+
+# ==============================================================================
 # Code search
 # ==============================================================================
 
+set main [session trim op {{vdd}} $lines]
+set main_failed [failed_ops $main]
+
+set sweep_targets {}
+for {set code 0} {$code < $code_count} {incr code} {
+    lappend sweep_targets [list [format code%02d $code] $code $trim_temp $trim_vdd]
+}
+set left [take_ops $main $main_failed $sweep_targets]
+if {[llength $left]} {
+    fallback trim_sweep_fallback $left
+}
+
+# the code from the VCC1 currents alone
 set sweep {}
 set chosen ""
 set best_miss ""
 for {set code 0} {$code < $code_count} {incr code} {
-    set currents [point_currents [format code%02d $code] $code $trim_temp $trim_vdd]
+    set currents [dict get $results [format code%02d $code]]
     lappend sweep $currents
     set miss [expr {abs([lindex $currents 1] - $target_a)}]
     if {$chosen eq "" || $miss < $best_miss} {
@@ -331,29 +549,61 @@ for {set code 0} {$code < $code_count} {incr code} {
     }
 }
 
-if {$chosen_by_ngspice ne $chosen} {
-    fail "ngspice held code \"$chosen_by_ngspice\", the VCC1 sweep gives code $chosen"
+# Without the fallback's currents ngspice may have held another code, and
+# then its grid is at the wrong code and runs again.
+set grid_session $main
+set grid_failed  $main_failed
+if {[dict get $main chosen] ne $chosen} {
+    if {![llength $left]} {
+        fail "ngspice held code \"[dict get $main chosen]\", the VCC1 sweep gives code $chosen"
+    }
+    note "ngspice held code [dict get $main chosen] without the fallback, so the grid runs again at code $chosen"
+    set lines {}
+    foreach temp $grid_temps {
+        foreach vdd $grid_vdds {
+            lappend lines {*}[op_lines [point_name $temp $vdd] $chosen $temp $vdd] ""
+        }
+    }
+    set grid_session [session trim_grid op {{vdd}} $lines]
+    set grid_failed  [failed_ops $grid_session]
 }
 
 # ==============================================================================
 # Hold grid
 # ==============================================================================
 
-set errors {}
+set grid_targets {}
 foreach temp $grid_temps {
     foreach vdd $grid_vdds {
-        set name [point_name $temp $vdd]
-        set ic1 [lindex [point_currents $name $chosen $temp $vdd] 0]
-        dict set errors $name [percent $ic1]
+        lappend grid_targets [list [point_name $temp $vdd] $chosen $temp $vdd]
     }
 }
-
-# trim point again, same sample
-set again [lindex [point_currents [point_name $trim_temp $trim_vdd] $chosen $trim_temp $trim_vdd] 0]
-set first [lindex $sweep $chosen 0]
-if {abs($again - $first) > $repeat_limit * $first} {
-    fail "Q1 current at code $chosen moved from $first A to $again A within one session"
+set left [take_ops $grid_session $grid_failed $grid_targets]
+if {[llength $left]} {
+    fallback trim_grid_fallback $left
 }
+
+set errors {}
+foreach target $grid_targets {
+    set name [lindex $target 0]
+    dict set errors $name [percent [lindex [dict get $results $name] 0]]
+}
+
+# trim point again, same sample; a fallback holds to its own limit
+set trim_name [point_name $trim_temp $trim_vdd]
+set again [lindex [dict get $results $trim_name] 0]
+set first [lindex $sweep $chosen 0]
+set limit $repeat_limit
+foreach name [list [format code%02d $chosen] $trim_name] {
+    if {[string match *fallback [dict get $sources $name]]} {
+        set limit $fallback_limit
+    }
+}
+if {abs($again - $first) > $limit * $first} {
+    fail "Q1 current at code $chosen moved from $first A to $again A on the same sample"
+}
+
+set fallen [lsort [dict keys [dict filter $sources value *fallback]]]
 
 # ==============================================================================
 # Figures
@@ -364,10 +614,14 @@ dict for {name error} $errors {
     set worst [expr {max($worst, abs($error))}]
 }
 
-puts [format "%-24s = %s" ic1_error_pct [decimals $worst 3]]
-puts [format "%-24s = %d" code          $chosen]
-puts [format "%-24s = %s" untrimmed_pct [decimals [percent [lindex $sweep $nominal_code 0]] 3]]
-puts [format "%-24s = %s" vcc1_ma       [decimals [expr {1e3 * [lindex $sweep $chosen 1]}] 4]]
+puts [format "%-24s = %s" ic1_error_pct   [decimals $worst 3]]
+puts [format "%-24s = %d" code            $chosen]
+puts [format "%-24s = %s" untrimmed_pct   [decimals [percent [lindex $sweep $nominal_code 0]] 3]]
+puts [format "%-24s = %s" vcc1_ma         [decimals [expr {1e3 * [lindex $sweep $chosen 1]}] 4]]
+puts [format "%-24s = %d" fallback_points [llength $fallen]]
 dict for {name error} $errors {
     puts [format "%-24s = %s" ic1_error_$name [decimals $error 3]]
+}
+if {[llength $fallen]} {
+    note "fallback points: [join $fallen {, }]"
 }

@@ -164,13 +164,13 @@ XMSK2    NS2   ENS   GND GND   sg13_hv_nmos w=4u  l=1u
 * string joins them in power-down. The 4 kohm source keeps the source and
 * sink currents from moving the taps by more than a few tens of mV on wake.
 XMTOP1   TTOP1 ENB   VCC VCC   sg13_hv_pmos w=40u l=1u ng=4
-XRTT1    TTOP1 TAP1  GND rppd  w=1u    l=27.6u            ; 7.28 kohm
-XRTB1    TAP1  TBOT1 GND rppd  w=1u    l=33u              ; 8.72 kohm, TAP1 at 0.545 VCC unloaded
+XRTT1    TTOP1 TAP1  GND rppd  w=1u    l=28.2u            ; 7.44 kohm
+XRTB1    TAP1  TBOT1 GND rppd  w=1u    l=32.4u            ; 8.56 kohm, TAP1 at 0.535 VCC unloaded
 XMBOT1   TBOT1 ENS   GND GND   sg13_hv_nmos w=20u l=1u ng=2
 
 XMTOP2   TTOP2 ENB   VCC VCC   sg13_hv_pmos w=40u l=1u ng=4
-XRTT2    TTOP2 TAP2  GND rppd  w=1u    l=27.3u            ; 7.2 kohm
-XRTB2    TAP2  TBOT2 GND rppd  w=1u    l=33.3u            ; 8.8 kohm, TAP2 at 0.550 VCC unloaded
+XRTT2    TTOP2 TAP2  GND rppd  w=1u    l=27.9u            ; 7.36 kohm
+XRTB2    TAP2  TBOT2 GND rppd  w=1u    l=32.7u            ; 8.64 kohm, TAP2 at 0.540 VCC unloaded
 XMBOT2   TBOT2 ENS   GND GND   sg13_hv_nmos w=20u l=1u ng=2
 
 * hold divider, 1.6 Mohm, always on

@@ -109,7 +109,8 @@ run is not built yet names the part that will carry it.
      - The footer and the E1B tie remove every path by which the burst
        could pull X down. The burst runs 20 ns, the drift of X over its
        last 7 ns is printed, and EN rises at its end so one wake starts from
-       the transmit state. A longer burst is not run in CI.
+       the transmit state. The drift it prints shows the case still
+       fails for a long slot (V1), so it stays open.
      - ``headroom`` x_drift_mv_per_us and the wake after the burst.
    * - S2
      - The trim bench read Q1's internal collector current, which a user
@@ -131,8 +132,8 @@ run is not built yet names the part that will carry it.
 -----------------------------
 
 The changes below alter the plan. Each was forced by a failing simulation,
-named in the failure notes. They have not yet been through a review by
-reviewers outside the design, which is listed as open in signoff/pending.
+named in the failure notes. Section 3 gives what a review outside the design
+found in them.
 
 .. list-table::
    :header-rows: 1
@@ -176,3 +177,65 @@ reviewers outside the design, which is listed as open in signoff/pending.
      - Stage-one replica at an eighth of Q1 on a 400 uA leg. Bias current
        rises to about 1.2 mA, 6.4 mA in all, against the plan's 0.8 mA.
      - ``trim``, ``trim_mismatch``, ``power``.
+
+3. Review of the changes
+------------------------
+
+The changes D1 to D4 were reviewed by a reviewer who had no part in the
+design and was given the requirements, the plan, the first review and the
+descriptions of the changes above, not the netlists. The reviewer worked the
+cases on stand-in circuits built from those descriptions with the kit's
+models, so the figures below are the stand-in's and not this design's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Status
+     - Test or run
+   * - V1
+     - A transmit burst longer than about 100 ns pumps X, the taps and M3
+       upward through Q1's forward-biased junctions, because the 40 um base
+       clamp still lets Q1's base swing from -1.3 V to +2.0 V. M3 passed
+       1.5 V after 107 to 137 ns at 125 C in the stand-in. The headroom
+       bench of this design shows the same drift, up to 4.9 V/us on X at
+       125 C over the 20 ns burst it runs.
+     - high
+     - Open. The fix is a base clamp sized for the transmit swing (about
+       200 um, with its off-capacitance in the input match) and a burst of
+       2 us in the bench. Listed in signoff/pending.
+     - ``headroom`` x_drift_mv_per_us; a 2 us burst is not run.
+   * - V2
+     - With E1B tied to X at 1.29 V and the base at -1.3 V, Q1's
+       emitter-base junction sees 2.4 to 3.1 V in reverse during a burst,
+       beyond the kit's 1.6 V. The model has no emitter-base breakdown, so
+       no bench shows a current.
+     - high
+     - Open, with the same fix as V1. The headroom bench does not yet
+       measure |VBE|. Listed in signoff/pending.
+     - none yet.
+   * - V3
+     - The footer adds 2.5 to 4.4 ohm in series with Le in band, which cost
+       0.24 to 0.32 dB of noise figure in the stand-in.
+     - medium
+     - The noise bench of this design reads 5.47 dB at tt and 6.43 dB at
+       fast_hot with the footer, within 7 dB. Removing the footer with the
+       V1 fix would recover it.
+     - ``noise`` at every corner.
+   * - V4
+     - The VCC1 pin current is Q2's collector current, which differs from
+       Q1's by the receive current in the X hold leg and by Q2's base
+       current, 0.6 to 1.5 % in the stand-in.
+     - medium
+     - The trim bench chooses the code from the VCC1 pin current and judges
+       Q1's collector current, so this offset is inside its figures.
+     - ``trim`` and ``trim_mismatch``.
+
+The reviewer also raised, without showing a failure: upper bases that no
+longer fall with their stage's current bring back the follower lift when a
+lower rail rises slowly (1.50 V for a 20 ns rail ramp in the stand-in), the
+IREF detector has no hysteresis, and a VCC1 that leads VCC on a tester puts
+Q2 near 1.55 V. None of these is run by a bench yet.

@@ -26,11 +26,7 @@ proc figures {argv} {
     }
     set rsource [lindex $argv 0]
     set path [data_file noise.dat]
-    set rows [read_wrdata $path]
-    if {[llength [lindex $rows 0]] != 4} {
-        error "$path has [llength [lindex $rows 0]] columns, expected 4\
-            (wrdata of two real vectors, wr_singlescale unset)"
-    }
+    set rows [read_table noise.dat 4 "wrdata of two real vectors, wr_singlescale unset"]
 
     set spectrum {}
     foreach row $rows {

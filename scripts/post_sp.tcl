@@ -34,11 +34,7 @@ proc figures {argv} {
         error "usage: tclsh scripts/post_sp.tcl"
     }
     set path [data_file sp.dat]
-    set rows [read_wrdata $path]
-    if {[llength [lindex $rows 0]] != 12} {
-        error "$path has [llength [lindex $rows 0]] columns, expected 12\
-            (wrdata of four complex vectors, wr_singlescale unset)"
-    }
+    set rows [read_table sp.dat 12 "wrdata of four complex vectors, wr_singlescale unset"]
 
     set derived {}
     foreach row $rows {

@@ -18,11 +18,7 @@ proc figures {argv} {
     if {[llength $argv] != 0} {
         error "usage: tclsh scripts/post_startup.tcl"
     }
-    set path [data_file startup.dat]
-    set rows [read_wrdata $path]
-    if {[llength [lindex $rows 0]] != 6} {
-        error "$path has [llength [lindex $rows 0]] columns, expected 6"
-    }
+    set rows [read_table startup.dat 6]
     foreach row $rows {
         lassign $row time supply - one - two
         lappend times $time

@@ -21,11 +21,7 @@ proc figures {argv} {
     lassign $argv freq t_en vs_amplitude
     set vs_amplitude [::orivane::measure::Positive $vs_amplitude "source amplitude"]
 
-    set path [data_file wake.dat]
-    set rows [read_wrdata $path]
-    if {[llength [lindex $rows 0]] != 2} {
-        error "$path has [llength [lindex $rows 0]] columns, expected 2"
-    }
+    set rows [read_table wake.dat 2]
     set times  {}
     set values {}
     foreach row $rows {

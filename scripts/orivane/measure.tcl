@@ -6,7 +6,7 @@ package require Tcl 8.6
 
 namespace eval ::orivane::measure {
     namespace export read_wrdata noise_figure_db k_factor band_worst value_at \
-        tone_amplitude settle_time dc_settle data_file report
+        tone_amplitude settle_time dc_settle data_file read_table report
 
     variable boltzmann  1.380649e-23
     variable min_points 8
@@ -496,6 +496,21 @@ proc ::orivane::measure::data_file {name} {
         error "SIGNOFF_DIR is set but empty"
     }
     return [file join $::env(SIGNOFF_DIR) $name]
+}
+
+# Reads a bench's wrdata file from SIGNOFF_DIR and checks its column count.
+proc ::orivane::measure::read_table {name columns {layout ""}} {
+    set path [data_file $name]
+    set rows [read_wrdata $path]
+    set found [llength [lindex $rows 0]]
+    if {$found != $columns} {
+        set message "$path has $found columns, expected $columns"
+        if {$layout ne ""} {
+            append message " ($layout)"
+        }
+        error $message
+    }
+    return $rows
 }
 
 # Runs a figures procedure and prints its name/value pairs, or nothing at

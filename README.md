@@ -10,19 +10,22 @@ Stage one is an emitter-degenerated cascode with current reuse: a coupling
 capacitor to Q2's base and a bypass capacitor at its emitter turn the upper
 device into a second common-emitter stage on the same 3.2 mA. Stage two is a
 plain cascode at 2 mA. A mirror with a 4-bit binary current DAC sets both
-stages from a 200 uA reference, and replica diodes on the same DAC set the
-upper bases, so each mid-stack node sits near VCC/2 at any current.
+stages from a 200 uA reference. Each upper base sits one replica VBE above a
+tap held near VCC/2, so each mid-stack node stays near VCC/2 at any current.
+In power-down an hv NMOS footer opens Q1's emitter path, so a transmit burst
+on the duplexer cannot pull the stage-one stack apart.
 
 ```
- ANT 50 ohm                +-------------------- core -----------------------+
-    |                      |                                                  |
- [duplexer]--RFIN--C1--+--Q1 base    Q1 --Lx--> X (C4 to VCC and GND)         |
-  ant 335 pH           |   |         |   C3 couples Q1 collector to Q2 base   |
-  lna 387 pH      clamp|   Le        Q2 on the same current --> S1OUT --------+--L1--VCC1
-  pa  432 pH + 30 fF   |   footer (open in power-down)                        |
-                       |   bias: IREF -> hv MOS DAC -> PMOS mirror -> replicas|
-                       |   upper-base replicas on the taps, EN buffer, holds  |
-                       +--------------------------------------------------+
+ ANT 50 ohm                 +------------------------- core ---------------------------+
+    |                       |                                                          |
+ [duplexer]--RFIN--C1--+----Q1 base      Q1 --Lx--> X (C4 to VCC and GND)              |
+  ant 335 pH           |    |            |   C3 couples Q1 collector to Q2 base        |
+  lna 387 pH      clamp|    Le           Q2 on the same current --> S1OUT -------------+--L1--VCC1
+  pa  432 pH + 30 fF   |    footer (open in power-down, E1B tied to X)                 |
+                       |    bias: IREF -> hv MOS DAC -> PMOS mirror -> Q1R, Q3R        |
+                       |    upper bases: tap + replica VBE, taps held near VCC/2       |
+                       |    EN buffer gated by an IREF detector                        |
+                       +-----------------------------------------------------------+
  S1OUT --[line]--> stage2: Q3, Q4 --L2--VCC --C--> RFOUT --> phase shifter (50 ohm || 20 fF)
 ```
 
@@ -43,23 +46,30 @@ The macro has the pins below. Logic inputs swing between GND and VCC.
 
 ## 2. Results
 
-The figures below come from `signoff sim signoff/orivane.toml BENCH --corner tt`
-on the schematic netlists of `core` and `stage2` (transistors with estimated
-wire loads; the core is not drawn yet). The figures at every corner are in
-the CI log of `signoff run`, and rows not met there are listed in
-`signoff/pending`.
+The figures below were printed by `signoff sim signoff/orivane.toml BENCH
+--corner tt` on the schematic netlists of `core` and `stage2` (transistors
+with estimated wire loads; the core is not drawn yet), at 27 C and 2.5 V
+unless the row says otherwise. The figures at every corner are in the log of
+`signoff run`, and rows not met there are listed in `signoff/pending`.
 
 | Figure | Bench | Value at tt | Limit |
 |---|---|---|---|
-| worst S21, 24.25 to 29.5 GHz | sp | 22.3 dB | at least 10 dB |
-| worst S11, same band | sp | -9.7 dB | at most -7 dB |
-| lowest K, 1 to 60 GHz | sp | 57 | above 1 |
-| noise figure at 28 GHz | noise | 5.32 dB | at most 7 dB (stretch 5.5 dB) |
-| supply power | power | 14.6 mW | at most 30 mW |
-| power-down current, 125 C | powerdown | 1.90 uA | at most 5 uA |
-| tone gain after wake | wake | 22.7 dB | at least 10 dB |
-| wake time | wake | 19.8 ns | at most 50 ns |
-| bias settling after ramp | startup | 0 us | at most 1 us |
+| worst S21, 24.25 to 29.5 GHz | sp | 22.0 dB | at least 10 dB |
+| worst S11, same band | sp | -9.4 dB | at most -7 dB |
+| lowest K, 1 to 60 GHz | sp | 50 | above 1 |
+| noise figure at 28 GHz | noise | 5.47 dB | at most 7 dB (stretch 5.5 dB) |
+| supply power | power | 16.0 mW | at most 30 mW |
+| power-down current, 125 C | powerdown | 1.83 uA | at most 5 uA |
+| tone gain after wake | wake | 22.2 dB | at least 10 dB |
+| wake time | wake | 22.3 ns | at most 50 ns |
+| highest npn13G2 VCE, -40 and 125 C, 2.375 and 2.625 V | headroom | 1.493 V | at most 1.5 V |
+| bias settling after a 1 us ramp | startup | 0.10 us | at most 1 us |
+
+The macro is not yet safe for a transmit slot longer than about 100 ns.
+The headroom bench runs a 20 ns burst at +17 dBm, within which every
+npn13G2 stays below 1.5 V, but the held nodes drift upward during it, and a
+review of the design changes found that a longer slot takes the stage-two
+mid node past 1.5 V. This is listed in `signoff/pending`.
 
 ## 3. Use
 
