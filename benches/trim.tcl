@@ -476,10 +476,10 @@ proc take_ops {session failed targets} {
 # as the check that this session holds the same mismatch sample: the one
 # nearest the first failed point, same code first, then temperature, supply.
 proc fallback {tag targets} {
-    lassign [lindex $targets 0] - code temp vdd
+    lassign [lrange [lindex $targets 0] 1 end] code temp vdd
     set check ""
     foreach candidate $::converged {
-        lassign $candidate - other_code other_temp other_vdd
+        lassign [lrange $candidate 1 end] other_code other_temp other_vdd
         set distance [expr {1e4 * abs($other_code - $code) + 10 * abs($other_temp - $temp) + abs($other_vdd - $vdd)}]
         if {$check eq "" || $distance < $nearest} {
             set check   $candidate
@@ -513,9 +513,9 @@ proc fallback {tag targets} {
     foreach quantity {ic1 ivcc1} op [dict get $::results $name] ramp $again {
         set apart [expr {abs($ramp / $op - 1.0)}]
         if {$apart > $::fallback_limit} {
-            fail "point $name: $quantity is $op A by op and $ramp A by the fallback in [dict get $session log], more than [expr {100 * $::fallback_limit}] % apart"
+            fail "point $name: $quantity is $op A by op and $ramp A by the fallback in [dict get $session log], more than [format %g [expr {100 * $::fallback_limit}]] % apart"
         }
-        note "point $name: $quantity by the fallback is [decimals [expr {100 * $apart}] 4] % from its op"
+        note "point $name: $quantity by the fallback differs by [format %.1e [expr {100 * $apart}]] % from its op"
     }
 }
 
