@@ -11,7 +11,7 @@
 
 * input
 XC1      RFIN  B1    cap_cmim  w=14.1u l=14.1u            ; 300 fF, 19 ohm at 28 GHz, sets RFIN near 20 - j42 with Le
-XRB1     VB1   B1    GND rppd  w=1u    l=7.6u             ; 2 kohm base feed, 0.5 dB of NF at most
+XRB1     VB1   B1    GND rppd  w=1u    l=7.6u             ; 2 kohm base feed
 XMCLAMP  B1    ENB   GND GND   sg13_hv_nmos w=40u l=0.45u ng=8   ; 17 fF off, part of the match
 Cw_b1    B1    GND   8f                                   ; estimated wire load
 
@@ -22,9 +22,9 @@ Cw_e1    E1    GND   4f                                   ; estimated wire load
 
 * emitter footer
 * The footer opens Q1's emitter path in power-down, so a transmit burst that
-* forward-biases Q1 only charges the decap and draws nothing from X.
+* forward-biases Q1 cannot draw a DC current from X through it.
 XMFOOT   E1B   ENA   GND GND   sg13_hv_nmos w=600u l=0.45u ng=60 ; 2.4 ohm, 8 mV at 3.2 mA
-XCE1     E1B   GND   cap_cmim  w=18.3u l=18.3u            ; 500 fF, small because a burst charges it from X
+XCE1     E1B   GND   cap_cmim  w=18.3u l=18.3u            ; 500 fF, small because a burst would charge it through Q1
 
 * In power-down E1B is tied to X, so Q1 has no collector-emitter voltage and
 * a burst has no emitter capacitance left to charge.
@@ -97,7 +97,6 @@ XMS3     PDAC  TRIM3 D3  GND   sg13_hv_nmos w=4u   l=0.45u
 
 * Short channels keep the PDAC gate charge small, because the DAC current
 * alone must pull PDAC down from VCC on wake.
-
 XMP0     PDAC  PDAC  VCC VCC   sg13_hv_pmos w=20u l=1u ng=2
 XMPOFF   PDAC  ENA   VCC VCC   sg13_hv_pmos w=4u  l=0.45u    ; turns every copy off in power-down
 XMP1A    VB1   PDAC  VCC VCC   sg13_hv_pmos w=10u l=1u       ; stage-one reference, 8 x 50 uA
@@ -192,6 +191,4 @@ XCT2H    TAP2  VCC   cap_cmim  w=25.8u l=25.8u            ; 1 pF
 XRHX     TAP1  X     GND rppd  w=2u    l=19u              ; 2.5 kohm, no current in power-down
 XRHV2    TAP1  VB2   GND rhigh w=0.5u  l=67u              ; 200 kohm
 XRHV4    TAP2  VB4   GND rhigh w=0.5u  l=67u              ; 200 kohm
-
-
 .ends core

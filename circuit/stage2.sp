@@ -17,7 +17,7 @@ Cw_m3    M3    GND   4f                                   ; estimated wire load
 * upper base
 XC6L     VB4   GND   cap_cmim  w=17.3u l=17.3u            ; 450 fF
 XC6H     VB4   VCC   cap_cmim  w=17.3u l=17.3u            ; 450 fF, split so VB4 follows a supply ramp
-XRB4     VB4   B4    GND rsil  w=2u    l=10u              ; 40 ohm, damps the common-base loop above band
+XRB4     VB4   B4    GND rsil  w=2u    l=10u              ; 40 ohm of series damping on the upper base
 
 * mid-node hold
 * A stiff leg is used because it carries no current in power-down, and it

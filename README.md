@@ -65,6 +65,24 @@ unless the row says otherwise. The figures at every corner are in the log of
 | highest npn13G2 VCE, -40 and 125 C, 2.375 and 2.625 V | headroom | 1.493 V | at most 1.5 V |
 | bias settling after a 1 us ramp | startup | 0.10 us | at most 1 us |
 
+The worst value of each row over the tt, slow_cold and fast_hot corners,
+from the whole `signoff run signoff/orivane.toml` on the same netlists, is
+given below. The model row is not measured, because the model is not built.
+
+| Row | Worst | Where | Limit |
+|---|---|---|---|
+| tone gain after wake, every corner | 20.4 dB | fast_hot | at least 10 dB |
+| worst S21 in band | 20.2 dB | fast_hot | at least 10 dB |
+| noise figure at 28 GHz | 6.43 dB | fast_hot | at most 7 dB |
+| worst S11 in band | -7.85 dB | fast_hot | at most -7 dB |
+| power-down current, 125 C | 2.57 uA | fast_hot | at most 5 uA |
+| wake time | 23.9 ns | slow_cold | at most 50 ns |
+| stage-one current error after trim | 5.03 % | slow_cold | at most 6 % |
+| the same over 20 mismatch samples | 5.33 % | slow_cold, sample 3 | at most 6 % |
+| highest npn13G2 VCE | 1.494 V | slow_cold, 125 C, 2.625 V | at most 1.5 V |
+| lowest K, 1 to 60 GHz | 45.4 | slow_cold | above 1 |
+| bias settling after a 1 us ramp | 0.10 us | slow_cold | at most 1 us |
+
 The macro is not yet safe for a transmit slot longer than about 100 ns.
 The headroom bench runs a 20 ns burst at +17 dBm, within which every
 npn13G2 stays below 1.5 V, but the held nodes drift upward during it, and a
