@@ -107,19 +107,24 @@ set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) :
 set q1_parameters [lmap device $q1_devices {format "@q.%s\[ic\]" $device}]
 set q1_ic         [join $q1_parameters " + "]
 
-# op at one point
-proc op_lines {name code temp vdd} {
+# code, supply and temperature of one point
+proc point_lines {name code temp vdd} {
     return [list \
         "echo trim_point $name" \
         "alterparam code=$code" \
         "alterparam vdd=$vdd" \
         "reset" \
         "option temp=$temp" \
-        "destroy all" \
+        "destroy all"]
+}
+
+# op at one point
+proc op_lines {name code temp vdd} {
+    return [concat [point_lines $name $code $temp $vdd] [list \
         "op" \
         "let ic1 = $::q1_ic" \
         "let ivcc1 = -i(vvcc1)" \
-        "print $::printed"]
+        "print $::printed"]]
 }
 
 # name of a quantity averaged over a window, v(vcc) as late_vcc
@@ -134,18 +139,12 @@ proc ramp_lines {name code temp vdd} {
         early [list [expr {$::stop_s - 2 * $::window_s}] [expr {$::stop_s - $::window_s}]] \
         late  [list [expr {$::stop_s - $::window_s}] $::stop_s]]
     set probes [lsearch -all -inline -glob $::printed v(*)]
-    set lines [list \
-        "echo trim_point $name" \
-        "alterparam code=$code" \
-        "alterparam vdd=$vdd" \
-        "reset" \
-        "option temp=$temp" \
-        "destroy all" \
+    set lines [concat [point_lines $name $code $temp $vdd] [list \
         "save [join $::q1_parameters] i(vvcc1) [join $probes]" \
         [format "tran %g %g" $::step_s $::stop_s] \
         "let ic1 = $::q1_ic" \
         "let ivcc1 = -i(vvcc1)" \
-        "let end_s = vecmax(time)"]
+        "let end_s = vecmax(time)"]]
     set shown end_s
     foreach {window quantities} [list late $::printed early {ic1 ivcc1}] {
         lassign [dict get $windows $window] from to

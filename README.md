@@ -46,11 +46,10 @@ The macro has the pins below. Logic inputs swing between GND and VCC.
 
 ## 2. Results
 
-The figures below were printed by `signoff sim signoff/orivane.toml BENCH
---corner tt` on the schematic netlists of `core` and `stage2` (transistors
-with estimated wire loads; the core is not drawn yet), at 27 C and 2.5 V
-unless the row says otherwise. The figures at every corner are in the log of
-`signoff run`, and rows not met there are listed in `signoff/pending`.
+The figures below come from the whole `signoff run signoff/orivane.toml`,
+at the tt corner (27 C, 2.5 V unless the row says otherwise), on the
+schematic netlists of `core` and `stage2` (transistors with estimated wire
+loads; the core is not drawn yet).
 
 | Figure | Bench | Value at tt | Limit |
 |---|---|---|---|
@@ -59,15 +58,14 @@ unless the row says otherwise. The figures at every corner are in the log of
 | lowest K, 1 to 60 GHz | sp | 50 | above 1 |
 | noise figure at 28 GHz | noise | 5.47 dB | at most 7 dB (stretch 5.5 dB) |
 | supply power | power | 16.0 mW | at most 30 mW |
-| power-down current, 125 C | powerdown | 1.83 uA | at most 5 uA |
 | tone gain after wake | wake | 22.2 dB | at least 10 dB |
 | wake time | wake | 22.3 ns | at most 50 ns |
-| highest npn13G2 VCE, -40 and 125 C, 2.375 and 2.625 V | headroom | 1.493 V | at most 1.5 V |
-| bias settling after a 1 us ramp | startup | 0.10 us | at most 1 us |
+| highest npn13G2 VCE, -40 and 125 C, 2.375 and 2.625 V | headroom | 1.481 V | at most 1.5 V |
+| stage-one current error after trim | trim | 2.30 % | at most 6 % |
+| bias settling after a 1 us ramp | startup | 0 us | at most 1 us |
 
 The worst value of each row over the tt, slow_cold and fast_hot corners,
-from the whole `signoff run signoff/orivane.toml` on the same netlists, is
-given below. The model row is not measured, because the model is not built.
+from the same run, is given below. The model row is not measured, because the model is not built.
 
 | Row | Worst | Where | Limit |
 |---|---|---|---|
