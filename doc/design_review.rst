@@ -84,9 +84,10 @@ run is not built yet names the part that will carry it.
    * - R8
      - A split within 0.15 V leaves Q4 with 40 mV of swing before 1.5 V.
      - medium
-     - X sits 0.05 to 0.065 V below VCC/2 and M3 0.03 to 0.04 V below it
+     - X sits 0.05 to 0.075 V below VCC/2 and M3 0.045 to 0.06 V below it
        over the three corners (scratch operating points), lower than the
-       plan's targets because the lift on wake is bounded from there. The
+       plan's targets, because the lift on wake and on the return of IREF
+       starts from there and the vce row has under 10 mV to spare. The
        compression sweep that stops at 1.5 V belongs to the model bench.
      - ``wake`` vce_max_v with its tone; the model bench is not built.
    * - R9
