@@ -37,14 +37,14 @@ run is not built yet names the part that will carry it.
        -7.2 dB of S11, no margin on -7 dB.
      - medium
      - RFIN presents about 24 - j42 ohm at 28 GHz (Rlx 60 ohm, Le 20 pH,
-       C1 300 fF).
+       C1 300 fF), in a scratch impedance run of the first cut.
      - ``s11_band`` at every corner.
    * - R3
      - Tuned nodes move by -9 % to +10 % over the corners, so a passband with
        6 dB of edge droop falls below 10 dB at fast_hot.
      - high
      - Resistive loads across Lx, L1 and L2 flatten the band to within
-       1.1 dB at typical.
+       0.95 dB at typical (sp bench, tt, whole signoff run).
      - ``s21_band`` at every corner. The crossings of HBT and capacitor
        corners are not run yet.
    * - R4
@@ -63,7 +63,8 @@ run is not built yet names the part that will carry it.
      - Upper bases are the tap plus a replica VBE, rails are clamped and
        released together, and each upper base rises ahead of its lower
        rail. X and M3 are held from their taps through 2.5 kohm, which
-       bounds the lift to about 0.2 V and carries no current in power-down.
+       bounds the lift to roughly 0.1 to 0.2 V (worked by hand) and carries
+       no current in power-down.
        A lost IREF forces the clamped power-down state (D3).
      - ``headroom`` phases for EN rising, EN falling and IREF removed;
        ``wake`` prints the stack VCE during the wake.
@@ -152,8 +153,8 @@ found in them.
      - hv NMOS footer under Q1's emitter with a 500 fF decap and its own
        replica footer, open in power-down. E1B is tied to X in power-down
        and C4 is 8 pF.
-     - ``headroom`` transmit phase; ``noise`` (the footer adds about
-       0.15 dB).
+     - ``headroom`` transmit phase; ``noise`` (scratch noise runs at tt
+       read 5.32 dB before the footer was resized and 5.47 dB after).
    * - D2
      - DAC-copy replicas and sinks on the taps could not be timed to track
        each other on wake, at EN falling and on IREF return.

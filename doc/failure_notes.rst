@@ -81,8 +81,9 @@ sign-off figures.
    The fixes: the upper-base replicas are fed from VCC through a resistor,
    with a matching diode and resistor taking the same current out of the
    tap; each tap has its own 16 kohm receive divider with 2 pF of split
-   decoupling; the divider top switches turn on after and off before the
-   bottom ones; X and M3 are held from their taps through 2.5 kohm, which
+   decoupling; each divider's top and bottom switches are driven from ENB
+   and a lightly loaded inverter of it, so they move within one gate
+   delay; X and M3 are held from their taps through 2.5 kohm, which
    carries no current in power-down; a lost IREF forces the power-down
    state through a detector, so its return is an ordinary wake; E1B is tied
    to X in power-down. The worst VCE of the same runs fell to 1.49 V.
