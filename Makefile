@@ -6,7 +6,7 @@ CONFIG  := signoff/orivane.toml
 BENCHES := sp noise power powerdown headroom wake startup trim
 CORNER  ?= tt
 
-.PHONY: all sim test measure-test signoff lock clean
+.PHONY: all sim test measure-test signoff crossings sequencing lock clean
 
 all: sim
 
@@ -23,6 +23,13 @@ signoff:
 	signoff run $(CONFIG)
 
 test: measure-test signoff
+
+# outside CI, three cores at most; doc/crossings.rst and doc/sequencing.rst
+crossings:
+	tclsh scripts/crossings.tcl crossings
+
+sequencing:
+	tclsh scripts/crossings.tcl sequencing
 
 lock:
 	signoff lock

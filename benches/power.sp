@@ -7,26 +7,40 @@
 .include $ROOT/circuit/passives.sp
 .include $ROOT/circuit/orivane_lna.sp
 
-* supplies and controls
-Vcc    vcc    0      {vdd}
-Vcc1   vcc1   0      {vdd}
-Ven    en_s   0      {vdd}
-Ren    en_s   en     1k
-Vtrim3 trim3  0      {vdd}
-Vtrim2 trim2  0      0
-Vtrim1 trim1  0      0
-Vtrim0 trim0  0      0
-Iref   0      iref   200u
-Riref  iref   0      10meg
+* ==============================================================================
+* Parameters
+* ==============================================================================
+
+.param supply_held=1 supply_ramp=1u vcc_delay=0 vcc1_delay=0
++      en_from=1 en_to=1 en_at=0 en_edge=0.1n en_width=1 en_period=2
++      code=8 iref=200u
+
+* ==============================================================================
+* Drive
+* ==============================================================================
+
+.include $ROOT/benches/drive.sp
 
 * quiet antenna
 Rsrc   ant    0      50
-Xdup   ant    rfin   pa     duplexer
 
+* ==============================================================================
+* Device under test
+* ==============================================================================
+
+Xdup   ant    rfin   pa     duplexer
 Xdut   rfin rfout en trim0 trim1 trim2 trim3 iref vcc vcc1 0  orivane_lna
+
+* ==============================================================================
+* Load
+* ==============================================================================
 
 Rps    rfout  0      50
 Cps    rfout  0      20f
+
+* ==============================================================================
+* Analysis and measures
+* ==============================================================================
 
 * The reference current comes from the bench, so only VCC and VCC1 count.
 .control

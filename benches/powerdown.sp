@@ -7,26 +7,41 @@
 .include $ROOT/circuit/passives.sp
 .include $ROOT/circuit/orivane_lna.sp
 
+* ==============================================================================
+* Parameters
+* ==============================================================================
+
 * 1 us supply ramp with EN held low
-Vcc    vcc    0      pwl(0 0 1u {vdd})
-Vcc1   vcc1   0      pwl(0 0 1u {vdd})
-Ven    en_s   0      0
-Ren    en_s   en     1k
-Vtrim3 trim3  0      pwl(0 0 1u {vdd})
-Vtrim2 trim2  0      0
-Vtrim1 trim1  0      0
-Vtrim0 trim0  0      0
-Iref   0      iref   200u
-Riref  iref   0      10meg
+.param supply_held=0 supply_ramp=1u vcc_delay=0 vcc1_delay=0
++      en_from=0 en_to=0 en_at=0 en_edge=0.1n en_width=1 en_period=2
++      code=8 iref=200u
+
+* ==============================================================================
+* Drive
+* ==============================================================================
+
+.include $ROOT/benches/drive.sp
 
 * idle antenna and PA winding
 Rsrc   ant    0      50
-Xdup   ant    rfin   pa     duplexer
 
+* ==============================================================================
+* Device under test
+* ==============================================================================
+
+Xdup   ant    rfin   pa     duplexer
 Xdut   rfin rfout en trim0 trim1 trim2 trim3 iref vcc vcc1 0  orivane_lna
+
+* ==============================================================================
+* Load
+* ==============================================================================
 
 Rps    rfout  0      50
 Cps    rfout  0      20f
+
+* ==============================================================================
+* Analysis and measures
+* ==============================================================================
 
 * The held nodes settle with time constants near 1 us, so the current is
 * read over the sixth microsecond. IREF is the bench's and is not counted.

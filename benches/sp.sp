@@ -7,27 +7,41 @@
 .include $ROOT/circuit/passives.sp
 .include $ROOT/circuit/orivane_lna.sp
 
-* supplies and controls
-Vcc    vcc    0      {vdd}
-Vcc1   vcc1   0      {vdd}
-Ven    en_s   0      {vdd}
-Ren    en_s   en     1k
-Vtrim3 trim3  0      {vdd}
-Vtrim2 trim2  0      0
-Vtrim1 trim1  0      0
-Vtrim0 trim0  0      0
-Iref   0      iref   200u
-Riref  iref   0      10meg
+* ==============================================================================
+* Parameters
+* ==============================================================================
 
-* antenna port, duplexer with the idle PA winding
+.param supply_held=1 supply_ramp=1u vcc_delay=0 vcc1_delay=0
++      en_from=1 en_to=1 en_at=0 en_edge=0.1n en_width=1 en_period=2
++      code=8 iref=200u
+
+* ==============================================================================
+* Drive
+* ==============================================================================
+
+.include $ROOT/benches/drive.sp
+
+* antenna port, the PA winding idle
 Vant   ant    0      dc 0 ac 1 portnum 1 z0 50
-Xdup   ant    rfin   pa     duplexer
 
+* ==============================================================================
+* Device under test
+* ==============================================================================
+
+Xdup   ant    rfin   pa     duplexer
 Xdut   rfin rfout en trim0 trim1 trim2 trim3 iref vcc vcc1 0  orivane_lna
+
+* ==============================================================================
+* Load
+* ==============================================================================
 
 * phase shifter input, the port gives its 50 ohm
 Vout   rfout  0      dc 0 ac 0 portnum 2 z0 50
 Cps    rfout  0      20f
+
+* ==============================================================================
+* Analysis and measures
+* ==============================================================================
 
 .control
 sp lin 237 1e9 60e9

@@ -7,24 +7,40 @@
 .include $ROOT/circuit/passives.sp
 .include $ROOT/circuit/orivane_lna.sp
 
-* 1 us supply ramp, EN and TRIM3 tied to the supply
-Vcc    vcc    0      pwl(0 0 1u {vdd})
-Vcc1   vcc1   0      pwl(0 0 1u {vdd})
-Ren    vcc    en     1k
-Vtrim3 trim3  0      pwl(0 0 1u {vdd})
-Vtrim2 trim2  0      0
-Vtrim1 trim1  0      0
-Vtrim0 trim0  0      0
-Iref   0      iref   200u
-Riref  iref   0      10meg
+* ==============================================================================
+* Parameters
+* ==============================================================================
+
+* 1 us supply ramp, EN rising with the supplies
+.param supply_held=0 supply_ramp=1u vcc_delay=0 vcc1_delay=0
++      en_from=0 en_to=1 en_at=0 en_edge=1u en_width=1 en_period=2
++      code=8 iref=200u
+
+* ==============================================================================
+* Drive
+* ==============================================================================
+
+.include $ROOT/benches/drive.sp
 
 Rsrc   ant    0      50
-Xdup   ant    rfin   pa     duplexer
 
+* ==============================================================================
+* Device under test
+* ==============================================================================
+
+Xdup   ant    rfin   pa     duplexer
 Xdut   rfin rfout en trim0 trim1 trim2 trim3 iref vcc vcc1 0  orivane_lna
+
+* ==============================================================================
+* Load
+* ==============================================================================
 
 Rps    rfout  0      50
 Cps    rfout  0      20f
+
+* ==============================================================================
+* Analysis and measures
+* ==============================================================================
 
 * stage one from its own supply pin, stage two from Q3's collector
 .control

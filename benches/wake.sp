@@ -7,27 +7,42 @@
 .include $ROOT/circuit/passives.sp
 .include $ROOT/circuit/orivane_lna.sp
 
-* supplies and controls, EN rises at 10 ns with a 100 ps edge
-Vcc    vcc    0      {vdd}
-Vcc1   vcc1   0      {vdd}
-Ven    en_s   0      pwl(0 0 10n 0 10.1n {vdd})
-Ren    en_s   en     1k
-Vtrim3 trim3  0      {vdd}
-Vtrim2 trim2  0      0
-Vtrim1 trim1  0      0
-Vtrim0 trim0  0      0
-Iref   0      iref   200u
-Riref  iref   0      10meg
+* ==============================================================================
+* Parameters
+* ==============================================================================
+
+* EN rises at 10 ns with a 100 ps edge
+.param supply_held=1 supply_ramp=1u vcc_delay=0 vcc1_delay=0
++      en_from=0 en_to=1 en_at=10n en_edge=0.1n en_width=1 en_period=2
++      code=8 iref=200u
+
+* ==============================================================================
+* Drive
+* ==============================================================================
+
+.include $ROOT/benches/drive.sp
 
 * -40 dBm available from 50 ohm, 6.32 mV EMF
 Vsrc   src    0      dc 0 sin(0 6.324555m 28e9)
 Rsrc   src    ant    50
-Xdup   ant    rfin   pa     duplexer
 
+* ==============================================================================
+* Device under test
+* ==============================================================================
+
+Xdup   ant    rfin   pa     duplexer
 Xdut   rfin rfout en trim0 trim1 trim2 trim3 iref vcc vcc1 0  orivane_lna
+
+* ==============================================================================
+* Load
+* ==============================================================================
 
 Rps    rfout  0      50
 Cps    rfout  0      20f
+
+* ==============================================================================
+* Analysis and measures
+* ==============================================================================
 
 * 20 points a period of the tone
 .control

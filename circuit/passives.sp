@@ -6,9 +6,14 @@
 * Spiral inductor, series R from Q at 28 GHz
 * ==============================================================================
 
-.subckt ind A B l=100p q=15
-Rloss  A  mid  {6.2832*28e9*l/q}
-Lself  mid B   {l}
+* Crossing corners set spiral_q and spiral_scale (inductance factor) in
+* their params, which signoff writes after the deck, so they override the
+* defaults below.
+.param spiral_q=15 spiral_scale=1
+
+.subckt ind A B l=100p q={spiral_q}
+Rloss  A  mid  {6.2832*28e9*l*spiral_scale/q}
+Lself  mid B   {l*spiral_scale}
 .ends ind
 
 * ==============================================================================

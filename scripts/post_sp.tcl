@@ -42,15 +42,17 @@ proc figures {argv} {
         if {$f21 != $freq || $f12 != $freq || $f22 != $freq} {
             error "$path: scale columns disagree at $freq Hz"
         }
-        set k [k_factor [list $s11r $s11i] [list $s12r $s12i] \
-                   [list $s21r $s21i] [list $s22r $s22i]]
+        set entries [list [list $s11r $s11i] [list $s12r $s12i] \
+                         [list $s21r $s21i] [list $s22r $s22i]]
         lappend derived [list $freq \
-            [db $s21r $s21i S21 $freq] [db $s11r $s11i S11 $freq] $k]
+            [db $s21r $s21i S21 $freq] [db $s11r $s11i S11 $freq] \
+            [k_factor {*}$entries] [mu_factor {*}$entries]]
     }
 
     lassign [band_worst $derived 1 $::band_lo $::band_hi min] s21_min s21_freq
     lassign [band_worst $derived 2 $::band_lo $::band_hi max] s11_max s11_freq
     lassign [band_worst $derived 3 $::stable_lo $::stable_hi min] k_min k_freq
+    lassign [band_worst $derived 4 $::stable_lo $::stable_hi min] mu_min mu_freq
     set s21_spot [value_at $derived 1 $::spot]
 
     return [list \
@@ -60,7 +62,9 @@ proc figures {argv} {
         s11_max_freq_ghz  [expr {$s11_freq / 1e9}] \
         s21_28g_db        $s21_spot \
         k_min             $k_min \
-        k_min_freq_ghz    [expr {$k_freq / 1e9}]]
+        k_min_freq_ghz    [expr {$k_freq / 1e9}] \
+        mu_min            $mu_min \
+        mu_min_freq_ghz   [expr {$mu_freq / 1e9}]]
 }
 
 # ==============================================================================

@@ -1,11 +1,11 @@
 # ------------------------------------------------------------------------------
-# measure.tcl    noise figure, K factor, band worst, settling
+# measure.tcl    noise figure, stability, band worst, settling
 # ------------------------------------------------------------------------------
 
 package require Tcl 8.6
 
 namespace eval ::orivane::measure {
-    namespace export read_wrdata noise_figure_db k_factor band_worst value_at \
+    namespace export read_wrdata noise_figure_db k_factor mu_factor band_worst value_at \
         tone_amplitude settle_time dc_settle data_file read_table report
 
     variable boltzmann  1.380649e-23
@@ -156,6 +156,32 @@ proc ::orivane::measure::k_factor {s11 s12 s21 s22} {
     set mag22 [expr {$a22 * $a22 + $b22 * $b22}]
     set magd  [expr {$det_re * $det_re + $det_im * $det_im}]
     return [expr {(1.0 - $mag11 - $mag22 + $magd) / (2.0 * $loop)}]
+}
+
+# Edwards-Sinsky mu, the distance from the centre of the Smith chart to the
+# nearest unstable load. mu above 1 alone shows unconditional stability,
+# where K needs |Delta| below 1 as well.
+proc ::orivane::measure::mu_factor {s11 s12 s21 s22} {
+    lassign [Complex $s11 S11] a11 b11
+    lassign [Complex $s12 S12] a12 b12
+    lassign [Complex $s21 S21] a21 b21
+    lassign [Complex $s22 S22] a22 b22
+
+    # loop product and determinant
+    set loop_re [expr {$a12 * $a21 - $b12 * $b21}]
+    set loop_im [expr {$a12 * $b21 + $b12 * $a21}]
+    set det_re  [expr {$a11 * $a22 - $b11 * $b22 - $loop_re}]
+    set det_im  [expr {$a11 * $b22 + $b11 * $a22 - $loop_im}]
+
+    # S22 - Delta conj(S11)
+    set far_re [expr {$a22 - ($det_re * $a11 + $det_im * $b11)}]
+    set far_im [expr {$b22 - ($det_im * $a11 - $det_re * $b11)}]
+
+    set below [expr {hypot($far_re, $far_im) + hypot($loop_re, $loop_im)}]
+    if {$below == 0.0} {
+        error "mu factor undefined: S22 - Delta conj(S11) and S12 S21 are both zero"
+    }
+    return [expr {(1.0 - $a11 * $a11 - $b11 * $b11) / $below}]
 }
 
 # ==============================================================================

@@ -1,0 +1,79 @@
+* Orivane stage-one current at an IREF of 220 uA
+* ------------------------------------------------------------------------------
+* sequence_iref_high.sp    trim code held, IREF 220 uA
+* ------------------------------------------------------------------------------
+
+.include $ROOT/circuit/duplexer.sp
+.include $ROOT/circuit/passives.sp
+.include $ROOT/circuit/orivane_lna.sp
+
+* ==============================================================================
+* Parameters
+* ==============================================================================
+
+* 1 us supply ramp with EN. The trim code chosen at 200 uA is given as
+* a corner parameter (--at code=N).
+.param supply_held=0 supply_ramp=1u vcc_delay=0 vcc1_delay=0
++      en_from=0 en_to=1 en_at=0 en_edge=1u en_width=1 en_period=2
++      code=8 iref=220u
+
+* ==============================================================================
+* Drive
+* ==============================================================================
+
+.include $ROOT/benches/drive.sp
+
+* quiet antenna
+Rsrc   ant    0      50
+
+* ==============================================================================
+* Device under test
+* ==============================================================================
+
+Xdup   ant    rfin   pa     duplexer
+Xdut   rfin rfout en trim0 trim1 trim2 trim3 iref vcc vcc1 0  orivane_lna
+
+* ==============================================================================
+* Load
+* ==============================================================================
+
+Rps    rfout  0      50
+Cps    rfout  0      20f
+
+* ==============================================================================
+* Analysis and measures
+* ==============================================================================
+
+.control
+save v(xdut.c1) v(xdut.e1) v(xdut.s1out) v(xdut.x) v(xdut.s2) v(xdut.xstage2.m3) v(xdut.xcore.vb1) v(xdut.xcore.e1r) v(xdut.vb3) v(xdut.xcore.vb2) v(xdut.xcore.tap1) v(xdut.vb4) v(xdut.tap2) i(vcc1) @q.xdut.xcore.xq1a.qnpn13g2[ic] @q.xdut.xcore.xq1b.qnpn13g2[ic]
+tran 2n 3u
+
+* every npn13G2 of the headroom bench
+let q1  = v(xdut.c1) - v(xdut.e1)
+let q2  = v(xdut.s1out) - v(xdut.x)
+let q3  = v(xdut.xstage2.m3)
+let q4  = v(xdut.s2) - v(xdut.xstage2.m3)
+let q1r = v(xdut.xcore.vb1) - v(xdut.xcore.e1r)
+let q3r = v(xdut.vb3)
+let qd2 = v(xdut.xcore.vb2) - v(xdut.xcore.tap1)
+let qd4 = v(xdut.vb4) - v(xdut.tap2)
+let vce_max_v = 0
+foreach device q1 q2 q3 q4 q1r q3r qd2 qd4
+  meas tran vce_$device max $device
+  if vce_$device > vce_max_v
+    let vce_max_v = vce_$device
+  end
+end
+echo "vce_max_v = $&vce_max_v"
+
+* stage-one current against the 3.2 mA trim target, last 200 ns
+let ic1 = @q.xdut.xcore.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xq1b.qnpn13g2[ic]
+let ivcc1 = -i(vcc1)
+meas tran ic1_a   avg ic1   from=2.8u to=3u
+meas tran ivcc1_a avg ivcc1 from=2.8u to=3u
+let ic1_error_pct   = 100 * (ic1_a / 3.2e-3 - 1)
+let ivcc1_error_pct = 100 * (ivcc1_a / 3.2e-3 - 1)
+echo "ic1_error_pct = $&ic1_error_pct"
+echo "ivcc1_error_pct = $&ivcc1_error_pct"
+.endc
+.end

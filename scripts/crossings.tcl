@@ -1,0 +1,392 @@
+# ------------------------------------------------------------------------------
+# crossings.tcl    corner crossings and sequencing tables
+# ------------------------------------------------------------------------------
+
+package require Tcl 8.6
+
+set root   [file dirname [file dirname [file normalize [info script]]]]
+set config benches/crossings.toml
+set cores  3
+
+# ==============================================================================
+# Runs
+# ==============================================================================
+
+set transistor_corners {
+    ss_cold_low ff_hot_low
+    hbt_wcs_rc_bcs_cold hbt_wcs_rc_bcs_hot
+    hbt_bcs_rc_wcs_cold hbt_bcs_rc_wcs_hot
+}
+set spiral_corners {
+    fast_q12_l095 fast_q12_l105 fast_q18_l095 fast_q18_l105
+    slow_q12_l095 slow_q12_l105 slow_q18_l095 slow_q18_l105
+}
+set sequence_corners {fast_hot slow_cold}
+set sequence_benches {
+    sequence_vcc1_first sequence_vcc_first sequence_slow_ramp
+    sequence_en_edge sequence_en_toggle
+}
+set iref_benches {sequence_iref_low sequence_iref_high}
+
+# ==============================================================================
+# Limits
+# ==============================================================================
+
+# figure -> {min|max limit}, from the specification's rows
+set limits {
+    s21_min_db       {min 10}
+    s11_max_db       {max -7}
+    nf_28g_db        {max 7}
+    gain_db          {min 10}
+    wake_ns          {max 50}
+    idd_ua           {max 5}
+    ic1_error_pct    {max 6}
+    ivcc1_error_pct  {max 6}
+    vce_max_v        {max 1.5}
+}
+
+# ==============================================================================
+# Helpers
+# ==============================================================================
+
+proc fail {message} {
+    puts stderr "crossings: $message"
+    exit 1
+}
+
+proc usage {} {
+    fail "usage: tclsh scripts/crossings.tcl crossings|sequencing ?--collect?"
+}
+
+proc log_path {tag} {
+    return [file join $::root build crossings $tag.log]
+}
+
+# One signoff sim, its printout kept under build/crossings. A failed run is
+# kept too, so that its table cells say so.
+proc simulate {tag benches corners {at ""}} {
+    set command [list signoff sim -j $::cores --out [file join build crossings $tag] \
+        $::config {*}$benches --corner [join $corners ,]]
+    if {$at ne ""} {
+        lappend command --at $at
+    }
+    puts "crossings: $tag: [join $command]"
+    file mkdir [file join $::root build crossings]
+    set status [catch {exec {*}$command >& [log_path $tag]}]
+    if {$status} {
+        puts "crossings: $tag: signoff sim exited non-zero, see [log_path $tag]"
+    }
+}
+
+# "bench corner ?at?: name=value, ..." lines into bench,corner -> figures
+proc collect {tag} {
+    set path [log_path $tag]
+    if {[catch {open $path r} channel]} {
+        fail "cannot read $path: $channel"
+    }
+    set text [read $channel]
+    close $channel
+
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^(\w+) (\w+)(?: [^:]*)?: (\w+=.*)$} $line -> bench corner list]} {
+            continue
+        }
+        set figures [dict create]
+        foreach pair [split $list ,] {
+            if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]
+                    || ![string is double -strict $value]} {
+                fail "$path: not a figure: \"$pair\""
+            }
+            dict set figures $name $value
+        }
+        dict set found $bench,$corner $figures
+    }
+    return $found
+}
+
+# ==============================================================================
+# Table cells
+# ==============================================================================
+
+# value with its limit mark, "failed" where the run gave no figure
+proc cell {results key name {digits 3}} {
+    upvar #0 misses misses
+    if {![dict exists $results $key $name]} {
+        lappend misses "[string map {, {, }} $key]: no $name, the run failed (logs under build/crossings)"
+        return "failed"
+    }
+    set value [dict get $results $key $name]
+    set text [format %.${digits}g $value]
+    if {[dict exists $::limits $name]} {
+        lassign [dict get $::limits $name] sense limit
+        if {($sense eq "min" && $value < $limit) || ($sense eq "max" && $value > $limit)} {
+            lappend misses "[string map {, {, }} $key]: $name = $text, limit $sense $limit"
+            return "$text (miss)"
+        }
+    }
+    return $text
+}
+
+# worst npn13G2 by name, from the vce_<device> figures
+proc worst_device {results key} {
+    if {![dict exists $results $key]} {
+        return "failed"
+    }
+    set worst ""
+    set highest -Inf
+    dict for {name value} [dict get $results $key] {
+        if {[regexp {^vce_(q\w+)$} $name -> device] && $value > $highest} {
+            set worst $device
+            set highest $value
+        }
+    }
+    return [expr {$worst eq "" ? "none" : [string toupper $worst 0 1]}]
+}
+
+proc list_table {title widths header rows} {
+    set text ".. list-table:: $title\n   :header-rows: 1\n   :widths: [join $widths]\n\n"
+    foreach row [list $header {*}$rows] {
+        set first 1
+        foreach item $row {
+            append text [expr {$first ? "   * - " : "     - "}] $item \n
+            set first 0
+        }
+    }
+    return "$text\n"
+}
+
+proc corner_rows {corners} {
+    set corner_lines [dict create]
+    set channel [open [file join $::root $::config] r]
+    set name ""
+    while {[gets $channel line] >= 0} {
+        if {[regexp {^name\s*=\s*"(\w+)"} $line -> name]} {
+            dict set corner_lines $name {}
+        } elseif {$name ne "" && [regexp {^(process|vdd|temp|res|cap|hbt|params)\s*=\s*(.*)$} $line -> key value]} {
+            dict set corner_lines $name $key [string trim $value {"}]
+        }
+    }
+    close $channel
+
+    set rows {}
+    foreach corner $corners {
+        set fields [dict get $corner_lines $corner]
+        set row [list $corner]
+        foreach key {process vdd temp res cap hbt} {
+            lappend row [expr {[dict exists $fields $key] ? [dict get $fields $key] : "typ"}]
+        }
+        set q 15
+        set scale 1
+        if {[dict exists $fields params]} {
+            regexp {spiral_q\s*=\s*([\d.]+)} [dict get $fields params] -> q
+            regexp {spiral_scale\s*=\s*([\d.]+)} [dict get $fields params] -> scale
+        }
+        lappend row $q $scale
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc provenance {target} {
+    set head [string trim [exec git -C $::root rev-parse --short HEAD]]
+    set dirty [expr {[string trim [exec git -C $::root status --porcelain -- circuit benches scripts]] ne "" ? ", with uncommitted changes in circuit/, benches/ or scripts/" : ""}]
+    set stamp [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+    return "This file is generated by scripts/crossings.tcl through\n``make $target`` and must not be edited by hand. The figures below come\nfrom the run of $stamp on commit $head$dirty, on the schematic netlists\nof core and stage2, printed by ``signoff sim`` on benches/crossings.toml.\nThe logs of that run are under build/crossings/.\n"
+}
+
+proc write_doc {path text} {
+    set channel [open [file join $::root $path] w]
+    puts -nonewline $channel $text
+    close $channel
+    puts "crossings: wrote $path"
+}
+
+proc miss_list {} {
+    if {![llength $::misses]} {
+        return "Every figure meets its limit.\n"
+    }
+    set text "The following figures miss their limit or have no value:\n\n"
+    foreach miss $::misses {
+        append text "- $miss\n"
+    }
+    return $text
+}
+
+# ==============================================================================
+# Crossings
+# ==============================================================================
+
+proc crossings {rerun} {
+    if {$rerun} {
+        simulate transistor {sp noise wake trim} $::transistor_corners
+        simulate powerdown {powerdown} $::transistor_corners temp=125
+        simulate spiral {sp noise} $::spiral_corners
+    }
+    set results [dict merge [collect transistor] [collect powerdown] [collect spiral]]
+    set ::misses {}
+
+    set rows {}
+    foreach corner $::transistor_corners {
+        lappend rows [list $corner \
+            [cell $results sp,$corner s21_min_db] \
+            [cell $results sp,$corner s11_max_db] \
+            [cell $results noise,$corner nf_28g_db] \
+            [cell $results wake,$corner gain_db] \
+            [cell $results wake,$corner wake_ns] \
+            [cell $results powerdown,$corner idd_ua] \
+            [cell $results trim,$corner ic1_error_pct] \
+            [cell $results sp,$corner k_min] \
+            [cell $results sp,$corner mu_min]]
+    }
+    set transistor_table [list_table "Transistor crossings" {22 8 8 8 8 8 10 8 8 8} \
+        {Corner "S21 min (dB)" "S11 max (dB)" "NF 28 GHz (dB)" "Gain (dB)" "Wake (ns)"
+         "Power-down at 125 C (uA)" "Trim error (%)" "K min" "mu min"} $rows]
+
+    set rows {}
+    foreach corner $::spiral_corners {
+        lappend rows [list $corner \
+            [cell $results sp,$corner s21_min_db] \
+            [cell $results sp,$corner s11_max_db] \
+            [cell $results noise,$corner nf_28g_db] \
+            [cell $results sp,$corner k_min] \
+            [cell $results sp,$corner mu_min]]
+    }
+    set spiral_table [list_table "Spiral crossings" {22 10 10 10 10 10} \
+        {Corner "S21 min (dB)" "S11 max (dB)" "NF 28 GHz (dB)" "K min" "mu min"} $rows]
+
+    set corner_table [list_table "Crossing corners" {22 8 8 8 8 8 8 8 8} \
+        {Corner Process "VCC (V)" "Temp (C)" Res Cap HBT "Spiral Q" "L factor"} \
+        [corner_rows [concat $::transistor_corners $::spiral_corners]]]
+
+    write_doc doc/crossings.rst [string cat \
+        "=========================\n" \
+        "Orivane corner crossings\n" \
+        "=========================\n\n" \
+        [provenance crossings] "\n" \
+        "1. Corners\n" \
+        "==========\n\n" \
+        "The crossings below pair the ends of the specification's ranges that its\n" \
+        "three corners leave apart. Res, cap and hbt marked typ use the kit's typical\n" \
+        "section. Power-down current is taken at 125 C at every transistor\n" \
+        "crossing, because the specification gives it at that temperature. The\n" \
+        "spirals are the lumped ``ind`` model of circuit/passives.sp, with Q taken at\n" \
+        "28 GHz and the inductance scaled by the L factor.\n\n" \
+        $corner_table \
+        "2. Transistor crossings\n" \
+        "=======================\n\n" \
+        "Each block's shortest benches ran once at each transistor crossing. The\n" \
+        "limits are those of the specification (S21 at least 10 dB and S11 at most\n" \
+        "-7 dB from 24.25 to 29.5 GHz, NF at most 7 dB at 28 GHz, tone gain at\n" \
+        "least 10 dB, wake at most 50 ns, power-down at most 5 uA, trim error at\n" \
+        "most 6 %). A figure that misses its limit is marked (miss).\n\n" \
+        $transistor_table \
+        "3. Spiral crossings\n" \
+        "===================\n\n" \
+        "The sp and noise benches ran with every spiral at the Q and inductance of\n" \
+        "the corner, on fast and slow transistors.\n\n" \
+        $spiral_table \
+        "4. Misses\n" \
+        "=========\n\n" \
+        [miss_list]]
+}
+
+# ==============================================================================
+# Sequencing
+# ==============================================================================
+
+proc sequencing {rerun} {
+    if {$rerun} {
+        simulate sequence_trim {trim} $::sequence_corners
+    }
+    set trims [collect sequence_trim]
+
+    # IREF runs hold the code that trim chose at 200 uA on the same corner
+    set codes [dict create]
+    foreach corner $::sequence_corners {
+        if {![dict exists $trims trim,$corner code]} {
+            fail "trim at $corner gave no code, see [log_path sequence_trim]"
+        }
+        dict set codes $corner [expr {int([dict get $trims trim,$corner code])}]
+    }
+    if {$rerun} {
+        simulate sequence $::sequence_benches $::sequence_corners
+        foreach corner $::sequence_corners {
+            simulate sequence_iref_$corner $::iref_benches [list $corner] code=[dict get $codes $corner]
+        }
+    }
+    set results [collect sequence]
+    foreach corner $::sequence_corners {
+        set results [dict merge $results [collect sequence_iref_$corner]]
+    }
+    set ::misses {}
+
+    set cases {
+        sequence_vcc1_first  "VCC1 powered 10 us before VCC"
+        sequence_vcc_first   "VCC powered 10 us before VCC1"
+        sequence_slow_ramp   "10 us supply ramp"
+        sequence_en_edge     "EN rising and falling in 10 ns"
+        sequence_en_toggle   "EN toggled every 100 ns"
+        sequence_iref_low    "IREF 180 uA, code chosen at 200 uA"
+        sequence_iref_high   "IREF 220 uA, code chosen at 200 uA"
+    }
+    set rows {}
+    foreach {bench about} $cases {
+        foreach corner $::sequence_corners {
+            set key $bench,$corner
+            set code "-"
+            set ic1 "-"
+            set ivcc1 "-"
+            if {$bench in $::iref_benches} {
+                set code [dict get $codes $corner]
+                set ic1 [cell $results $key ic1_error_pct]
+                set ivcc1 [cell $results $key ivcc1_error_pct]
+            }
+            lappend rows [list $about $corner [cell $results $key vce_max_v 4] \
+                [worst_device $results $key] $code $ic1 $ivcc1]
+        }
+    }
+    set table [list_table "Sequencing cases" {30 12 10 10 8 10 10} \
+        {Case Corner "Worst VCE (V)" Device Code "Q1 current error (%)" "VCC1 current error (%)"} $rows]
+
+    write_doc doc/sequencing.rst [string cat \
+        "===========================\n" \
+        "Orivane sequencing cases\n" \
+        "===========================\n\n" \
+        [provenance sequencing] "\n" \
+        "1. Cases\n" \
+        "========\n\n" \
+        "Each case is one transient deck, benches/sequence_*.sp, run once at\n" \
+        "fast_hot (ff, 125 C, 2.625 V, res, cap and hbt bcs) and slow_cold (ss,\n" \
+        "-40 C, 2.375 V, wcs). Every deck prints the highest VCE of each npn13G2\n" \
+        "that the headroom bench watches, and the worst of them is given against\n" \
+        "the 1.5 V limit. Ramps are 1 us unless the case says otherwise, and EN\n" \
+        "rises with VCC in the supply cases. The IREF cases hold the code that the\n" \
+        "trim bench chose at 200 uA on the same corner and give the stage-one\n" \
+        "current error against the 3.2 mA target over the last 200 ns of a 3 us\n" \
+        "run, both from Q1's collector and from the VCC1 pin. They are marked\n" \
+        "against the 6 % trim limit, which the specification sets at 200 uA.\n\n" \
+        $table \
+        "2. Misses\n" \
+        "=========\n\n" \
+        [miss_list]]
+}
+
+# ==============================================================================
+# Main
+# ==============================================================================
+
+cd $root
+if {[llength $argv] < 1 || [llength $argv] > 2} {
+    usage
+}
+lassign $argv which option
+if {$option ni {"" --collect}} {
+    usage
+}
+set rerun [expr {$option ne "--collect"}]
+switch -- $which {
+    crossings  { crossings $rerun }
+    sequencing { sequencing $rerun }
+    default    { usage }
+}
