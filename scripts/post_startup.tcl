@@ -20,7 +20,10 @@ proc figures {argv} {
     }
     set rows [read_table startup.dat 6]
     foreach row $rows {
-        lassign $row time supply - one - two
+        lassign $row time supply time_one one time_two two
+        if {$time_one != $time || $time_two != $time} {
+            error "[data_file startup.dat]: scale columns disagree at $time s"
+        }
         lappend times $time
         lappend supplies $supply
         lappend stage_one $one

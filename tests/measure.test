@@ -177,6 +177,15 @@ proc post_figures {script dir args} {
     return [figures $out]
 }
 
+# the source resistor of a noise deck, for post_noise to read
+proc noise_deck {dir lines} {
+    spill [file join $dir run.sp] "* noise deck\n[join $lines \n]\n.end\n"
+}
+
+proc plain_deck {dir {ohms 50}} {
+    noise_deck $dir [list ".param rsource=$ohms" "Rsrc src ant {rsource} noisy=0"]
+}
+
 # sine records, with a mildly non-uniform step when jitter is nonzero
 proc tone_record {freq t_stop points envelope {jitter 0.0}} {
     set step [expr {1.0 / ($freq * $points)}]
@@ -357,6 +366,53 @@ test k-nan {nan entry} -body {
 } -returnCodes error -match glob -result {S12 imaginary part is not*}
 
 # ==============================================================================
+# mu_factor
+# ==============================================================================
+
+test mu-pad {matched 6.02 dB pad, 1 / |S12 S21|} -body {
+    mu_factor {0 0} {0.5 0} {0.5 0} {0 0}
+} -match near -result {4.0 1e-9}
+
+test mu-real-mismatch {S11 0.5, S22 0.4, S12 = S21 = 0.5} -body {
+    # D = -0.05, |S22 - D S11*| = 0.425, mu = 0.75 / (0.425 + 0.25); the port
+    # swapped form would give 0.84 / 0.77 = 1.0909
+    mu_factor {0.5 0} {0.5 0} {0.5 0} {0.4 0}
+} -match near -result {1.111111 1e-6}
+
+test mu-complex {complex entries worked by hand} -body {
+    # D = 0.10 - 0.15j, D conj(S11) = -0.03 - 0.085j, S22 - D conj(S11) =
+    # 0.23 - 0.015j of magnitude 0.230489, mu = 0.75 / (0.230489 + 0.2).
+    # D S11 without the conjugate would give 2.1718.
+    mu_factor {0.3 0.4} {0.1 0} {0 2} {0.2 -0.1}
+} -match near -result {1.742206 1e-6}
+
+test mu-k-disagree {K above 1 with |D| above 1, mu below 1} -body {
+    # D = -1.5, K = (1 + 2.25) / 3, mu = 1 / 1.5
+    list [k_factor {0 0} {1.5 0} {1 0} {0 0}] [mu_factor {0 0} {1.5 0} {1 0} {0 0}]
+} -match near_all -result {{1.083333 0.666667} 1e-6}
+
+test mu-unilateral {S12 of zero leaves mu defined} -body {
+    # D = 0.15, S22 - D S11 = 0.225, mu = 0.75 / 0.225
+    mu_factor {0.5 0} {0 0} {2 0} {0.3 0}
+} -match near -result {3.333333 1e-6}
+
+test mu-zero {S12 and S22 of zero} -body {
+    mu_factor {0.5 0} {0 0} {2 0} {0 0}
+} -returnCodes error -match glob -result {mu factor undefined*}
+
+test mu-bad-pair {entry that is not a pair} -body {
+    mu_factor {0.1 0} {0.1 0} {2} {0.1 0}
+} -returnCodes error -match glob -result {S21 must be*}
+
+test mu-nan {nan entry} -body {
+    mu_factor {0.1 0} {0.1 0} {2 0} {nan 0}
+} -returnCodes error -match glob -result {S22 real part is not*}
+
+test mu-text {text entry} -body {
+    mu_factor {0.1 abc} {0.1 0} {2 0} {0.1 0}
+} -returnCodes error -match glob -result {S11 imaginary part is not*}
+
+# ==============================================================================
 # band_worst and value_at
 # ==============================================================================
 
@@ -450,6 +506,18 @@ test band-bad-order {frequencies out of order} -body {
     band_worst {{1.0 1.0} {3.0 2.0} {2.0 3.0}} 1 1.0 2.0 min
 } -returnCodes error -match glob -result {frequency is not monotonic*}
 
+test band-bad-repeated {a repeated frequency} -body {
+    band_worst {{1.0 1.0} {2.0 2.0} {2.0 3.0} {3.0 4.0}} 1 1.0 3.0 min
+} -returnCodes error -match glob -result {repeated frequency 2.0}
+
+test value-at-repeated {a repeated frequency, written high to low} -body {
+    value_at {{3.0 4.0} {2.0 3.0} {2.0 2.0} {1.0 1.0}} 1 2.5
+} -returnCodes error -match glob -result {repeated frequency 2.0}
+
+test band-bad-ragged {a row with an extra column} -body {
+    band_worst {{1.0 1.0} {2.0 2.0 9.0} {3.0 4.0}} 1 1.0 3.0 min
+} -returnCodes error -match glob -result {row 2 has 3 columns, the first has 2}
+
 # ==============================================================================
 # tone_amplitude
 # ==============================================================================
@@ -494,6 +562,13 @@ test tone-short-window {window under one period} -body {
 test tone-mismatched {times and values of different length} -body {
     tone_amplitude {0 1 2} {0 1} 1e9 0 1
 } -returnCodes error -match glob -result {3 times against 2 values}
+
+test tone-repeated-time {a repeated time point} -body {
+    lassign $steady times values
+    set times [linsert $times 40 [lindex $times 39]]
+    set values [linsert $values 40 [lindex $values 39]]
+    tone_amplitude $times $values 1e9 2e-9 3e-9
+} -returnCodes error -match glob -result {repeated time *}
 
 # ==============================================================================
 # settle_time
@@ -561,6 +636,31 @@ test settle-short {record shorter than the settle window after start} -body {
     settle_time $times $values 1e9 5e-9 1.0 10e-9
 } -returnCodes error -match glob -result {record is too short*}
 
+test settle-gone {the tone stops, leaving a DC level in the settle window} -body {
+    lassign [tone_record 1e9 40e-9 40 {{time} {
+        expr {$time < 20e-9 ? 1.0 : 0.0}
+    }}] times values
+    set values [lmap value $values {expr {$value + 0.7}}]
+    settle_time $times $values 1e9 2e-9 1.0 10e-9
+} -returnCodes error -match glob -result {*the tone is gone}
+
+test settle-gone-quiet {the tone falls 140 dB, the same} -body {
+    lassign [tone_record 1e9 40e-9 40 {{time} {
+        expr {$time < 20e-9 ? 1.0 : 1e-7}
+    }}] times values
+    settle_time $times $values 1e9 2e-9 1.0 10e-9
+} -returnCodes error -match glob -result {*the tone is gone}
+
+test settle-small-kept {a tone 100 dB down throughout is still a tone} -body {
+    lassign [tone_record 1e9 40e-9 40 {{time} {return 1e-5}}] times values
+    settle_time $times $values 1e9 2e-9 1.0 10e-9
+} -result 0.0
+
+test settle-zero-window {a settle window of zero} -body {
+    lassign $steady times values
+    settle_time $times $values 1e9 0.5e-9 1.0 0
+} -returnCodes error -match glob -result {settle window must be positive*}
+
 # ==============================================================================
 # Known two-ports through ngspice
 # ==============================================================================
@@ -573,14 +673,14 @@ foreach {corner temp expected} {
     test duplexer-nf-$corner "duplexer NF at .temp $temp" -body {
         set dir [fresh_dir duplexer-$corner]
         run_ngspice duplexer_noise.cir $dir [list {^\.temp\s+\S+} ".temp $temp"]
-        dict get [post_figures post_noise.tcl $dir 50] nf_28g_db
+        dict get [post_figures post_noise.tcl $dir duplexer_noise.cir] nf_28g_db
     } -match near -result [list $expected 0.02]
 }
 
 test pad-nf {6.02 dB pad, NF equals loss at 290 K} -body {
     set dir [fresh_dir pad-noise]
     run_ngspice pad_noise.cir $dir
-    dict get [post_figures post_noise.tcl $dir 50] nf_28g_db
+    dict get [post_figures post_noise.tcl $dir pad_noise.cir] nf_28g_db
 } -match near -result {6.0206 0.005}
 
 test pad-sp {6.02 dB pad through post_sp} -body {
@@ -588,8 +688,9 @@ test pad-sp {6.02 dB pad through post_sp} -body {
     run_ngspice pad_sp.cir $dir
     set result [post_figures post_sp.tcl $dir]
     list [dict get $result s21_min_db] [dict get $result s21_28g_db] \
-        [dict get $result k_min] [expr {[dict get $result s11_max_db] < -100}]
-} -match near_all -result {{-6.0206 -6.0206 2.125 1} 0.001}
+        [dict get $result k_min] [dict get $result mu_min] \
+        [expr {[dict get $result s11_max_db] < -100}]
+} -match near_all -result {{-6.0206 -6.0206 2.125 4.0 1} 0.001}
 
 test wake-tone {ngspice tone with a 4 ns turn-on through post_wake} -body {
     set dir [fresh_dir wake]
@@ -614,19 +715,118 @@ test post-sp-known {band edges, in-band worst and K from a known table} -body {
     file copy [case sp_known.dat] [file join $dir sp.dat]
     set result [post_figures post_sp.tcl $dir]
     lmap name {s21_min_db s21_min_freq_ghz s11_max_db s11_max_freq_ghz
-               s21_28g_db k_min k_min_freq_ghz} {dict get $result $name}
-} -match near_all -result {{10.5 26 -8.0 29.5 12.5 0.0522862 60} 1e-4}
+               s21_28g_db k_min k_min_freq_ghz mu_min mu_min_freq_ghz} {dict get $result $name}
+} -match near_all -result {{10.5 26 -8.0 29.5 12.5 0.0522862 60 0.570725 60} 1e-4}
+
+# Worst S21 and S11 exactly at one band edge and lowest K and mu exactly at
+# one sweep end, with worse points just outside and better ones just inside,
+# so a band or sweep end moved by a step reads another figure. S21 is 3.0
+# (9.5424 dB) and |S11| 0.5 (-6.0206 dB) at the edge. The end row is the
+# matched pad with |S11| of 0.01: K = (1 - 1e-4 + 0.0625) / 0.5 = 2.1248 and
+# mu = 0.9999 / (0.0025 + 0.25) = 3.96.
+foreach {which edge end} {
+    low   24.25  1
+    high  29.5   60
+} {
+    test post-sp-edge-$which "worst figures at the $which band edge and sweep end" -body {
+        set dir [fresh_dir sp-edge-$which]
+        file copy [case sp_edge_$which.dat] [file join $dir sp.dat]
+        set result [post_figures post_sp.tcl $dir]
+        lmap name {s21_min_db s21_min_freq_ghz s11_max_db s11_max_freq_ghz
+                   s21_28g_db k_min k_min_freq_ghz mu_min mu_min_freq_ghz} {dict get $result $name}
+    } -match near_all -result [list [list 9.54243 $edge -6.02060 $edge 13.9794 2.1248 $end 3.96 $end] 1e-4]
+}
+
+test post-sp-repeated {a repeated frequency row} -body {
+    set dir [fresh_dir sp-repeated]
+    set lines [split [slurp [case sp_edge_low.dat]] \n]
+    spill [file join $dir sp.dat] [join [linsert $lines 4 [lindex $lines 3]] \n]
+    lassign [run_post post_sp.tcl $dir] status out err
+    list $status $out [string match {*repeated frequency 24250000000.0*} $err]
+} -result {1 {} 1}
+
+test post-sp-extra-column {a thirteenth column on every row} -body {
+    set dir [fresh_dir sp-extra]
+    set text {}
+    foreach line [split [string trimright [slurp [case sp_edge_low.dat]] \n] \n] {
+        append text $line " 0.00000000e+00 \n"
+    }
+    spill [file join $dir sp.dat] $text
+    lassign [run_post post_sp.tcl $dir] status out err
+    list $status $out [string match {*13 columns, expected 12*} $err]
+} -result {1 {} 1}
 
 test post-noise-known {duplexer spectrum at 27 C} -body {
     set dir [fresh_dir noise-known]
     file copy [case noise_good.dat] [file join $dir noise.dat]
-    dict get [post_figures post_noise.tcl $dir 50] nf_28g_db
+    plain_deck $dir
+    dict get [post_figures post_noise.tcl $dir] nf_28g_db
 } -match near -result {3.17 0.02}
 
-test post-noise-source {a 100 ohm source reference lowers the NF} -body {
-    set dir [file join $scratch noise-known]
-    dict get [post_figures post_noise.tcl $dir 100] nf_28g_db
-} -match near -result {1.8703 0.005}
+# ==============================================================================
+# Source resistance from the deck
+# ==============================================================================
+
+proc noise_with_deck {name lines} {
+    set dir [fresh_dir noise-deck-$name]
+    file copy [case noise_good.dat] [file join $dir noise.dat]
+    noise_deck $dir $lines
+    return $dir
+}
+
+test noise-deck-param {a 100 ohm source from .param lowers the NF} -body {
+    set dir [noise_with_deck param {".param rsource=100" "Rsrc src ant {rsource} noisy=0"}]
+    set result [post_figures post_noise.tcl $dir]
+    list [dict get $result nf_28g_db] [dict get $result rsource_ohm]
+} -match near_all -result {{1.8703 100} 0.005}
+
+foreach {order first second expected} {
+    50-then-100  50   100  1.8703
+    100-then-50  100  50   3.17
+} {
+    test noise-deck-last-$order "the last .param counts, $order" -body {
+        set dir [noise_with_deck last-$order [list \
+            ".param rsource=$first" "Rsrc src ant {rsource} noisy=0" ".param rsource=$second"]]
+        dict get [post_figures post_noise.tcl $dir] nf_28g_db
+    } -match near -result [list $expected 0.02]
+}
+
+test noise-deck-number {a plain value with a scale suffix on a continuation line} -body {
+    set dir [noise_with_deck number {"Rsrc src ant" "+ 0.1k noisy=0"}]
+    dict get [post_figures post_noise.tcl $dir] rsource_ohm
+} -match near -result {100 1e-9}
+
+test noise-deck-bench {the noise bench's own deck gives 50 ohm} -body {
+    set dir [fresh_dir noise-deck-bench]
+    file copy [case noise_good.dat] [file join $dir noise.dat]
+    file copy [file join $root benches noise.sp] [file join $dir run.sp]
+    set result [post_figures post_noise.tcl $dir]
+    list [dict get $result rsource_ohm] [dict get $result nf_28g_db]
+} -match near_all -result {{50 3.17} 0.02}
+
+foreach {name lines pattern} {
+    missing-param   {"Rsrc src ant {rsource} noisy=0"}                         {*uses rsource, which no .param defines*}
+    expression      {".param rsource=50" "Rsrc src ant {2*rsource} noisy=0"}   {*not a SPICE number*}
+    noisy           {".param rsource=50" "Rsrc src ant {rsource}"}             {*must be noiseless*}
+    two-sources     {"Rsrc src ant 50 noisy=0" "rsrc src2 ant 50 noisy=0"}      {*2 Rsrc lines, expected one*}
+    no-source       {"Rload out 0 50"}                                         {*0 Rsrc lines, expected one*}
+    no-value        {"Rsrc src ant"}                                           {*Rsrc has no value*}
+    text-value      {"Rsrc src ant fifty noisy=0"}                             {*not a SPICE number*}
+    zero-value      {"Rsrc src ant 0 noisy=0"}                                 {*not positive*}
+} {
+    test noise-deck-bad-$name "post_noise rejects a deck with $name" -body {
+        set dir [noise_with_deck bad-$name $lines]
+        lassign [run_post post_noise.tcl $dir] status out err
+        list $status $out [string match $pattern $err]
+    } -result {1 {} 1}
+}
+
+test noise-deck-missing {no deck beside the data} -body {
+    set dir [fresh_dir noise-deck-missing]
+    file copy [case noise_good.dat] [file join $dir noise.dat]
+    lassign [run_post post_noise.tcl $dir] status out err
+    list $status $out [string match {*cannot read the deck*} $err]
+} -result {1 {} 1}
 
 test post-wake-known {short 1 GHz turn-on} -body {
     set dir [fresh_dir wake-known]
@@ -638,9 +838,10 @@ test post-wake-known {short 1 GHz turn-on} -body {
 test post-current-dir {without SIGNOFF_DIR the current folder is read} -body {
     set dir [fresh_dir here]
     file copy [case noise_good.dat] [file join $dir noise.dat]
+    plain_deck $dir
     set here [pwd]
     cd $dir
-    set failed [catch {post_figures post_noise.tcl -unset 50} result]
+    set failed [catch {post_figures post_noise.tcl -unset} result]
     cd $here
     if {$failed} {
         error $result
@@ -649,12 +850,12 @@ test post-current-dir {without SIGNOFF_DIR the current folder is read} -body {
 } -match near -result {3.17 0.02}
 
 test post-empty-dir {an empty SIGNOFF_DIR is refused} -body {
-    lassign [run_post post_noise.tcl "" 50] status out err
+    lassign [run_post post_noise.tcl ""] status out err
     list $status $out [string match *SIGNOFF_DIR* $err]
 } -result {1 {} 1}
 
-test post-noise-no-source {source resistance missing} -body {
-    lassign [run_post post_noise.tcl [file join $scratch noise-known]] status out err
+test post-noise-usage {two arguments} -body {
+    lassign [run_post post_noise.tcl [file join $scratch noise-known] run.sp 50] status out err
     list $status $out [string match *usage* $err]
 } -result {1 {} 1}
 
@@ -667,7 +868,8 @@ test post-noise-squared {a V^2/Hz spectrum is refused} -body {
             $freq [expr {$inoise ** 2}] $scale [expr {$onoise ** 2}]]
     }
     spill [file join $dir noise.dat] $text
-    lassign [run_post post_noise.tcl $dir 50] status out err
+    plain_deck $dir
+    lassign [run_post post_noise.tcl $dir] status out err
     list $status $out [string match *sqrnoise* $err]
 } -result {1 {} 1}
 
@@ -695,7 +897,7 @@ test post-sp-singlescale {a wr_singlescale file is refused} -body {
 
 foreach {script prefix data arguments} {
     post_sp.tcl     sp     sp.dat     {}
-    post_noise.tcl  noise  noise.dat  {50}
+    post_noise.tcl  noise  noise.dat  {}
     post_wake.tcl   wake   wake.dat   {1e9 1e-9 0.1}
 } {
     foreach {defect source pattern} [list \
@@ -707,6 +909,9 @@ foreach {script prefix data arguments} {
         columns    ${prefix}_columns.dat    {*columns, expected*}] {
         test $prefix-bad-$defect "$script on a $defect data file" -setup {
             set dir [fresh_dir $prefix-$defect]
+            if {$prefix eq "noise"} {
+                plain_deck $dir
+            }
             if {$source ne ""} {
                 file copy [case $source] [file join $dir $data]
             }
@@ -721,7 +926,9 @@ foreach {script prefix data arguments} {
 # dc_settle and post_startup
 # ==============================================================================
 
-# first-order records: 5 % band is left at -tau ln 0.05 = 2.9957 tau
+# First-order records: the 5 % band is entered at -tau ln 0.05 = 2.9957 tau,
+# which falls between the 1 ns samples at 299 and 300 ns for a 100 ns tau.
+# The settled time is the last sample outside the band, so it reads 299 ns.
 proc dc_record {tau t_stop step shape} {
     set times  {}
     set values {}
@@ -735,14 +942,29 @@ proc dc_record {tau t_stop step shape} {
 test dc-settle-rising {rising first-order step, 5 % band} -body {
     lassign [dc_record 100e-9 3e-6 1e-9 {{t tau} {expr {2e-3 * (1.0 - exp(-$t / $tau))}}}] times values
     lassign [dc_settle $times $values 0.05 500e-9] settled final
-    list [within $settled 299.57e-9 0.01] [within $final 2e-3 0.001]
-} -result {1 1}
+    list $settled $final
+} -match near_all -result {{299e-9 2e-3} 1e-12}
 
 test dc-settle-falling {overshoot decaying from above, same answer} -body {
     lassign [dc_record 100e-9 3e-6 1e-9 {{t tau} {expr {2e-3 * (1.0 + exp(-$t / $tau))}}}] times values
     lassign [dc_settle $times $values 0.05 500e-9] settled final
-    within $settled 299.57e-9 0.01
-} -result 1
+    list $settled $final
+} -match near_all -result {{299e-9 2e-3} 1e-12}
+
+test dc-settle-tolerance {a 1 % band is entered at 4.6052 tau} -body {
+    lassign [dc_record 100e-9 3e-6 1e-9 {{t tau} {expr {2e-3 * (1.0 - exp(-$t / $tau))}}}] times values
+    lindex [dc_settle $times $values 0.01 500e-9] 0
+} -match near -result {460e-9 1e-12}
+
+test dc-settle-negative {a negative current settles by its magnitude} -body {
+    lassign [dc_record 100e-9 3e-6 1e-9 {{t tau} {expr {-3.2e-3 * (1.0 - exp(-$t / $tau))}}}] times values
+    dc_settle $times $values 0.05 500e-9
+} -match near_all -result {{299e-9 -3.2e-3} 1e-12}
+
+test dc-settle-slower {twice the time constant, twice the time} -body {
+    lassign [dc_record 200e-9 6e-6 1e-9 {{t tau} {expr {2e-3 * (1.0 - exp(-$t / $tau))}}}] times values
+    dc_settle $times $values 0.05 500e-9
+} -match near_all -result {{599e-9 2e-3} 1e-12}
 
 test dc-settle-late-dip {a late dip restarts the count} -body {
     lassign [dc_record 100e-9 3e-6 1e-9 {{t tau} {
@@ -756,11 +978,19 @@ test dc-settle-unsettled {still outside the band at the last point} -body {
     dc_settle $times $values 0.05 500e-9
 } -returnCodes error -match glob -result {*still outside the band*}
 
+test dc-settle-repeated {a repeated time point} -body {
+    dc_settle {0 1e-9 1e-9 2e-9 3e-9} {1 1 1 1 1} 0.05 1e-9
+} -returnCodes error -match glob -result {repeated time*}
+
 test dc-settle-short {record shorter than the final window} -body {
     dc_settle {0 1e-9 2e-9} {1 1 1} 0.05 500e-9
 } -returnCodes error -match glob -result {*shorter than*}
 
-# supply ramp to 2.5 V over 1 us, so it passes 90 % at 0.9 us
+# Supply ramp to 2.5 V over 1 us, so it passes 90 % at 0.9 us. A 400 ns
+# stage is not quite settled at 3 us: its mean over the last 500 ns is
+# 1 - 0.8 (exp(-6.25) - exp(-7.5)) = 0.998898 of the step, and it stays
+# outside 5 % of that mean until -400 ns ln(1 - 0.95 x 0.998898) = 1190.0 ns,
+# so settling reads 1190 - 900 ns = 0.290 us.
 proc startup_file {dir tau_one tau_two} {
     set text {}
     for {set step 0} {$step <= 3000} {incr step} {
@@ -776,21 +1006,35 @@ proc startup_file {dir tau_one tau_two} {
     spill [file join $dir startup.dat] $text
 }
 
-test post-startup-stage-two-late {stage two sets the time, 2.9957 x 400 ns less 0.9 us} -body {
+test post-startup-stage-two-late {stage two sets the time} -body {
     set dir [fresh_dir startup-late]
     startup_file $dir 100e-9 400e-9
     set result [post_figures post_startup.tcl $dir]
-    list [within [dict get $result settle_us] 0.29828 0.01] \
-        [within [dict get $result stage_one_ma] 3.2 0.001] \
-        [within [dict get $result stage_two_ma] 2.0 0.005]
-} -result {1 1 1}
+    lmap name {settle_us stage_one_ma stage_two_ma} {dict get $result $name}
+} -match near_all -result {{0.290 3.2 1.99780} 1e-5}
 
 test post-startup-stage-one-late {the same with the stages swapped} -body {
     set dir [fresh_dir startup-swapped]
     startup_file $dir 400e-9 100e-9
     set result [post_figures post_startup.tcl $dir]
-    within [dict get $result settle_us] 0.29828 0.01
-} -result 1
+    lmap name {settle_us stage_one_ma stage_two_ma} {dict get $result $name}
+} -match near_all -result {{0.290 3.19647 2.0} 1e-5}
+
+test post-startup-scales {time columns that disagree} -body {
+    set dir [fresh_dir startup-scales]
+    spill [file join $dir startup.dat] " 0.0 0.0 0.0 1.0 0.0 1.0 \n 1e-9 2.5 1e-9 1.0 2e-9 1.0 \n"
+    lassign [run_post post_startup.tcl $dir] status out err
+    list $status $out [string match {*scale columns disagree at 1e-09 s*} $err]
+} -result {1 {} 1}
+
+test post-startup-repeated {a repeated time row} -body {
+    set dir [fresh_dir startup-repeated]
+    startup_file $dir 100e-9 400e-9
+    set lines [split [slurp [file join $dir startup.dat]] \n]
+    spill [file join $dir startup.dat] [join [linsert $lines 500 [lindex $lines 499]] \n]
+    lassign [run_post post_startup.tcl $dir] status out err
+    list $status $out [string match {*repeated time*} $err]
+} -result {1 {} 1}
 
 test post-startup-missing {no startup.dat} -body {
     lassign [run_post post_startup.tcl [fresh_dir startup-missing]] status out err

@@ -11,6 +11,11 @@ namespace eval ::orivane::measure {
     variable boltzmann  1.380649e-23
     variable min_points 8
 
+    # A settled tone this far below the largest one in its own record is
+    # taken as gone: a DC level alone still leaves rounding residue in the
+    # one-period amplitudes.
+    variable tone_floor 1e-6
+
     # Plain decimals only: Tcl alone would also take nan, inf, hex and
     # octal, none of which ngspice writes for a good point.
     variable decimal {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
@@ -198,8 +203,14 @@ proc ::orivane::measure::Ascending {rows column} {
         error "column must be an integer of 1 or more, got \"$column\""
     }
 
+    set width [llength [lindex $rows 0]]
     set checked {}
+    set number 0
     foreach row $rows {
+        incr number
+        if {[llength $row] != $width} {
+            error "row $number has [llength $row] columns, the first has $width"
+        }
         if {$column >= [llength $row]} {
             error "column $column is missing from a row of [llength $row]"
         }
@@ -213,7 +224,10 @@ proc ::orivane::measure::Ascending {rows column} {
     }
     set previous [lindex $checked 0 0]
     foreach point [lrange $checked 1 end] {
-        if {[lindex $point 0] <= $previous} {
+        if {[lindex $point 0] == $previous} {
+            error "repeated frequency [lindex $point 0]"
+        }
+        if {[lindex $point 0] < $previous} {
             error "frequency is not monotonic at [lindex $point 0]"
         }
         set previous [lindex $point 0]
@@ -302,7 +316,10 @@ proc ::orivane::measure::Waveform {times values} {
     set previous -Inf
     foreach time $times value $values {
         set time [Number $time "time"]
-        if {$time <= $previous} {
+        if {$time == $previous} {
+            error "repeated time $time"
+        }
+        if {$time < $previous} {
             error "time is not increasing at $time"
         }
         lappend checked_times  $time
@@ -415,6 +432,7 @@ proc ::orivane::measure::tone_amplitude {times values freq t1 t2} {
 }
 
 proc ::orivane::measure::settle_time {times values freq t_start tol_db settle_window} {
+    variable tone_floor
     lassign [Waveform $times $values] times values
     set freq    [Positive $freq "tone frequency"]
     set t_start [Number $t_start "start time"]
@@ -444,9 +462,11 @@ proc ::orivane::measure::settle_time {times values freq t_start tol_db settle_wi
         error "record is too short for one period after the start time"
     }
     set last_bad -1
+    set largest $settled
     for {set window 0} {$window < $count} {incr window} {
         set t1 [expr {$t_start + $window * $period}]
         set amplitude [Amplitude $times $values $freq $t1 [expr {$t1 + $period}]]
+        set largest [expr {max($largest, $amplitude)}]
         if {$amplitude == 0.0} {
             set last_bad $window
             continue
@@ -457,6 +477,10 @@ proc ::orivane::measure::settle_time {times values freq t_start tol_db settle_wi
         }
     }
 
+    if {$settled < $tone_floor * $largest} {
+        error "settled tone amplitude $settled is below [format %g $tone_floor]\
+            of the largest, $largest; the tone is gone"
+    }
     if {$last_bad == $count - 1} {
         error "tone is still outside $tol_db dB in the last window"
     }
@@ -481,18 +505,17 @@ proc ::orivane::measure::dc_settle {times values tol_frac final_window} {
         error "record is shorter than the $final_window s final window"
     }
 
+    # mean from the window start, interpolated, to the last point
+    set index      [Locate $times $start]
+    set previous_t $start
+    set previous_v [Sample $times $values $index $start]
     set area 0.0
-    set previous_t ""
-    foreach time $times value $values {
-        if {$time >= $start} {
-            if {$previous_t ne ""} {
-                set area [expr {$area + 0.5 * ($time - $previous_t) * ($value + $previous_v)}]
-            }
-            set previous_t $time
-            set previous_v $value
-        }
+    foreach time [lrange $times [expr {$index + 1}] end] value [lrange $values [expr {$index + 1}] end] {
+        set area [expr {$area + 0.5 * ($time - $previous_t) * ($value + $previous_v)}]
+        set previous_t $time
+        set previous_v $value
     }
-    set final [expr {$area / ($previous_t - $start)}]
+    set final [expr {$area / ($last - $start)}]
     if {$final == 0.0} {
         error "final value is zero"
     }
