@@ -1024,7 +1024,7 @@ test post-startup-scales {time columns that disagree} -body {
     set dir [fresh_dir startup-scales]
     spill [file join $dir startup.dat] " 0.0 0.0 0.0 1.0 0.0 1.0 \n 1e-9 2.5 1e-9 1.0 2e-9 1.0 \n"
     lassign [run_post post_startup.tcl $dir] status out err
-    list $status $out [string match {*scale columns disagree at 1e-09 s*} $err]
+    list $status $out [string match {*scale columns disagree at 1e-9 s*} $err]
 } -result {1 {} 1}
 
 test post-startup-repeated {a repeated time row} -body {
