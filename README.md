@@ -93,19 +93,34 @@ The project needs these tools on PATH: `signoff` (the sign-off command of
 this machine, read `signoff help`), ngspice 45 with the IHP SG13G2 kit under
 `$PDK_ROOT`, tclsh 8.6 and GNU make.
 
-    make sim     # typical-corner results of every bench
-    make test    # measurement tests, then signoff run signoff/orivane.toml
+    make sim         # typical-corner results of every bench
+    make test        # measurement tests, then signoff run signoff/orivane.toml
+    make crossings   # corner crossings into doc/crossings.rst, outside CI
+    make sequencing  # supply, enable and reference cases into doc/sequencing.rst
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means every failure is listed in `signoff/pending`.
+
+The crossing and sequencing targets run `signoff sim` on
+`benches/crossings.toml` on three cores at most, keep their logs under
+`build/crossings/` and write the generated tables, misses included. Their
+configuration is kept out of `signoff/` because CI does not run it.
+
+Every deck but headroom takes its supplies, EN, trim word and IREF from
+`benches/drive.sp` and sets the drive's parameters itself, since ngspice
+keeps the last `.param` of a name. The sp bench also prints the lowest
+Edwards-Sinsky mu from 1 to 60 GHz (mu_min), which no row judges, and the
+noise post script reads the source resistance from the deck that ran.
+The spiral model takes `spiral_q` and `spiral_scale` from a corner's
+params, with Q 15 and a scale of 1 as defaults.
 
 ## 4. Layout of the sources
 
 | Folder | Contents |
 |---|---|
 | circuit/ | one subcircuit a file: core, stage2, passives, duplexer, top level |
-| benches/ | ngspice decks and the Tcl trim bench |
+| benches/ | ngspice decks, their shared drive, the Tcl trim bench and the crossing configuration |
 | scripts/ | the Tcl measurement package and the bench post scripts |
 | signoff/ | the configuration, the locked limits and the open rows |
 | tests/ | measurement tests, their cases and the planted fault |
-| doc/ | review table and failure notes |
+| doc/ | review table, failure notes, generated crossing and sequencing tables |
