@@ -2,8 +2,8 @@
 * core.sp    stage one with its bias, DAC and power-down
 * ------------------------------------------------------------------------------
 
-.subckt core RFIN E1 E1B C1 X S1OUT VB3 VB4 TAP2 EN TRIM0 TRIM1 TRIM2 TRIM3 IREF
-+ VCC VCC1 GND
+.subckt core RFIN E1 E1B C1 X S1OUT VF1 VB3 VB4 TAP2 EN TRIM0 TRIM1 TRIM2 TRIM3
++ IREF VCC VCC1 GND
 
 * ==============================================================================
 * Stage one, current reuse
@@ -11,8 +11,8 @@
 
 * input
 XC1      RFIN  B1    cap_cmim  w=14.1u l=14.1u            ; 300 fF, 19 ohm at 28 GHz, sets RFIN near 20 - j42 with Le
-XRB1     VB1   B1    GND rppd  w=1u    l=7.6u             ; 2 kohm base feed
-XMCLAMP  B1    ENB   GND GND   sg13_hv_nmos w=40u l=0.45u ng=8   ; 17 fF off, part of the match
+XRB1     VB1   B1    GND rppd  w=1u    l=15.2u            ; 4 kohm base feed
+XMCLAMP  B1    ENC   GND GND   sg13_hv_nmos w=120u l=0.45u ng=24 ; holds the transmit swing below Q1's turn-on, off-capacitance part of the match
 Cw_b1    B1    GND   8f                                   ; estimated wire load
 
 * lower device, 16 units at 200 uA each for low noise
@@ -24,14 +24,14 @@ Cw_e1    E1    GND   4f                                   ; estimated wire load
 * The footer opens Q1's emitter path in power-down, so a transmit burst that
 * forward-biases Q1 cannot draw a DC current from X through it.
 XMFOOT   E1B   ENA   GND GND   sg13_hv_nmos w=600u l=0.45u ng=60 ; 2.4 ohm, 8 mV at 3.2 mA
-XCE1     E1B   GND   cap_cmim  w=18.3u l=18.3u            ; 500 fF, small because a burst would charge it through Q1
+XCE1     E1B   GND   cap_cmim  w=51.6u l=51.6u            ; 4 pF
 
 * In power-down E1B is tied to X, so Q1 has no collector-emitter voltage and
 * a burst has no emitter capacitance left to charge.
-XMEX     E1B   ENB   X   GND   sg13_hv_nmos w=4u  l=0.45u
+XMEX     E1B   ENB   E1H GND   sg13_hv_nmos w=4u  l=0.45u
 
 * collector load and reuse coupling
-XRLX     C1    X     GND rsil  w=4u    l=30u              ; 60 ohm across Lx, keeps Q1 input resistance positive below band
+XRLX     C1    X     GND rsil  w=4u    l=75u              ; 150 ohm across Lx, keeps Q1 input resistance positive below band
 XC3      C1    B2    cap_cmim  w=14.1u l=14.1u            ; 300 fF into Q2 base
 Cw_c1    C1    GND   10f                                  ; estimated wire load
 XC4L     X     GND   cap_cmim  w=51.6u l=51.6u            ; 4 pF, half of the Q2 emitter bypass
@@ -41,7 +41,13 @@ XC4H     X     VCC   cap_cmim  w=51.6u l=51.6u            ; 4 pF, other half to 
 XRB2     VB2   B2    GND rppd  w=1u    l=7.6u             ; 2 kohm base feed
 XQ2A     S1OUT B2    X   GND   npn13G2 Nx=8
 XQ2B     S1OUT B2    X   GND   npn13G2 Nx=8
-XRL1     VCC1  S1OUT GND rppd  w=4u    l=3u               ; 200 ohm across L1, sets the stage gain
+XRL1     VF1   S1OUT GND rppd  w=4u    l=3u               ; 200 ohm across L1, sets the stage gain
+
+* L1 feed
+* The feed drops about 0.24 V in receive and nothing in power-down, so the
+* stack has room for a signal at 2.625 V without a lower hold tap.
+XRF1     VCC1  VF1   GND rppd  w=10u   l=2.9u             ; 75 ohm
+XCF1     VF1   GND   cap_cmim  w=51.6u l=51.6u            ; 4 pF bypass
 Cw_s1    S1OUT GND   10f                                  ; estimated wire load
 
 * ==============================================================================
@@ -54,10 +60,28 @@ Cw_s1    S1OUT GND   10f                                  ; estimated wire load
 XMINV1N  ENX   EN    GND GND   sg13_hv_nmos w=1u  l=0.45u
 XMINV1P  ENX   EN    VCC VCC   sg13_hv_pmos w=2u  l=0.45u
 
-XMDET    IOKB  IREF  GND GND   sg13_hv_nmos w=2u  l=1u          ; on above about 0.7 V on the IREF diode
-XMDETL   IOKB  GND   VCC VCC   sg13_hv_pmos w=0.5u l=8u         ; weak pull-up, a few uA with IREF present
-XMIOKN   IOK   IOKB  GND GND   sg13_hv_nmos w=1u  l=0.45u
-XMIOKP   IOK   IOKB  VCC VCC   sg13_hv_pmos w=2u  l=0.45u
+* reference detect
+* A copy of IREF is compared with a current set by an rppd from VCC, so the
+* stacks are released only once IREF is near its nominal value. A slowly
+* returning reference would otherwise release them while the lower devices
+* are still starved. The extra leg switched by IOK gives the hysteresis.
+XMDR     NDR   NDR   VCC VCC   sg13_hv_pmos w=8u  l=2u          ; threshold leg, about 52 uA
+XRDR     NDR   NDRS  GND rppd  w=1u    l=69.5u            ; 18 kohm
+XMDRS    NDRS  EN    GND GND   sg13_hv_nmos w=4u  l=0.45u       ; no current with EN low
+XMDS     IOKB  NDR   VCC VCC   sg13_hv_pmos w=8u  l=2u
+XMDET    IOKB  IREF  GND GND   sg13_hv_nmos w=20u l=2u ng=4     ; 80 uA at 200 uA, trips near 65 %
+XMDETH   IOKB  IOK1  DETH GND  sg13_hv_nmos w=4u  l=0.45u
+XMDETHC  DETH  IREF  GND GND   sg13_hv_nmos w=3u  l=2u          ; 15 % more pull-down once tripped
+XMDETP   IOKB  EN    VCC VCC   sg13_hv_pmos w=1u  l=0.45u       ; defines IOKB with EN low
+XCDET    IOK1  GND   cap_cmim  w=8.2u  l=8.2u             ; 100 fF, paces the regeneration
+
+* three inverters, so the hysteresis leg switches with a clean edge
+XMIOK1N  IOK1  IOKB  GND GND   sg13_hv_nmos w=1u  l=0.45u
+XMIOK1P  IOK1  IOKB  VCC VCC   sg13_hv_pmos w=2u  l=0.45u
+XMIOK2N  IOK2  IOK1  GND GND   sg13_hv_nmos w=1u  l=0.45u
+XMIOK2P  IOK2  IOK1  VCC VCC   sg13_hv_pmos w=2u  l=0.45u
+XMIOK3N  IOK   IOK2  GND GND   sg13_hv_nmos w=2u  l=0.45u
+XMIOK3P  IOK   IOK2  VCC VCC   sg13_hv_pmos w=4u  l=0.45u
 
 * NAND of EN and IOK gives ENB, high in power-down
 XMNA1    ENB   EN    NAND GND  sg13_hv_nmos w=4u  l=0.45u
@@ -73,6 +97,11 @@ XMINV2P  ENA   ENB   VCC VCC   sg13_hv_pmos w=16u l=0.45u       ; drives the 600
 * main ENA is slowed by the footer gate.
 XMINV3N  ENS   ENB   GND GND   sg13_hv_nmos w=2u  l=0.45u
 XMINV3P  ENS   ENB   VCC VCC   sg13_hv_pmos w=4u  l=0.45u
+
+* The base clamp has a driver of its own, because its gate on ENB slowed
+* the top divider switches against the bottom ones at power-down.
+XMINV4N  ENC   ENS   GND GND   sg13_hv_nmos w=8u  l=0.45u
+XMINV4P  ENC   ENS   VCC VCC   sg13_hv_pmos w=16u l=0.45u
 
 * ==============================================================================
 * Trim DAC, IREF x (0.68 + 0.04 x code) / 2 into the PMOS mirror
@@ -120,8 +149,8 @@ XMP3D    VB3   PDAC  VCC VCC   sg13_hv_pmos w=10u l=1u
 * resistor is N times the RF base feed, so both base drops match.
 XQ1R     VB1   B1R   E1R GND   npn13G2 Nx=2               ; 1/8 of Q1, so Q1's base current is a small share of the leg
 XMFOOTR  E1R   ENA   GND GND   sg13_hv_nmos w=75u l=0.45u ng=8  ; footer replica, 1/8 of the footer
-XRB1R    VB1   B1R   GND rppd  w=1u    l=61u              ; 16 kohm, 8 x RB1
-XCVB1    VB1   GND   cap_cmim  w=51.6u l=51.6u            ; 4 pF, filters mirror noise
+XRB1R    VB1   B1R   GND rppd  w=1u    l=122u             ; 32 kohm, 8 x RB1
+XCVB1    VB1   GND   cap_cmim  w=36.5u l=36.5u            ; 2 pF, filters mirror noise
 XMVB1CL  VB1   ENB   GND GND   sg13_hv_nmos w=10u l=0.45u
 
 XQ3R     VB3   B3R   GND GND   npn13G2 Nx=1               ; 1/10 of Q3
@@ -163,13 +192,13 @@ XMSK2    NS2   ENS   GND GND   sg13_hv_nmos w=4u  l=1u
 * string joins them in power-down. The 4 kohm source keeps the source and
 * sink currents from moving the taps by more than a few tens of mV on wake.
 XMTOP1   TTOP1 ENB   VCC VCC   sg13_hv_pmos w=40u l=1u ng=4
-XRTT1    TTOP1 TAP1  GND rppd  w=1u    l=28.2u            ; 7.44 kohm
-XRTB1    TAP1  TBOT1 GND rppd  w=1u    l=32.4u            ; 8.56 kohm, TAP1 at 0.535 VCC unloaded
+XRTT1    TTOP1 TAP1  GND rppd  w=1u    l=28.8u            ; 7.6 kohm
+XRTB1    TAP1  TBOT1 GND rppd  w=1u    l=31.8u            ; 8.4 kohm, TAP1 at 0.525 VCC unloaded
 XMBOT1   TBOT1 ENS   GND GND   sg13_hv_nmos w=20u l=1u ng=2
 
 XMTOP2   TTOP2 ENB   VCC VCC   sg13_hv_pmos w=40u l=1u ng=4
-XRTT2    TTOP2 TAP2  GND rppd  w=1u    l=27.9u            ; 7.36 kohm
-XRTB2    TAP2  TBOT2 GND rppd  w=1u    l=32.7u            ; 8.64 kohm, TAP2 at 0.540 VCC unloaded
+XRTT2    TTOP2 TAP2  GND rppd  w=1u    l=28.8u            ; 7.6 kohm
+XRTB2    TAP2  TBOT2 GND rppd  w=1u    l=31.8u            ; 8.4 kohm, TAP2 at 0.525 VCC unloaded
 XMBOT2   TBOT2 ENS   GND GND   sg13_hv_nmos w=20u l=1u ng=2
 
 * hold divider, 1.6 Mohm, always on
@@ -179,7 +208,8 @@ XMBOT2   TBOT2 ENS   GND GND   sg13_hv_nmos w=20u l=1u ng=2
 * couples into stage two.
 XRHT     VCC   TAP1  GND rhigh w=0.5u  l=272.9u           ; 816 kohm
 XRHM     TAP1  TAP2  GND rhigh w=0.5u  l=5.35u            ; 16 kohm, TAP1 at 0.49 VCC
-XRHB     TAP2  GND   GND rhigh w=0.5u  l=256.9u           ; 768 kohm, TAP2 at 0.48 VCC
+XRHB     TAP2  E1H   GND rhigh w=0.5u  l=123.1u           ; 368 kohm
+XRHE     E1H   GND   GND rhigh w=0.5u  l=133.8u           ; 400 kohm, E1H at 0.25 VCC
 
 * tap decoupling, split so the taps follow a supply ramp
 XCT1L    TAP1  GND   cap_cmim  w=25.8u l=25.8u            ; 1 pF
@@ -191,4 +221,5 @@ XCT2H    TAP2  VCC   cap_cmim  w=25.8u l=25.8u            ; 1 pF
 XRHX     TAP1  X     GND rppd  w=2u    l=19u              ; 2.5 kohm, no current in power-down
 XRHV2    TAP1  VB2   GND rhigh w=0.5u  l=67u              ; 200 kohm
 XRHV4    TAP2  VB4   GND rhigh w=0.5u  l=67u              ; 200 kohm
+
 .ends core

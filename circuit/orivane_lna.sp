@@ -4,16 +4,16 @@
 
 .subckt orivane_lna RFIN RFOUT EN TRIM0 TRIM1 TRIM2 TRIM3 IREF VCC VCC1 GND
 
-Xcore   RFIN E1 E1B C1 X S1OUT VB3 VB4 TAP2 EN TRIM0 TRIM1 TRIM2 TRIM3 IREF
-+       VCC VCC1 GND  core
+Xcore   RFIN E1 E1B C1 X S1OUT VF1 VB3 VB4 TAP2 EN TRIM0 TRIM1 TRIM2 TRIM3
++       IREF VCC VCC1 GND  core
 
 * spirals outside the drawn core, Q 15 at 28 GHz
 XLE     E1     E1B    ind  l=20p
 XLX     X      C1     ind  l=250p
-XL1     VCC1   S1OUT  ind  l=200p
-XL2     VCC    S2     ind  l=150p
+XL1     VF1    S1OUT  ind  l=200p
+XL2     VF2    S2     ind  l=150p
 
 Xline   S1OUT  S2IN   line
 
-Xstage2 S2IN S2 RFOUT VB3 VB4 TAP2 VCC GND  stage2
+Xstage2 S2IN S2 VF2 RFOUT VB3 VB4 TAP2 VCC GND  stage2
 .ends orivane_lna

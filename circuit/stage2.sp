@@ -2,7 +2,7 @@
 * stage2.sp    plain cascode output stage
 * ------------------------------------------------------------------------------
 
-.subckt stage2 IN S2 OUT VB3 VB4 TAP2 VCC GND
+.subckt stage2 IN S2 VF2 OUT VB3 VB4 TAP2 VCC GND
 
 * input
 XC5      IN    B3    cap_cmim  w=14.1u l=14.1u            ; 300 fF coupling from the line
@@ -25,7 +25,12 @@ XRB4     VB4   B4    GND rsil  w=2u    l=10u              ; 40 ohm of series dam
 XRHM3    TAP2  M3    GND rppd  w=2u    l=19u              ; 2.5 kohm
 
 * load and output
-XRL2     VCC   S2    GND rppd  w=4u    l=2.2u             ; 150 ohm across L2
+XRL2     VF2   S2    GND rppd  w=4u    l=2.2u             ; 150 ohm across L2
+
+* L2 feed, 0.24 V drop in receive only
+XRF2     VCC   VF2   GND rppd  w=8u    l=3.7u             ; 120 ohm
+XCF2     VF2   GND   cap_cmim  w=51.6u l=51.6u            ; 4 pF bypass
 XCOUT    S2    OUT   cap_cmim  w=11.5u l=11.5u            ; 200 fF DC block
+XROUT    OUT   GND   GND rppd  w=1u    l=3.8u             ; 1 kohm, keeps |S22| below 1 at low frequency so mu clears 1
 Cw_s2    S2    GND   8f                                   ; estimated wire load
 .ends stage2
