@@ -6,7 +6,7 @@ CONFIG  := signoff/orivane.toml
 BENCHES := sp noise power powerdown headroom wake startup trim
 CORNER  ?= tt
 
-.PHONY: all sim test measure-test signoff crossings sequencing lock clean
+.PHONY: all sim test measure-test signoff crossings sequencing transmit lock clean
 
 all: sim
 
@@ -30,6 +30,10 @@ crossings:
 
 sequencing:
 	tclsh scripts/crossings.tcl sequencing
+
+# about an hour on three cores; doc/transmit.rst
+transmit:
+	tclsh scripts/crossings.tcl transmit
 
 lock:
 	signoff lock

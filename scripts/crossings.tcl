@@ -62,7 +62,7 @@ proc fail {message} {
 }
 
 proc usage {} {
-    fail "usage: tclsh scripts/crossings.tcl crossings|sequencing ?--collect?"
+    fail "usage: tclsh scripts/crossings.tcl crossings|sequencing|transmit ?--collect?"
 }
 
 proc log_path {tag} {
@@ -71,11 +71,14 @@ proc log_path {tag} {
 
 # One signoff sim, its printout kept under build/crossings. A failed run is
 # kept too, so that its table cells say so.
-proc simulate {tag benches corners {at ""}} {
+proc simulate {tag benches corners {at ""} {config ""}} {
+    if {$config eq ""} {
+        set config $::config
+    }
     set command [list signoff sim -j $::cores --out [file join build crossings $tag] \
-        $::config {*}$benches --corner [join $corners ,]]
-    if {$at ne ""} {
-        lappend command --at $at
+        $config {*}$benches --corner [join $corners ,]]
+    foreach item $at {
+        lappend command --at $item
     }
     puts "crossings: $tag: [join $command]"
     file mkdir [file join $::root build crossings]
@@ -83,6 +86,16 @@ proc simulate {tag benches corners {at ""}} {
     if {$status} {
         puts "crossings: $tag: signoff sim exited non-zero, see [log_path $tag]"
     }
+}
+
+proc read_log {tag} {
+    set path [log_path $tag]
+    if {[catch {open $path r} channel]} {
+        fail "cannot read $path: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 # "bench corner ?at?: name=value, ..." lines into bench,corner -> figures
@@ -259,6 +272,7 @@ proc crossings {rerun} {
         simulate transistor {sp noise wake trim} $::transistor_corners
         simulate powerdown {powerdown} $::transistor_corners temp=125
         simulate spiral {sp noise} $::spiral_corners
+        simulate detector {detector} $::sequence_corners {vdd=2.375,2.625 temp=-40,125}
     }
     set results [dict merge [collect transistor] [collect powerdown] [collect spiral]]
     set ::misses {}
@@ -289,6 +303,20 @@ proc crossings {rerun} {
             [cell $results sp,$corner mu_min]]
     }
     set spiral_table [simple_table {Corner "S21 (dB)" "S11 (dB)" "NF (dB)" "K" "mu"} $rows]
+
+    set rows {}
+    foreach line [split [read_log detector] \n] {
+        if {[regexp {^detector (\w+) temp=(\S+) vdd=(\S+): .*trip_pct=([-\d.e+]+), release_pct=([-\d.e+]+)} $line -> corner temp vdd trip release]} {
+            lappend rows [list $corner $temp $vdd [format %.1f $trip] [format %.1f $release]]
+        } elseif {[regexp {^detector (\w+) (\S+ \S+): (.*)$} $line -> corner at what]} {
+            lappend ::misses "detector at $corner $at: $what"
+            lappend rows [list $corner $at "" failed failed]
+        }
+    }
+    if {![llength $rows]} {
+        fail "no detector figures in [log_path detector]"
+    }
+    set detector_table [simple_table {Corner "Temp (C)" "VCC (V)" "Trip (% of 200 uA)" "Release (% of 200 uA)"} $rows]
 
     set corner_table [simple_table \
         {Corner Process "VCC (V)" "Temp (C)" Res Cap HBT "Spiral Q" "L factor"} \
@@ -327,7 +355,15 @@ proc crossings {rerun} {
         "The sp and noise benches ran with every spiral at the Q and inductance of\n" \
         "the crossing, with the results below and the same columns as above.\n\n" \
         $spiral_table \
-        "4. Misses\n" \
+        "4. Reference detector\n" \
+        "=====================\n\n" \
+        "The detector bench ramps IREF from zero to 240 uA in 1 us with EN high\n" \
+        "and back down in 1 us. The IREF levels at which the stacks are released\n" \
+        "and put back into power-down are given below as shares of the nominal\n" \
+        "200 uA, at fast_hot and slow_cold with both ends of temperature and\n" \
+        "supply.\n\n" \
+        $detector_table \
+        "5. Misses\n" \
         "=========\n\n" \
         [miss_list]]
 }
@@ -419,6 +455,98 @@ proc sequencing {rerun} {
 }
 
 # ==============================================================================
+# Transmit slot
+# ==============================================================================
+
+# tag -> bench, corner, settings and words; the headroom runs use the
+# sign-off configuration, so they are the vce row's own deck
+set transmit_runs {
+    burst_fast       headroom    fast_hot   {vdd=2.625 temp=125 burst=2u}   "2 us burst, antenna drive"
+    burst_slow_cold  headroom    slow_cold  {vdd=2.375 temp=-40 burst=2u}   "2 us burst, antenna drive"
+    burst_slow_hot   headroom    slow_cold  {vdd=2.375 temp=125 burst=2u}   "2 us burst, antenna drive"
+    step_loose       headroom    fast_hot   {vdd=2.625 temp=125 burst=200n} "200 ns burst, reltol 1e-4"
+    step_tight       headroom    fast_hot   {vdd=2.625 temp=125 burst=200n tight=1} "200 ns burst, reltol 1e-5"
+    pa_drive         transmit_pa fast_hot   {burst=500n}                    "500 ns burst, PA winding drive"
+}
+
+proc transmit_cell {results key name format} {
+    if {![dict exists $results $key $name]} {
+        return "-"
+    }
+    return [format $format [dict get $results $key $name]]
+}
+
+proc transmit {rerun} {
+    # The runs are long and of one ngspice each, so they start together.
+    if {$rerun} {
+        stamp transmit
+        set pids {}
+        foreach {tag bench corner at about} $::transmit_runs {
+            set config [expr {$bench eq "headroom" ? "signoff/orivane.toml" : $::config}]
+            set command [list signoff sim --out [file join build crossings transmit_$tag] \
+                $config $bench --corner $corner]
+            foreach item $at {
+                lappend command --at $item
+            }
+            puts "transmit: $tag: [join $command]"
+            lappend pids [exec {*}$command >& [log_path transmit_$tag] &]
+        }
+        while {[llength [lmap pid $pids {expr {[file exists /proc/$pid] ? $pid : [continue]}}]]} {
+            after 10000
+        }
+    }
+    set ::misses {}
+    set rows {}
+    foreach {tag bench corner at about} $::transmit_runs {
+        set results [collect transmit_$tag]
+        set key $bench,$corner
+        if {![dict exists $results $key]} {
+            lappend ::misses "$about at $corner: the run failed (see [log_path transmit_$tag])"
+            lappend rows [list $about $corner [join $at " "] failed - - - - - -]
+            continue
+        }
+        lappend rows [list $about $corner [join $at " "] \
+            [cell $results $key vce_max_v] \
+            [transmit_cell $results $key q1_vbe_min_v %.3f] \
+            [transmit_cell $results $key x_drift_mv_per_us %.1f] \
+            [transmit_cell $results $key m3_drift_mv_per_us %.1f] \
+            [transmit_cell $results $key tap1_drift_mv_per_us %.1f] \
+            [transmit_cell $results $key antenna_dbm %.2f] \
+            [transmit_cell $results $key lna_winding_dbm %.2f]]
+        if {[dict exists $results $key q1_vbe_min_v] && [dict get $results $key q1_vbe_min_v] < -1.6} {
+            lappend ::misses "$about at $corner: Q1 reverse VBE [format %.3f [dict get $results $key q1_vbe_min_v]] V, beyond the kit's 1.6 V"
+        }
+    }
+    set table [simple_table {Run Corner Settings "VCE (V)" "Q1 VBE (V)" "X (mV/us)" "M3 (mV/us)" "TAP1 (mV/us)" "Antenna (dBm)" "LNA winding (dBm)"} $rows]
+
+    write_doc doc/transmit.rst [string cat \
+        "=========================\n" \
+        "Orivane transmit slot runs\n" \
+        "=========================\n\n" \
+        [string map {"crossings.tcl with ``make crossings``" "crossings.tcl with ``make transmit``" "on benches/crossings.toml" "on signoff/orivane.toml (headroom) and\nbenches/crossings.toml (transmit_pa)"} [provenance transmit]] "\n" \
+        "1. Runs\n" \
+        "=======\n\n" \
+        "The headroom bench is the vce row's own deck, run with its burst\n" \
+        "lengthened to 2 us at the corners where the transmit swing is largest\n" \
+        "and where the base clamp is weakest (slow MOS at 125 C and 2.375 V). It\n" \
+        "starts the burst from the settled power-down state and raises EN as the\n" \
+        "burst ends. Two 200 ns runs at fast_hot differ only in reltol, so the\n" \
+        "drift they print shows whether it is converged. The PA-drive run feeds\n" \
+        "the PA winding through 50 ohm with the antenna port in 50 ohm, and\n" \
+        "gives the power delivered to the antenna and the power the LNA winding\n" \
+        "absorbs, which the transmitter sees as loss.\n\n" \
+        "2. Results\n" \
+        "==========\n\n" \
+        "The highest VCE of any npn13G2 over the whole run, Q1's most negative\n" \
+        "base-emitter voltage, and the drift of the held nodes over the last\n" \
+        "20 ns of the burst are given below. A VCE above 1.5 V is marked (miss).\n\n" \
+        $table \
+        "3. Misses\n" \
+        "=========\n\n" \
+        [miss_list]]
+}
+
+# ==============================================================================
 # Main
 # ==============================================================================
 
@@ -434,5 +562,6 @@ set rerun [expr {$option ne "--collect"}]
 switch -- $which {
     crossings  { crossings $rerun }
     sequencing { sequencing $rerun }
+    transmit   { transmit $rerun }
     default    { usage }
 }
