@@ -1,0 +1,599 @@
+# ------------------------------------------------------------------------------
+# core.py    KLayout script drawing the Orivane stage-one core
+# ------------------------------------------------------------------------------
+
+import json
+import os
+import sys
+
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+OUTPUT = os.path.join(ROOT, "build/gds/core.gds")
+
+# The stand-alone klayout module does not load the kit's libraries itself.
+if pya.Library.library_by_name("SG13_dev") is None:
+    for folder in ("python", "python/pycell4klayout-api/source/python"):
+        sys.path.insert(0, os.path.join(KIT, folder))
+    import sg13g2_pycell_lib  # noqa: F401
+
+with open(os.path.join(KIT, "python/sg13g2_pycell_lib/sg13g2_tech.json")) as stream:
+    RULE = json.load(stream)["techParams"]
+
+# ==============================================================================
+# Layers
+# ==============================================================================
+
+LAYER = {
+    "Activ":    (1, 0),   "GatPoly":  (5, 0),   "Cont":     (6, 0),
+    "nSD":      (7, 0),   "Metal1":   (8, 0),   "Metal2":   (10, 0),
+    "pSD":      (14, 0),  "Via1":     (19, 0),  "Via2":     (29, 0),
+    "Metal3":   (30, 0),  "NWell":    (31, 0),  "ThickGateOx": (44, 0),
+    "Via3":     (49, 0),  "Metal4":   (50, 0),  "Via4":     (66, 0),
+    "Metal5":   (67, 0),  "EXTBlock": (111, 0), "TopVia1":  (125, 0),
+    "TopMetal1": (126, 0), "PolyRes": (128, 0),
+}
+LABEL_PURPOSE = 25
+
+# ==============================================================================
+# Rule values
+# ==============================================================================
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 4)
+
+VIA_CUT = {"Metal1": RULE["V1_a"], "Metal2": RULE["Vn_a"], "Metal3": RULE["Vn_a"], "Metal4": RULE["Vn_a"]}
+ENDCAP = max(RULE["V1_c1"], RULE["Vn_c1"])
+METAL_SPACE = max(RULE["M1_b"], RULE["Mn_b"])
+WIDE_SPACE = RULE["Mn_f"]
+LINE_SPACE = 0.24
+
+# Every via sits in a pad that is a plain endcap on all four sides, so no
+# corner case of the enclosure rules arises.
+PAD = snap(max(VIA_CUT.values()) + 2 * ENDCAP + 0.01)
+PAD_LONG = snap(max(RULE["Mn_d"], RULE["M1_d"]) / PAD + 0.02)
+WIRE = PAD
+PITCH = snap(2 * PAD)
+TRACK = 0.4
+TRACK_PITCH = 1.0
+
+CONTACT = RULE["Cnt_a"]
+POLY_ENCLOSURE = RULE["Cnt_d"]
+CONTACT_TO_ACTIV = RULE["Cnt_e"]
+POLY_ENDCAP = RULE["Gat_c"]
+
+TOP_VIA = RULE["TV1_a"]
+TOP_WIDTH = RULE["TM1_a"]
+TOP_VIA_M5 = RULE["TV1_c"]
+MIM_BORDER = 0.6
+
+ORDER = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+CUT = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+LIBRARY = "SG13_dev"
+
+
+def index(name, purpose=None):
+    number, datatype = LAYER[name]
+    return layout.layer(number, datatype if purpose is None else purpose)
+
+
+def box(cell, name, x1, y1, x2, y2):
+    cell.shapes(index(name)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(cell, name, x, y, width, height=None):
+    height = width if height is None else height
+    box(cell, name, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def via(cell, lower, x, y, across=False):
+    """One cut between a metal and the next, with pads on both, long in y or across."""
+    upper = ORDER[ORDER.index(lower) + 1]
+    width, height = (PAD_LONG, PAD) if across else (PAD, PAD_LONG)
+    square(cell, CUT[lower], x, y, VIA_CUT[lower])
+    square(cell, lower, x, y, width, height)
+    square(cell, upper, x, y, width, height)
+
+
+def stack(cell, x, y, lower, upper):
+    for metal in ORDER[ORDER.index(lower):ORDER.index(upper)]:
+        via(cell, metal, x, y, across=True)
+
+
+def pcell(name, **parameters):
+    values = {key: (value if isinstance(value, int) else str(value)) for key, value in parameters.items()}
+    made = layout.create_cell(name, LIBRARY, values)
+    if made is None:
+        sys.exit(f"error: core.py: {LIBRARY} has no PCell {name}")
+    return made
+
+
+def shapes_of(cell, name, purpose=None):
+    found = []
+    shapes = cell.begin_shapes_rec(index(name, purpose))
+    while not shapes.at_end():
+        if not shapes.shape().is_text():
+            found.append(shapes.shape().dbbox().transformed(shapes.dtrans()))
+        shapes.next()
+    return found
+
+# ==============================================================================
+# Devices with their access metal
+# ==============================================================================
+
+# Each builder returns a cell and its terminals as {name: (x, y)}, a point on
+# Metal2 (Metal4 for a capacitor) where the net's stub starts.
+built = {}
+
+
+def wrap(key, body):
+    if key not in built:
+        built[key] = body()
+    return built[key]
+
+
+def mos(kind, w, l, ng=1):
+    """hv MOS with a contacted gate bar on top, drain strap above it, source strap below."""
+    def body():
+        device = pcell(kind, w=w, l=l, ng=ng)
+        cell = layout.create_cell(f"{kind}_{w}_{l}_{ng}".replace(".", "p"))
+        cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
+        stripes = sorted(shapes_of(device, "Metal1"), key=lambda b: b.left)
+        gates = sorted(shapes_of(device, "GatPoly"), key=lambda b: b.left)
+        finger = stripes[0].top
+
+        # gate bar
+        bar_bottom = snap(finger + CONTACT_TO_ACTIV - POLY_ENCLOSURE + 0.04)
+        contact_y = snap(finger + CONTACT_TO_ACTIV + 0.11 + CONTACT / 2)
+        box(cell, "GatPoly", gates[0].left, bar_bottom, gates[-1].right, contact_y + CONTACT / 2 + POLY_ENCLOSURE)
+        for gate in gates:
+            square(cell, "Cont", gate.center().x, contact_y, CONTACT)
+        gate_x = snap(stripes[0].left - 1.0)
+        box(cell, "Metal1", gate_x - PAD / 2, contact_y - CONTACT / 2 - ENDCAP,
+            gates[-1].right, contact_y + CONTACT / 2 + ENDCAP)
+        via(cell, "Metal1", gate_x, contact_y)
+
+        # drain and source straps
+        drain_y = snap(contact_y + 0.75)
+        source_y = -0.75
+        ends = {}
+        for role, picked, y_link, y_strap in (("d", stripes[1::2], finger - PAD_LONG / 2, drain_y),
+                                             ("s", stripes[0::2], PAD_LONG / 2, source_y)):
+            xs = [snap(stripe.center().x) for stripe in picked]
+            for x in xs:
+                via(cell, "Metal1", x, y_link)
+                box(cell, "Metal2", x - WIRE / 2, y_link, x + WIRE / 2, y_strap)
+            box(cell, "Metal2", xs[0] - PAD / 2, y_strap - PAD / 2, xs[-1] + PAD / 2, y_strap + PAD / 2)
+            ends[role] = (xs[0], y_strap)
+        ends["g"] = (gate_x, contact_y)
+        return cell, ends
+    return wrap(("mos", kind, w, l, ng), body)
+
+
+def npn(nx):
+    def body():
+        device = pcell("npn13G2", Nx=nx)
+        cell = layout.create_cell(f"npn13G2_{nx}")
+        cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
+        bars = sorted(shapes_of(device, "Metal1", 2), key=lambda b: b.bottom)
+        base, collector = bars[0], bars[-1]
+        emitters = sorted(shapes_of(device, "Metal2"), key=lambda b: b.left)[0]
+        for bar in (base, collector):
+            y = snap(bar.center().y)
+            box(cell, "Metal2", bar.left, y - 0.11, bar.right, y + 0.11)
+            for k in range(nx):
+                square(cell, "Via1", k * 1.85, y, VIA_CUT["Metal1"])
+        clear = emitters.top + METAL_SPACE + PAD / 2 + 0.05
+        ends = {"c": (snap(collector.left + 0.1), snap(max(collector.center().y, clear))),
+                "b": (snap(base.right - 0.1), snap(min(base.center().y, -clear))),
+                "e": (snap(emitters.center().x), 0.0)}
+        return cell, ends
+    return wrap(("npn", nx), body)
+
+
+def resistor(kind, w, l, segments=1):
+    """Poly resistor standing upright, terminals a at the bottom and b at the far end."""
+    def body():
+        parameters = {"w": w, "l": l}
+        if kind != "rsil":
+            parameters.update(b=0, NumberOfSegments=segments)
+        device = pcell(kind, **parameters)
+        cell = layout.create_cell(f"{kind}_{w}_{l}_{segments}".replace(".", "p"))
+        cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
+        # The PCell draws EXTBlock, and nSD on rhigh, which Magic's own
+        # generator would leave out; check that they are there.
+        needed = ["EXTBlock"] + (["nSD"] if kind == "rhigh" else [])
+        for name in needed:
+            cover = pya.Region([b.to_itype(layout.dbu) for b in shapes_of(device, name)])
+            body = pya.Region([b.to_itype(layout.dbu) for b in shapes_of(device, "PolyRes")])
+            if not (body - cover).is_empty():
+                sys.exit(f"error: core.py: {kind} {w} {l} has no {name} over its body")
+        pins = shapes_of(device, "Metal1", 2)
+        bars = shapes_of(device, "Metal1")
+        free = [pin for pin in pins if not any(bar.contains(pin.center()) and bar.width() > pin.width() + 0.1 for bar in bars)]
+        free.sort(key=lambda b: (b.left, b.bottom))
+        ends = {}
+        for role, pin in zip(("a", "b"), (free[0], free[-1])):
+            x, y = snap(pin.center().x), snap(pin.center().y)
+            square(cell, "Via1", x, y, VIA_CUT["Metal1"])
+            square(cell, "Metal2", x, y, PAD, PAD_LONG)
+            ends[role] = (x, y)
+
+        # A far end on the same column as the near one steps aside on Metal2,
+        # so the two stubs never share a column.
+        if ends["a"][0] == ends["b"][0]:
+            x, y = ends["b"]
+            aside = snap(x + float(w.rstrip("u")) / 2 + 0.8)
+            box(cell, "Metal2", x - PAD / 2, y - PAD / 2, aside + PAD / 2, y + PAD / 2)
+            ends["b"] = (aside, y)
+        return cell, ends
+    return wrap(("res", kind, w, l, segments), body)
+
+
+def cap(w, l):
+    """MIM capacitor; the bottom plate is reached on Metal5, the top through a TopMetal1 tab."""
+    def body():
+        device = pcell("cmim", w=w, l=l)
+        cell = layout.create_cell(f"cmim_{w}_{l}".replace(".", "p"))
+        cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
+        width, length = float(w.rstrip("u")), float(l.rstrip("u"))
+
+        # bottom plate from its upper border
+        xb, yb = snap(width * 0.25), snap(length + MIM_BORDER / 2)
+        square(cell, "Via4", xb, yb, VIA_CUT["Metal4"])
+        square(cell, "Metal4", xb, yb, PAD, PAD_LONG)
+
+        # top plate tab, up past the plate's border
+        xt = snap(width * 0.75)
+        landing = snap(TOP_VIA + 2 * TOP_VIA_M5 + 0.1)
+        yt = snap(length + MIM_BORDER + WIDE_SPACE + landing / 2 + 0.1)
+        box(cell, "TopMetal1", xt - TOP_WIDTH / 2, length - 2.0, xt + TOP_WIDTH / 2, yt + TOP_WIDTH / 2)
+        square(cell, "TopVia1", xt, yt, TOP_VIA)
+        square(cell, "Metal5", xt, yt, landing)
+        via(cell, "Metal4", xt, yt)
+        return cell, {"bot": (xb, yb), "top": (xt, yt)}
+    return wrap(("cap", w, l), body)
+
+
+def tap(kind):
+    def body():
+        device = pcell(kind, w="1u", l="1u")
+        cell = layout.create_cell(kind + "_unit")
+        cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
+        square(cell, "Via1", 0.5, 0.5, VIA_CUT["Metal1"])
+        square(cell, "Metal2", 0.5, 0.5, PAD, PAD_LONG)
+        return cell, {"t": (0.5, 0.5)}
+    return wrap(("tap", kind), body)
+
+
+NMOS, PMOS = "nmosHV", "pmosHV"
+
+# ==============================================================================
+# Netlist as drawn
+# ==============================================================================
+
+# name: (builder, {terminal: net}). Dummies carry a D prefix and have every
+# terminal on one net, so LVS drops them.
+DEVICE = {
+    # input and Q1
+    "XC1":      (lambda: cap("14.1u", "14.1u"),          {"top": "RFIN", "bot": "B1"}),
+    "XRB1":     (lambda: resistor("rppd", "1u", "7.6u"), {"a": "B1", "b": "VB1"}),
+    "XMCLAMP":  (lambda: mos(NMOS, "40u", "0.45u", 8),   {"d": "B1", "g": "ENB", "s": "GND"}),
+    "XQ1A":     (lambda: npn(8),                         {"c": "C1", "b": "B1", "e": "E1"}),
+    "XQ1B":     (lambda: npn(8),                         {"c": "C1", "b": "B1", "e": "E1"}),
+    "XQ1R":     (lambda: npn(2),                         {"c": "VB1", "b": "B1R", "e": "E1R"}),
+    "XRB1R":    (lambda: resistor("rppd", "1u", "61u"),  {"a": "B1R", "b": "VB1"}),
+
+    # footer
+    "XMFOOT":   (lambda: mos(NMOS, "600u", "0.45u", 60), {"d": "E1B", "g": "ENA", "s": "GND"}),
+    "XMFOOTR":  (lambda: mos(NMOS, "75u", "0.45u", 8),   {"d": "E1R", "g": "ENA", "s": "GND"}),
+    "XCE1":     (lambda: cap("18.3u", "18.3u"),          {"top": "E1B", "bot": "GND"}),
+    "XMEX":     (lambda: mos(NMOS, "4u", "0.45u"),       {"d": "E1B", "g": "ENB", "s": "X"}),
+
+    # collector load, reuse coupling and Q2
+    "XRLX":     (lambda: resistor("rsil", "4u", "30u"),  {"a": "C1", "b": "X"}),
+    "XC3":      (lambda: cap("14.1u", "14.1u"),          {"top": "C1", "bot": "B2"}),
+    "XC4L":     (lambda: cap("51.6u", "51.6u"),          {"top": "X", "bot": "GND"}),
+    "XC4H":     (lambda: cap("51.6u", "51.6u"),          {"top": "X", "bot": "VCC"}),
+    "XRB2":     (lambda: resistor("rppd", "1u", "7.6u"), {"a": "B2", "b": "VB2"}),
+    "XQ2A":     (lambda: npn(8),                         {"c": "S1OUT", "b": "B2", "e": "X"}),
+    "XQ2B":     (lambda: npn(8),                         {"c": "S1OUT", "b": "B2", "e": "X"}),
+    "XRL1":     (lambda: resistor("rppd", "4u", "3u"),   {"a": "S1OUT", "b": "VCC1"}),
+
+    # EN buffer and reference detect
+    "XMINV1N":  (lambda: mos(NMOS, "1u", "0.45u"),       {"d": "ENX", "g": "EN", "s": "GND"}),
+    "XMINV1P":  (lambda: mos(PMOS, "2u", "0.45u"),       {"d": "ENX", "g": "EN", "s": "VCC"}),
+    "XMDET":    (lambda: mos(NMOS, "2u", "1u"),          {"d": "IOKB", "g": "IREF", "s": "GND"}),
+    "XMDETL":   (lambda: mos(PMOS, "0.5u", "8u"),        {"d": "IOKB", "g": "GND", "s": "VCC"}),
+    "XMIOKN":   (lambda: mos(NMOS, "1u", "0.45u"),       {"d": "IOK", "g": "IOKB", "s": "GND"}),
+    "XMIOKP":   (lambda: mos(PMOS, "2u", "0.45u"),       {"d": "IOK", "g": "IOKB", "s": "VCC"}),
+    "XMNA1":    (lambda: mos(NMOS, "4u", "0.45u"),       {"d": "ENB", "g": "EN", "s": "NAND"}),
+    "XMNA2":    (lambda: mos(NMOS, "4u", "0.45u"),       {"d": "NAND", "g": "IOK", "s": "GND"}),
+    "XMNA3":    (lambda: mos(PMOS, "4u", "0.45u"),       {"d": "ENB", "g": "EN", "s": "VCC"}),
+    "XMNA4":    (lambda: mos(PMOS, "4u", "0.45u"),       {"d": "ENB", "g": "IOK", "s": "VCC"}),
+    "XMINV2N":  (lambda: mos(NMOS, "8u", "0.45u"),       {"d": "ENA", "g": "ENB", "s": "GND"}),
+    "XMINV2P":  (lambda: mos(PMOS, "16u", "0.45u", 2),   {"d": "ENA", "g": "ENB", "s": "VCC"}),
+    "XMINV3N":  (lambda: mos(NMOS, "2u", "0.45u"),       {"d": "ENS", "g": "ENB", "s": "GND"}),
+    "XMINV3P":  (lambda: mos(PMOS, "4u", "0.45u"),       {"d": "ENS", "g": "ENB", "s": "VCC"}),
+
+    # trim DAC, split in halves about its centre
+    "XMREF.1":  (lambda: mos(NMOS, "25u", "2u", 5),      {"d": "IREF", "g": "IREF", "s": "GND"}),
+    "XMREF.2":  (lambda: mos(NMOS, "25u", "2u", 5),      {"d": "IREF", "g": "IREF", "s": "GND"}),
+    "XMFIX.1":  (lambda: mos(NMOS, "8.5u", "2u"),        {"d": "PDAC", "g": "IREF", "s": "GND"}),
+    "XMFIX.2":  (lambda: mos(NMOS, "8.5u", "2u"),        {"d": "PDAC", "g": "IREF", "s": "GND"}),
+    "XMB3.1":   (lambda: mos(NMOS, "4u", "2u"),          {"d": "D3", "g": "IREF", "s": "GND"}),
+    "XMB3.2":   (lambda: mos(NMOS, "4u", "2u"),          {"d": "D3", "g": "IREF", "s": "GND"}),
+    "XMB2":     (lambda: mos(NMOS, "4u", "2u"),          {"d": "D2", "g": "IREF", "s": "GND"}),
+    "XMB1":     (lambda: mos(NMOS, "2u", "2u"),          {"d": "D1", "g": "IREF", "s": "GND"}),
+    "XMB0":     (lambda: mos(NMOS, "1u", "2u"),          {"d": "D0", "g": "IREF", "s": "GND"}),
+    "DMDAC.1":  (lambda: mos(NMOS, "4u", "2u"),          {"d": "GND", "g": "GND", "s": "GND"}),
+    "DMDAC.2":  (lambda: mos(NMOS, "4u", "2u"),          {"d": "GND", "g": "GND", "s": "GND"}),
+    "XMIREFCL": (lambda: mos(NMOS, "10u", "0.45u"),      {"d": "IREF", "g": "ENX", "s": "GND"}),
+    "XMS0":     (lambda: mos(NMOS, "4u", "0.45u"),       {"d": "PDAC", "g": "TRIM0", "s": "D0"}),
+    "XMS1":     (lambda: mos(NMOS, "4u", "0.45u"),       {"d": "PDAC", "g": "TRIM1", "s": "D1"}),
+    "XMS2":     (lambda: mos(NMOS, "4u", "0.45u"),       {"d": "PDAC", "g": "TRIM2", "s": "D2"}),
+    "XMS3":     (lambda: mos(NMOS, "4u", "0.45u"),       {"d": "PDAC", "g": "TRIM3", "s": "D3"}),
+
+    # PMOS mirror, unit 10u/1u
+    "XMP0.1":   (lambda: mos(PMOS, "10u", "1u"),         {"d": "PDAC", "g": "PDAC", "s": "VCC"}),
+    "XMP0.2":   (lambda: mos(PMOS, "10u", "1u"),         {"d": "PDAC", "g": "PDAC", "s": "VCC"}),
+    "DMP.1":    (lambda: mos(PMOS, "10u", "1u"),         {"d": "VCC", "g": "VCC", "s": "VCC"}),
+    "DMP.2":    (lambda: mos(PMOS, "10u", "1u"),         {"d": "VCC", "g": "VCC", "s": "VCC"}),
+    "XMPOFF":   (lambda: mos(PMOS, "4u", "0.45u"),       {"d": "PDAC", "g": "ENA", "s": "VCC"}),
+    **{f"XMP1{u}": (lambda: mos(PMOS, "10u", "1u"),     {"d": "VB1", "g": "PDAC", "s": "VCC"}) for u in "ABCDEFGH"},
+    **{f"XMP3{u}": (lambda: mos(PMOS, "10u", "1u"),     {"d": "VB3", "g": "PDAC", "s": "VCC"}) for u in "ABCD"},
+
+    # lower-base references
+    "XCVB1":    (lambda: cap("51.6u", "51.6u"),          {"top": "VB1", "bot": "GND"}),
+    "XMVB1CL":  (lambda: mos(NMOS, "10u", "0.45u"),      {"d": "VB1", "g": "ENB", "s": "GND"}),
+    "XQ3R":     (lambda: npn(1),                         {"c": "VB3", "b": "B3R", "e": "GND"}),
+    "XRB3R":    (lambda: resistor("rppd", "1u", "76u"),  {"a": "B3R", "b": "VB3"}),
+    "XCVB3":    (lambda: cap("36.5u", "36.5u"),          {"top": "VB3", "bot": "GND"}),
+    "XMVB3CL":  (lambda: mos(NMOS, "10u", "0.45u"),      {"d": "VB3", "g": "ENB", "s": "GND"}),
+
+    # upper-base generators
+    "XMUP2":    (lambda: mos(PMOS, "20u", "1u", 2),      {"d": "NUP2", "g": "ENB", "s": "VCC"}),
+    "XRUP2":    (lambda: resistor("rppd", "1u", "38u"),  {"a": "VB2", "b": "NUP2"}),
+    "XQD2":     (lambda: npn(1),                         {"c": "VB2", "b": "VB2", "e": "TAP1"}),
+    "XCVB2L":   (lambda: cap("12.9u", "12.9u"),          {"top": "VB2", "bot": "GND"}),
+    "XCVB2H":   (lambda: cap("12.9u", "12.9u"),          {"top": "VB2", "bot": "VCC"}),
+    "XQS1":     (lambda: npn(1),                         {"c": "TAP1", "b": "TAP1", "e": "NE1"}),
+    "XRS1":     (lambda: resistor("rppd", "1u", "38u"),  {"a": "NS1", "b": "NE1"}),
+    "XMSK1":    (lambda: mos(NMOS, "4u", "1u"),          {"d": "NS1", "g": "ENS", "s": "GND"}),
+    "XMUP4":    (lambda: mos(PMOS, "20u", "1u", 2),      {"d": "NUP4", "g": "ENB", "s": "VCC"}),
+    "XRUP4":    (lambda: resistor("rppd", "1u", "38u"),  {"a": "VB4", "b": "NUP4"}),
+    "XQD4":     (lambda: npn(1),                         {"c": "VB4", "b": "VB4", "e": "TAP2"}),
+    "XQS2":     (lambda: npn(1),                         {"c": "TAP2", "b": "TAP2", "e": "NE2"}),
+    "XRS2":     (lambda: resistor("rppd", "1u", "38u"),  {"a": "NS2", "b": "NE2"}),
+    "XMSK2":    (lambda: mos(NMOS, "4u", "1u"),          {"d": "NS2", "g": "ENS", "s": "GND"}),
+
+    # receive tap dividers
+    "XMTOP1":   (lambda: mos(PMOS, "40u", "1u", 4),      {"d": "TTOP1", "g": "ENB", "s": "VCC"}),
+    "XRTT1":    (lambda: resistor("rppd", "1u", "28.2u"), {"a": "TAP1", "b": "TTOP1"}),
+    "XRTB1":    (lambda: resistor("rppd", "1u", "32.4u"), {"a": "TBOT1", "b": "TAP1"}),
+    "XMBOT1":   (lambda: mos(NMOS, "20u", "1u", 2),      {"d": "TBOT1", "g": "ENS", "s": "GND"}),
+    "XMTOP2":   (lambda: mos(PMOS, "40u", "1u", 4),      {"d": "TTOP2", "g": "ENB", "s": "VCC"}),
+    "XRTT2":    (lambda: resistor("rppd", "1u", "27.9u"), {"a": "TAP2", "b": "TTOP2"}),
+    "XRTB2":    (lambda: resistor("rppd", "1u", "32.7u"), {"a": "TBOT2", "b": "TAP2"}),
+    "XMBOT2":   (lambda: mos(NMOS, "20u", "1u", 2),      {"d": "TBOT2", "g": "ENS", "s": "GND"}),
+
+    # hold divider, rhigh legs folded into series segments
+    "XRHT":     (lambda: resistor("rhigh", "0.5u", "27.29u", 10), {"a": "VCC", "b": "TAP1"}),
+    "XRHM":     (lambda: resistor("rhigh", "0.5u", "5.35u"),      {"a": "TAP2", "b": "TAP1"}),
+    "XRHB":     (lambda: resistor("rhigh", "0.5u", "25.69u", 10), {"a": "GND", "b": "TAP2"}),
+    "XCT1L":    (lambda: cap("25.8u", "25.8u"),          {"top": "TAP1", "bot": "GND"}),
+    "XCT1H":    (lambda: cap("25.8u", "25.8u"),          {"top": "TAP1", "bot": "VCC"}),
+    "XCT2L":    (lambda: cap("25.8u", "25.8u"),          {"top": "TAP2", "bot": "GND"}),
+    "XCT2H":    (lambda: cap("25.8u", "25.8u"),          {"top": "TAP2", "bot": "VCC"}),
+    "XRHX":     (lambda: resistor("rppd", "2u", "19u"),  {"a": "X", "b": "TAP1"}),
+    "XRHV2":    (lambda: resistor("rhigh", "0.5u", "33.5u", 2), {"a": "TAP1", "b": "VB2"}),
+    "XRHV4":    (lambda: resistor("rhigh", "0.5u", "33.5u", 2), {"a": "TAP2", "b": "VB4"}),
+}
+
+# ==============================================================================
+# Floorplan
+# ==============================================================================
+
+# Rows run left to right with a gap between neighbours; "+N" widens the next
+# gap by N um. Rows above the channel hang their stubs down into it, rows
+# below reach up. Taps are placed by name: PT (substrate) and NT (NWell).
+GAP = 1.6
+ROWS = [
+    # above the channel, NMOS first, then the bias HBTs and resistors
+    ("above", 0.0, [
+        "PT", "DMDAC.1", "XMREF.1", "PT", "XMFIX.1", "XMB3.1", "XMB1", "PT", "XMB0", "XMB2", "XMB3.2",
+        "XMFIX.2", "PT", "XMREF.2", "DMDAC.2", "PT", "+2", "XMS0", "XMS1", "XMS2", "XMS3", "XMIREFCL", "PT", "+2",
+        "XMDET", "XMINV1N", "XMIOKN", "XMNA1", "XMNA2", "XMINV2N", "XMINV3N", "PT", "+2",
+        "XMVB1CL", "XMVB3CL", "XMSK1", "XMSK2", "XMBOT1", "XMBOT2", "PT", "+4",
+        "XQ3R", "XQD2", "XQS1", "XQS2", "XQD4", "+3",
+        "XRB1R", "XRB3R", "XRUP2", "XRS1", "XRUP4", "XRS2", "XRTT1", "XRTB1", "XRTT2", "XRTB2", "+5", "XRHX",
+        "XRHM", "XRHV2", "XRHV4", "XRHT", "XRHB", "+3", "XCVB1", "XCVB3",
+        "XCT1L", "XCT1H", "XCT2L", "XCT2H", "XCVB2L", "XCVB2H",
+    ]),
+    # below the channel, the PMOS mirror and switches, then the RF devices
+    ("below", 0.0, [
+        "NT", "DMP.1", "XMP3A", "XMP1A", "XMP1B", "NT", "XMP0.1", "XMP1C", "XMP1D", "XMP3B", "NT",
+        "XMP3C", "XMP1E", "XMP1F", "XMP0.2", "NT", "XMP1G", "XMP1H", "XMP3D", "DMP.2", "NT", "+3",
+        "XMPOFF", "XMUP2", "XMUP4", "NT", "XMTOP1", "XMTOP2", "NT", "XMINV1P", "+1.2", "XMIOKP", "XMNA3", "XMNA4", "NT",
+        "XMINV2P", "XMINV3P", "XMDETL", "NT", "+5",
+        "XCE1", "PT", "XMFOOT", "XMFOOTR", "XMEX", "PT", "+3", "XC1", "XMCLAMP", "XRB1", "PT",
+        "XQ1R", "XQ1A", "XQ1B", "XRLX", "XC3", "XRB2", "XQ2A", "XQ2B", "XRL1", "XC4L", "XC4H",
+    ]),
+]
+
+# Channel tracks from the bottom up: nets of the row below first, RF nets
+# nearest to it, nets of both rows in the middle, nets of the row above last.
+# GND has a track on each side, joined at both ends of the channel.
+TRACKS = [
+    ("VCC", 2.0), ("E1", 1.0), ("C1", 1.0), ("B1", 0.6), ("X", 1.0), ("B2", 0.6), ("S1OUT", 1.0),
+    ("VCC1", 1.0), ("RFIN", 0.6), ("E1B", 1.0), ("E1R", 0.4), ("GND", 2.0),
+    ("ENA", 0.4), ("ENB", 0.4), ("PDAC", 0.4), ("VB1", 0.4), ("B1R", 0.4), ("VB2", 0.4), ("VB3", 0.4),
+    ("TAP1", 0.4), ("TAP2", 0.4), ("NUP2", 0.4), ("NUP4", 0.4), ("TTOP1", 0.4), ("TTOP2", 0.4),
+    ("EN", 0.4), ("ENX", 0.4), ("IOKB", 0.4), ("IOK", 0.4), ("ENS", 0.4),
+    ("VB4", 0.4), ("NE1", 0.4), ("NE2", 0.4), ("NS1", 0.4), ("NS2", 0.4), ("TBOT1", 0.4),
+    ("TBOT2", 0.4), ("B3R", 0.4), ("D0", 0.4), ("D1", 0.4), ("D2", 0.4), ("D3", 0.4),
+    ("TRIM0", 0.4), ("TRIM1", 0.4), ("TRIM2", 0.4), ("TRIM3", 0.4), ("IREF", 0.4), ("NAND", 0.4),
+    ("GND.above", 2.0),
+]
+SPLIT = {"GND": "GND.above"}
+
+# labelled so that benches can probe them
+PORTS = ["RFIN", "E1", "E1B", "C1", "X", "S1OUT", "VB3", "VB4", "TAP2", "EN", "TRIM0", "TRIM1",
+         "TRIM2", "TRIM3", "IREF", "VCC", "VCC1", "GND"]
+PROBES = ["VB1", "VB2", "TAP1", "E1R", "B1", "ENA", "ENB", "IOK", "PDAC", "B2"]
+
+# ==============================================================================
+# Drawing
+# ==============================================================================
+
+top = layout.create_cell("core")
+
+track_y, y = {}, 0.0
+for net, width in TRACKS:
+    y = snap(y + width / 2)
+    track_y[net] = (y, width)
+    y = snap(y + width / 2 + TRACK_PITCH - TRACK)
+channel_top = y
+
+ROW_GAP = 3.0
+placed = []     # (name, nets, trans, ends)
+groups = {"nmos": [], "pmos": []}
+row_bottom = {"above": channel_top + ROW_GAP, "below": -ROW_GAP}
+
+for row, start, entries in ROWS:
+    x = start
+    extra = 0.0
+    row_boxes = []
+    for count, entry in enumerate(entries):
+        if entry.startswith("+"):
+            extra += float(entry[1:])
+            continue
+        if entry in ("PT", "NT"):
+            cell, ends = tap("ptap1" if entry == "PT" else "ntap1")
+            nets = {"t": "GND" if entry == "PT" else "VCC"}
+            name = f"{entry}{count}"
+        else:
+            builder, nets = DEVICE[entry]
+            cell, ends = builder()
+            name = entry
+        bbox = cell.dbbox()
+        x += extra
+        extra = 0.0
+        dx = snap(x - bbox.left)
+        if row == "above":
+            dy = snap(row_bottom["above"] - bbox.bottom)
+        else:
+            dy = snap(row_bottom["below"] - bbox.top)
+        trans = pya.DTrans(dx, dy)
+        top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        placed.append((name, row, nets, trans, ends))
+        row_boxes.append(bbox.transformed(trans))
+        kind = None
+        if "nmosHV" in cell.name or name.startswith("PT"):
+            kind = "nmos"
+        if "pmosHV" in cell.name or name.startswith("NT"):
+            kind = "pmos"
+        if kind:
+            groups[kind].append(bbox.transformed(trans))
+        x = bbox.transformed(trans).right + GAP
+
+# One well and one thick-oxide region over each run of PMOS, one thick-oxide
+# region over each run of NMOS, so no spacing rule meets a device edge.
+def runs(boxes, join=4.0):
+    boxes = sorted(boxes, key=lambda b: b.left)
+    merged = []
+    for found in boxes:
+        if merged and found.left - merged[-1].right < join and abs(found.center().y - merged[-1].center().y) < 20:
+            merged[-1] = merged[-1] + found
+        else:
+            merged.append(pya.DBox(found))
+    return merged
+
+for found in runs(groups["pmos"]):
+    box(top, "NWell", found.left - 0.5, found.bottom - 0.5, found.right + 0.5, found.top + 0.5)
+    box(top, "ThickGateOx", found.left - 0.5, found.bottom - 0.5, found.right + 0.5, found.top + 0.5)
+for found in runs(groups["nmos"]):
+    box(top, "ThickGateOx", found.left - 0.3, found.bottom - 0.3, found.right + 0.3, found.top + 0.3)
+
+# ==============================================================================
+# Stubs and tracks
+# ==============================================================================
+
+def track_of(net, row):
+    return SPLIT[net] if row == "above" and net in SPLIT else net
+
+
+# One via per column: a stub that lands within a pitch of another on the same
+# track shares its via through a short Metal4 bridge.
+reach = {}
+for name, row, nets, trans, ends in placed:
+    for role, net in nets.items():
+        point = trans * pya.DPoint(*ends[role])
+        x, y = snap(point.x), snap(point.y)
+        key = track_of(net, row)
+        ty, width = track_y[key]
+        first = "Metal4" if role in ("top", "bot") else "Metal2"
+        stack(top, x, y, first, "Metal4")
+        box(top, "Metal4", x - WIRE / 2, y, x + WIRE / 2, ty)
+        near = [other for other in reach.get(key, []) if abs(other - x) < PAD_LONG + LINE_SPACE]
+        if near:
+            box(top, "Metal4", min(near[0], x) - PAD_LONG / 2, ty - PAD / 2, max(near[0], x) + PAD_LONG / 2, ty + PAD / 2)
+        else:
+            via(top, "Metal3", x, ty, across=True)
+        reach.setdefault(key, []).append(x)
+
+# joints of split tracks, past both ends of the channel
+for net, other in SPLIT.items():
+    low, high = track_y[net][0], track_y[other][0]
+    xs = reach[net] + reach[other]
+    for x in (snap(min(xs) - 2.0), snap(max(xs) + 2.0)):
+        via(top, "Metal3", x, low, across=True)
+        via(top, "Metal3", x, high, across=True)
+        box(top, "Metal4", x - 1.0, low, x + 1.0, high)
+        reach[net].append(x)
+        reach[other].append(x)
+
+for net, xs in reach.items():
+    ty, width = track_y[net]
+    box(top, "Metal3", min(xs) - PAD, ty - width / 2, max(xs) + PAD, ty + width / 2)
+
+for net in PORTS + PROBES:
+    if net in reach:
+        ty, _ = track_y[net]
+        number, _ = LAYER["Metal3"]
+        top.shapes(layout.layer(number, LABEL_PURPOSE)).insert(pya.DText(net, min(reach[net]), ty))
+    else:
+        sys.exit(f"error: core.py: {net} has no track to label")
+
+# ==============================================================================
+# Crossing check
+# ==============================================================================
+
+# Stubs of two nets on one column would short, so they are caught here with
+# their names rather than in LVS.
+stubs = []
+for name, row, nets, trans, ends in placed:
+    for role, net in nets.items():
+        point = trans * pya.DPoint(*ends[role])
+        ty, _ = track_y[track_of(net, row)]
+        reach_box = pya.DBox(point.x - PAD_LONG / 2, min(point.y, ty) - PAD / 2,
+                             point.x + PAD_LONG / 2, max(point.y, ty) + PAD / 2)
+        stubs.append((net, f"{name}.{role}", reach_box))
+clashes = []
+for i, (net, label, one) in enumerate(stubs):
+    for other_net, other_label, other in stubs[i + 1:]:
+        if net != other_net and one.enlarged(LINE_SPACE, 0).overlaps(other):
+            clashes.append(f"{label} ({net}) and {other_label} ({other_net}) at x {one.center().x:.2f}, {other.center().x:.2f}")
+if clashes:
+    print("stub clashes:\n  " + "\n  ".join(clashes), file=sys.stderr)
+    if os.environ.get("CORE_ALLOW_CLASH") != "1":
+        sys.exit(1)
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)
+print(f"wrote {OUTPUT}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um, {len(placed)} instances")
