@@ -13,12 +13,10 @@
 XC1      RFIN  B1    cap_cmim  w=14.1u l=14.1u            ; 300 fF, 19 ohm at 28 GHz, sets RFIN near 20 - j42 with Le
 XRB1     VB1   B1    GND rppd  w=1u    l=7.6u             ; 2 kohm base feed
 XMCLAMP  B1    ENB   GND GND   sg13_hv_nmos w=40u l=0.45u ng=8   ; 17 fF off, part of the match
-Cw_b1    B1    GND   8f                                   ; estimated wire load
 
 * lower device, 16 units at 200 uA each for low noise
 XQ1A     C1    B1    E1  GND   npn13G2 Nx=8
 XQ1B     C1    B1    E1  GND   npn13G2 Nx=8
-Cw_e1    E1    GND   4f                                   ; estimated wire load
 
 * emitter footer
 * The footer opens Q1's emitter path in power-down, so a transmit burst that
@@ -33,7 +31,6 @@ XMEX     E1B   ENB   X   GND   sg13_hv_nmos w=4u  l=0.45u
 * collector load and reuse coupling
 XRLX     C1    X     GND rsil  w=4u    l=30u              ; 60 ohm across Lx, keeps Q1 input resistance positive below band
 XC3      C1    B2    cap_cmim  w=14.1u l=14.1u            ; 300 fF into Q2 base
-Cw_c1    C1    GND   10f                                  ; estimated wire load
 XC4L     X     GND   cap_cmim  w=51.6u l=51.6u            ; 4 pF, half of the Q2 emitter bypass
 XC4H     X     VCC   cap_cmim  w=51.6u l=51.6u            ; 4 pF, other half to VCC so X follows a supply ramp
 
@@ -42,7 +39,6 @@ XRB2     VB2   B2    GND rppd  w=1u    l=7.6u             ; 2 kohm base feed
 XQ2A     S1OUT B2    X   GND   npn13G2 Nx=8
 XQ2B     S1OUT B2    X   GND   npn13G2 Nx=8
 XRL1     VCC1  S1OUT GND rppd  w=4u    l=3u               ; 200 ohm across L1, sets the stage gain
-Cw_s1    S1OUT GND   10f                                  ; estimated wire load
 
 * ==============================================================================
 * EN buffer and reference detect
