@@ -6,6 +6,9 @@ package require Tcl 8.6
 
 set root [pwd]
 
+# whole circuit (the default) or the core alone with its DC inductors
+set fixture [expr {$argc ? [lindex $argv 0] : "whole"}]
+
 # ==============================================================================
 # Settings
 # ==============================================================================
@@ -20,7 +23,6 @@ set grid_temps      {-40 27 125}
 set grid_vdds       {2.375 2.5 2.625}
 set agree_limit     0.05
 set repeat_limit    1e-6
-set q1_devices      {xdut.xcore.xq1a.qnpn13g2 xdut.xcore.xq1b.qnpn13g2}
 set printed         {ic1 ivcc1 v(vcc) v(vcc1) v(trim0) v(trim1) v(trim2) v(trim3)}
 
 # supply-ramp transient for the points whose op fails
@@ -104,7 +106,70 @@ if {![file isdirectory $folder]} {
 }
 set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "unnamed"}]
 
-set q1_parameters [lmap device $q1_devices {format "@q.%s\[ic\]" $device}]
+# ==============================================================================
+# Fixtures
+# ==============================================================================
+
+set fixtures [dict create \
+    whole {
+.include "@ROOT@/circuit/duplexer.sp"
+.include "@ROOT@/circuit/orivane_lna.sp"
+
+* antenna port, transmitter winding left open
+Xduplexer  ANT    RFIN   PA     duplexer
+Rantenna   ANT    0      50
+
+Xdut       RFIN   RFOUT  EN     TRIM0 TRIM1 TRIM2 TRIM3 IREF VCC VCC1 0  orivane_lna
+
+* load
+Rload      RFOUT  0      50
+Cload      RFOUT  0      20f
+} \
+    core {
+* the spirals that carry the core's DC, as in orivane_lna
+Xcore      RFIN   E1     E1B    C1    X     S1OUT VB3   VB4   TAP2  EN
++          TRIM0  TRIM1  TRIM2  TRIM3 IREF  VCC   VCC1  0     core
+XLE        E1     E1B    ind    l=20p
+XLX        X      C1     ind    l=250p
+XL1        VCC1   S1OUT  ind    l=200p
+
+* source resistance at the DC-blocked input
+Rsource    RFIN   0      50
+}]
+set instances [dict create whole xdut.xcore core xcore]
+if {![dict exists $fixtures $fixture]} {
+    fail "unknown fixture \"$fixture\", expected one of [join [dict keys $fixtures] {, }]"
+}
+
+# Q1 is every npn13G2 of the core from C1 to E1. The extracted netlist
+# numbers parallel devices afresh, so the names are read, not assumed.
+proc q1_devices {path prefix} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    regsub -all {\n\+} $text " " text
+    set inside 0
+    set found {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq "core"}]
+        } elseif {[lindex $words 0] eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string match x* [lindex $words 0]]} {
+            set nodes [lsearch -all -inline -not -glob [lrange $words 1 end] *=*]
+            if {[lindex $nodes end] eq "npn13g2" && [lindex $nodes 0] eq "c1" && [lindex $nodes 2] eq "e1"} {
+                lappend found $prefix.[lindex $words 0].qnpn13g2
+            }
+        }
+    }
+    if {![llength $found]} {
+        fail "no npn13G2 from C1 to E1 in the core of $path"
+    }
+    return $found
+}
+
+set q1_parameters [lmap device [q1_devices $netlist [dict get $instances $fixture]] {format "@q.%s\[ic\]" $device}]
 set q1_ic         [join $q1_parameters " + "]
 
 # code, supply and temperature of one point
@@ -200,25 +265,13 @@ proc write_deck {path supply lines} {
         @IREF@    $::iref_a \
         @SUPPLY@  $supply \
         @POINTS@  [join $lines \n] \
-    ] {* trim bench, corner @CORNER@
+    ] [string map [list @FIXTURE@ [dict get $::fixtures $::fixture]] {* trim bench, corner @CORNER@
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@ROOT@/circuit/passives.sp"
-.include "@ROOT@/circuit/duplexer.sp"
-.include "@ROOT@/circuit/orivane_lna.sp"
 
 .param code=@CODE@
-
-* antenna port, transmitter winding left open
-Xduplexer  ANT    RFIN   PA     duplexer
-Rantenna   ANT    0      50
-
-Xdut       RFIN   RFOUT  EN     TRIM0 TRIM1 TRIM2 TRIM3 IREF VCC VCC1 0  orivane_lna
-
-* load
-Rload      RFOUT  0      50
-Cload      RFOUT  0      20f
-
+@FIXTURE@
 * supplies and reference
 Vvcc       VCC    0      @SUPPLY@
 Vvcc1      VCC1   0      @SUPPLY@
@@ -239,7 +292,7 @@ end
 @POINTS@
 .endc
 .end
-}]
+}]]
     set channel [open $path w]
     puts -nonewline $channel $deck
     close $channel
