@@ -127,7 +127,7 @@ def shapes_of(cell, name, purpose=None):
 # ==============================================================================
 
 # Each builder returns a cell and its terminals as {name: (x, y)}, a point on
-# Metal2 (Metal4 for a capacitor) where the net's stub starts.
+# Metal2 where the net's stub starts, or (x, y, metal) on another metal.
 built = {}
 
 
@@ -183,15 +183,13 @@ def npn(nx):
         bars = sorted(shapes_of(device, "Metal1", 2), key=lambda b: b.bottom)
         base, collector = bars[0], bars[-1]
         emitters = sorted(shapes_of(device, "Metal2"), key=lambda b: b.left)[0]
-        for bar in (base, collector):
-            y = snap(bar.center().y)
-            box(cell, "Metal2", bar.left, y - 0.11, bar.right, y + 0.11)
-            for k in range(nx):
-                square(cell, "Via1", k * 1.85, y, VIA_CUT["Metal1"])
+        # Collector and base are taken up from the middle of their Metal1 bars
+        # with no Metal2 along them, which would couple to the emitter strap.
+        middle = snap(emitters.center().x)
         clear = emitters.top + METAL_SPACE + PAD / 2 + 0.05
-        ends = {"c": (snap(collector.left + 0.1), snap(max(collector.center().y, clear))),
-                "b": (snap(base.right - 0.1), snap(min(base.center().y, -clear))),
-                "e": (snap(emitters.center().x), 0.0)}
+        ends = {"c": (snap(middle - 0.9), snap(max(collector.center().y, clear)), "Metal1"),
+                "b": (snap(middle + 0.9), snap(min(base.center().y, -clear)), "Metal1"),
+                "e": (middle, 0.0)}
         return cell, ends
     return wrap(("npn", nx), body)
 
@@ -256,7 +254,7 @@ def cap(w, l):
         square(cell, "TopVia1", xt, yt, TOP_VIA)
         square(cell, "Metal5", xt, yt, landing)
         via(cell, "Metal4", xt, yt)
-        return cell, {"bot": (xb, yb), "top": (xt, yt)}
+        return cell, {"bot": (xb, yb, "Metal4"), "top": (xt, yt, "Metal4")}
     return wrap(("cap", w, l), body)
 
 
@@ -421,17 +419,21 @@ ROWS = [
         "XMP3C", "XMP1E", "XMP1F", "XMP0.2", "NT", "XMP1G", "XMP1H", "XMP3D", "DMP.2", "NT", "+3",
         "XMPOFF", "XMUP2", "XMUP4", "NT", "XMTOP1", "XMTOP2", "NT", "XMINV1P", "+1.2", "XMIOKP", "XMNA3", "XMNA4", "NT",
         "XMINV2P", "XMINV3P", "XMDETL", "NT", "+5",
-        "XCE1", "PT", "XMFOOT", "XMFOOTR", "XMEX", "PT", "+3", "XC1", "XMCLAMP", "XRB1", "PT",
-        "XQ1R", "XQ1A", "XQ1B", "XRLX", "XC3", "XRB2", "XQ2A", "XQ2B", "XRL1", "XC4L", "XC4H",
+        "XCE1", "PT", "XMFOOT", "XMFOOTR", "XMEX", "PT", "+3", "XC1", "XMCLAMP", "XRB1",
+        "XQ1A", "XQ1B", "XQ1R", "PT", "XRLX", "XC3", "XRB2", "XQ2A", "XQ2B", "XRL1", "XC4L", "XC4H",
     ]),
 ]
 
 # Channel tracks from the bottom up: nets of the row below first, RF nets
 # nearest to it, nets of both rows in the middle, nets of the row above last.
-# GND has a track on each side, joined at both ends of the channel.
+# GND has a track on each side, joined at both ends of the channel. The RF
+# nodes that feed back into each other (B1, C1, E1, B2, S1OUT) are kept
+# apart by empty tracks or by the AC-grounded X and VCC1.
+SPACER = None
 TRACKS = [
-    ("VCC", 2.0), ("E1", 1.0), ("C1", 1.0), ("B1", 0.6), ("X", 1.0), ("B2", 0.6), ("S1OUT", 1.0),
-    ("VCC1", 1.0), ("RFIN", 0.6), ("E1B", 1.0), ("E1R", 0.4), ("GND", 2.0),
+    ("VCC", 2.0), ("E1", 1.0), (SPACER, 2.0), ("B1", 0.6), (SPACER, 2.0), ("C1", 1.0), ("X", 1.0),
+    ("B2", 0.6), ("VCC1", 1.0), ("S1OUT", 1.0), (SPACER, 1.0), ("RFIN", 0.6), ("E1B", 1.0),
+    ("E1R", 0.4), ("GND", 2.0),
     ("ENA", 0.4), ("ENB", 0.4), ("PDAC", 0.4), ("VB1", 0.4), ("B1R", 0.4), ("VB2", 0.4), ("VB3", 0.4),
     ("TAP1", 0.4), ("TAP2", 0.4), ("NUP2", 0.4), ("NUP4", 0.4), ("TTOP1", 0.4), ("TTOP2", 0.4),
     ("EN", 0.4), ("ENX", 0.4), ("IOKB", 0.4), ("IOK", 0.4), ("ENS", 0.4),
@@ -456,7 +458,8 @@ top = layout.create_cell("core")
 track_y, y = {}, 0.0
 for net, width in TRACKS:
     y = snap(y + width / 2)
-    track_y[net] = (y, width)
+    if net is not SPACER:
+        track_y[net] = (y, width)
     y = snap(y + width / 2 + TRACK_PITCH - TRACK)
 channel_top = y
 
@@ -518,7 +521,7 @@ for found in runs(groups["pmos"]):
     box(top, "NWell", found.left - 0.5, found.bottom - 0.5, found.right + 0.5, found.top + 0.5)
     box(top, "ThickGateOx", found.left - 0.5, found.bottom - 0.5, found.right + 0.5, found.top + 0.5)
 for found in runs(groups["nmos"]):
-    box(top, "ThickGateOx", found.left - 0.3, found.bottom - 0.3, found.right + 0.3, found.top + 0.3)
+    box(top, "ThickGateOx", found.left - 0.4, found.bottom - 0.4, found.right + 0.4, found.top + 0.4)
 
 # ==============================================================================
 # Stubs and tracks
@@ -533,11 +536,11 @@ def track_of(net, row):
 reach = {}
 for name, row, nets, trans, ends in placed:
     for role, net in nets.items():
-        point = trans * pya.DPoint(*ends[role])
+        point = trans * pya.DPoint(*ends[role][:2])
         x, y = snap(point.x), snap(point.y)
         key = track_of(net, row)
         ty, width = track_y[key]
-        first = "Metal4" if role in ("top", "bot") else "Metal2"
+        first = ends[role][2] if len(ends[role]) > 2 else "Metal2"
         stack(top, x, y, first, "Metal4")
         box(top, "Metal4", x - WIRE / 2, y, x + WIRE / 2, ty)
         near = [other for other in reach.get(key, []) if abs(other - x) < PAD_LONG + LINE_SPACE]
@@ -579,7 +582,7 @@ for net in PORTS + PROBES:
 stubs = []
 for name, row, nets, trans, ends in placed:
     for role, net in nets.items():
-        point = trans * pya.DPoint(*ends[role])
+        point = trans * pya.DPoint(*ends[role][:2])
         ty, _ = track_y[track_of(net, row)]
         reach_box = pya.DBox(point.x - PAD_LONG / 2, min(point.y, ty) - PAD / 2,
                              point.x + PAD_LONG / 2, max(point.y, ty) + PAD / 2)
