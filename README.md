@@ -49,7 +49,8 @@ The macro has the pins below. Logic inputs swing between GND and VCC.
 The figures below come from the whole `signoff run signoff/orivane.toml`,
 at the tt corner (27 C, 2.5 V unless the row says otherwise), on the
 schematic netlists of `core` and `stage2` (transistors with estimated wire
-loads; the core is not drawn yet).
+loads), from before the core was drawn. Section 3 gives the tt figures on
+the extracted core.
 
 | Figure | Bench | Value at tt | Limit |
 |---|---|---|---|
@@ -87,25 +88,84 @@ npn13G2 stays below 1.5 V, but the held nodes drift upward during it, and a
 review of the design changes found that a longer slot takes the stage-two
 mid node past 1.5 V. This is listed in `signoff/pending`.
 
-## 3. Use
+## 3. Drawn core
+
+The core is drawn by one KLayout script, `layout/core.py`, which places the
+kit's PCells (library SG13_dev) for every device of `circuit/core.sp` and
+writes `build/gds/core.gds` with top cell `core`. Devices stand in two rows
+on either side of a routing channel. Each terminal is taken up to Metal4 and
+dropped straight into the channel, where every net has its own Metal3 track.
+The bias and logic devices are in the row above, the PMOS mirror, the
+switches and the RF devices in the row below, so the RF tracks are the
+shortest ones and lie next to their devices. The MIM capacitors are reached
+on Metal5 (bottom plate) and through a TopMetal1 tab (top plate).
+
+![Drawn core](doc/core_layout.png)
+
+Matching follows the schematic's units. The DAC legs are split in halves
+about the centre of their row (XMREF, XMFIX and XMB3 mirrored about XMB0 and
+XMB1) with a shorted dummy at each end. The PMOS mirror units are
+interleaved in one row, symmetric about its centre, with dummies at both
+ends. Each replica stands beside its RF device in the same orientation
+(XQ1R by XQ1A and XQ1B, XMFOOTR by XMFOOT, XQD2 by XQS1, XQD4 by XQS2). The
+rhigh legs of the hold divider are drawn as PCells of series segments
+(10 x 27.29 um and 10 x 25.69 um).
+
+A device is added or resized with one line in the `DEVICE` table and one
+name in `ROWS`. The script refuses to write a layout in which two nets'
+stubs would touch, and names the two terminals.
+
+The figures below come from `signoff run signoff/core.toml`, in which DRC
+is the kit's KLayout deck, LVS is Magic and netgen, and the trim row runs
+`benches/trim.tcl core` on the extracted core with Le, Lx and L1 around it.
+
+| Check | Result |
+|---|---|
+| DRC | 0 errors |
+| LVS | match |
+| area | 117,500 um2 (579.6 x 202.7 um) |
+| extracted wiring capacitance | 1.46 pF in all |
+| trim error, tt | 2.45 % at code 8 |
+| trim error, slow_cold | 5.16 % at code 9 |
+| trim error, fast_hot | 4.06 % at code 8 |
+| planted fault (DAC leg drain on D2) | caught by LVS |
+
+The whole circuit simulates the extracted core once the layout exists.
+The tt figures of the extracted core are compared below with the
+schematic, which no longer carries estimated wire loads.
+
+| Figure | Extracted | Schematic |
+|---|---|---|
+| worst S21 in band | 20.83 dB | 22.65 dB |
+| S21 at 28 GHz | 21.39 dB | 23.08 dB |
+| worst S11 in band | -10.22 dB | -9.35 dB |
+| lowest K | 64.2 | 43.3 |
+| noise figure at 28 GHz | 5.51 dB | 5.46 dB |
+| tone gain after wake | 21.04 dB | 22.77 dB |
+| wake time | 24.8 ns | 22.3 ns |
+
+## 4. Use
 
 The project needs these tools on PATH: `signoff` (the sign-off command of
 this machine, read `signoff help`), ngspice 45 with the IHP SG13G2 kit under
-`$PDK_ROOT`, tclsh 8.6 and GNU make.
+`$PDK_ROOT`, KLayout 0.30 with its Python module (`$PYTHON_EXE` or
+python3), tclsh 8.6 and GNU make.
 
+    make layout  # build/gds/core.gds from layout/core.py
     make sim     # typical-corner results of every bench
-    make test    # measurement tests, then signoff run signoff/orivane.toml
+    make test    # measurement tests, the layout, then both sign-off runs
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means every failure is listed in `signoff/pending`.
 
-## 4. Layout of the sources
+## 5. Layout of the sources
 
 | Folder | Contents |
 |---|---|
 | circuit/ | one subcircuit a file: core, stage2, passives, duplexer, top level |
 | benches/ | ngspice decks and the Tcl trim bench |
+| layout/ | the KLayout script of the core and the one that draws its picture |
 | scripts/ | the Tcl measurement package and the bench post scripts |
-| signoff/ | the configuration, the locked limits and the open rows |
-| tests/ | measurement tests, their cases and the planted fault |
+| signoff/ | the configurations of the whole circuit and of the core, the locked limits and the open rows |
+| tests/ | measurement tests, their cases and the planted faults |
 | doc/ | review table and failure notes |
