@@ -47,26 +47,24 @@ VIA_CUT = {"Metal1": RULE["V1_a"], "Metal2": RULE["Vn_a"], "Metal3": RULE["Vn_a"
 ENDCAP = max(RULE["V1_c1"], RULE["Vn_c1"])
 METAL_SPACE = max(RULE["M1_b"], RULE["Mn_b"])
 WIDE_SPACE = RULE["Mn_f"]
-LINE_SPACE = 0.24
+LINE_SPACE = RULE["Mn_e"]
 
 # Every via sits in a pad that is a plain endcap on all four sides, so no
 # corner case of the enclosure rules arises.
 PAD = snap(max(VIA_CUT.values()) + 2 * ENDCAP + 0.01)
 PAD_LONG = snap(max(RULE["Mn_d"], RULE["M1_d"]) / PAD + 0.02)
 WIRE = PAD
-PITCH = snap(2 * PAD)
 TRACK = 0.4
 TRACK_PITCH = 1.0
 
 CONTACT = RULE["Cnt_a"]
 POLY_ENCLOSURE = RULE["Cnt_d"]
 CONTACT_TO_ACTIV = RULE["Cnt_e"]
-POLY_ENDCAP = RULE["Gat_c"]
 
 TOP_VIA = RULE["TV1_a"]
 TOP_WIDTH = RULE["TM1_a"]
 TOP_VIA_M5 = RULE["TV1_c"]
-MIM_BORDER = 0.6
+MIM_BORDER = RULE["Mim_c"]
 
 ORDER = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 CUT = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
@@ -100,9 +98,28 @@ def via(cell, lower, x, y, across=False):
     square(cell, upper, x, y, width, height)
 
 
-def stack(cell, x, y, lower, upper):
+def cuts(cell, lower, x, y, width, height):
+    """A row or grid of cuts between a metal and the next, in pads of the given size."""
+    upper = ORDER[ORDER.index(lower) + 1]
+    size = VIA_CUT[lower]
+    space = RULE["V1_b"] if lower == "Metal1" else RULE["Vn_b"]
+    columns = max(1, int((width - 2 * ENDCAP + space) // (size + space)))
+    rows = max(1, int((height - 2 * ENDCAP + space) // (size + space)))
+    step = size + space
+    for column in range(columns):
+        for row in range(rows):
+            square(cell, CUT[lower], snap(x + (column - (columns - 1) / 2) * step),
+                   snap(y + (row - (rows - 1) / 2) * step), size)
+    square(cell, lower, x, y, width, height)
+    square(cell, upper, x, y, width, height)
+
+
+def stack(cell, x, y, lower, upper, width=None):
     for metal in ORDER[ORDER.index(lower):ORDER.index(upper)]:
-        via(cell, metal, x, y, across=True)
+        if width:
+            cuts(cell, metal, x, y, width, PAD)
+        else:
+            via(cell, metal, x, y, across=True)
 
 
 def pcell(name, **parameters):
@@ -137,8 +154,12 @@ def wrap(key, body):
     return built[key]
 
 
-def mos(kind, w, l, ng=1):
-    """hv MOS with a contacted gate bar on top, drain strap above it, source strap below."""
+def mos(kind, w, l, ng=1, spread=0):
+    """hv MOS with a contacted gate bar on top, drain strap above it, source strap below.
+
+    With spread, drain and source are reached every that many stripes, so no
+    long strap carries the whole current.
+    """
     def body():
         device = pcell(kind, w=w, l=l, ng=ng)
         cell = layout.create_cell(f"{kind}_{w}_{l}_{ng}".replace(".", "p"))
@@ -169,10 +190,14 @@ def mos(kind, w, l, ng=1):
                 via(cell, "Metal1", x, y_link)
                 box(cell, "Metal2", x - WIRE / 2, y_link, x + WIRE / 2, y_strap)
             box(cell, "Metal2", xs[0] - PAD / 2, y_strap - PAD / 2, xs[-1] + PAD / 2, y_strap + PAD / 2)
-            ends[role] = (xs[0], y_strap)
+            if spread:
+                first = 0 if role == "d" else spread // 2
+                ends[role] = [(x, y_strap) for x in xs[first::spread]]
+            else:
+                ends[role] = (xs[0], y_strap)
         ends["g"] = (gate_x, contact_y)
         return cell, ends
-    return wrap(("mos", kind, w, l, ng), body)
+    return wrap(("mos", kind, w, l, ng, spread), body)
 
 
 def npn(nx):
@@ -187,8 +212,9 @@ def npn(nx):
         # with no Metal2 along them, which would couple to the emitter strap.
         middle = snap(emitters.center().x)
         clear = emitters.top + METAL_SPACE + PAD / 2 + 0.05
-        ends = {"c": (snap(middle - 0.9), snap(max(collector.center().y, clear)), "Metal1"),
-                "b": (snap(middle + 0.9), snap(min(base.center().y, -clear)), "Metal1"),
+        aside = 2.0 if nx >= 4 else 0.9
+        ends = {"c": (snap(middle - aside), snap(max(collector.center().y, clear)), "Metal1"),
+                "b": (snap(middle + aside), snap(min(base.center().y, -clear)), "Metal1"),
                 "e": (middle, 0.0)}
         return cell, ends
     return wrap(("npn", nx), body)
@@ -288,7 +314,7 @@ DEVICE = {
     "XRB1R":    (lambda: resistor("rppd", "1u", "61u"),  {"a": "B1R", "b": "VB1"}),
 
     # footer
-    "XMFOOT":   (lambda: mos(NMOS, "600u", "0.45u", 60), {"d": "E1B", "g": "ENA", "s": "GND"}),
+    "XMFOOT":   (lambda: mos(NMOS, "600u", "0.45u", 60, spread=5), {"d": "E1B", "g": "ENA", "s": "GND"}),
     "XMFOOTR":  (lambda: mos(NMOS, "75u", "0.45u", 8),   {"d": "E1R", "g": "ENA", "s": "GND"}),
     "XCE1":     (lambda: cap("18.3u", "18.3u"),          {"top": "E1B", "bot": "GND"}),
     "XMEX":     (lambda: mos(NMOS, "4u", "0.45u"),       {"d": "E1B", "g": "ENB", "s": "X"}),
@@ -392,6 +418,11 @@ DEVICE = {
     "XRHV2":    (lambda: resistor("rhigh", "0.5u", "33.5u", 2), {"a": "TAP1", "b": "VB2"}),
     "XRHV4":    (lambda: resistor("rhigh", "0.5u", "33.5u", 2), {"a": "TAP2", "b": "VB4"}),
 }
+
+# Terminals on the stage-one current path get wide stubs with rows of cuts.
+WIDE = 1.0
+WIDE_ENDS = {("XQ1A", "c"), ("XQ1A", "e"), ("XQ1B", "c"), ("XQ1B", "e"), ("XQ2A", "c"), ("XQ2A", "e"),
+             ("XQ2B", "c"), ("XQ2B", "e"), ("XMFOOT", "d")}
 
 # ==============================================================================
 # Floorplan
@@ -536,19 +567,23 @@ def track_of(net, row):
 reach = {}
 for name, row, nets, trans, ends in placed:
     for role, net in nets.items():
-        point = trans * pya.DPoint(*ends[role][:2])
-        x, y = snap(point.x), snap(point.y)
+        width = WIDE if (name, role) in WIDE_ENDS else None
         key = track_of(net, row)
-        ty, width = track_y[key]
-        first = ends[role][2] if len(ends[role]) > 2 else "Metal2"
-        stack(top, x, y, first, "Metal4")
-        box(top, "Metal4", x - WIRE / 2, y, x + WIRE / 2, ty)
-        near = [other for other in reach.get(key, []) if abs(other - x) < PAD_LONG + LINE_SPACE]
-        if near:
-            box(top, "Metal4", min(near[0], x) - PAD_LONG / 2, ty - PAD / 2, max(near[0], x) + PAD_LONG / 2, ty + PAD / 2)
-        else:
-            via(top, "Metal3", x, ty, across=True)
-        reach.setdefault(key, []).append(x)
+        ty, track_width = track_y[key]
+        for end in (ends[role] if isinstance(ends[role], list) else [ends[role]]):
+            point = trans * pya.DPoint(*end[:2])
+            x, y = snap(point.x), snap(point.y)
+            first = end[2] if len(end) > 2 else "Metal2"
+            stack(top, x, y, first, "Metal4", width)
+            box(top, "Metal4", x - (width or WIRE) / 2, y, x + (width or WIRE) / 2, ty)
+            near = [other for other in reach.get(key, []) if abs(other - x) < PAD_LONG + LINE_SPACE + (width or 0)]
+            if near:
+                box(top, "Metal4", min(near[0], x) - PAD_LONG / 2, ty - PAD / 2, max(near[0], x) + PAD_LONG / 2, ty + PAD / 2)
+            elif width:
+                cuts(top, "Metal3", x, ty, width, min(width, track_width))
+            else:
+                via(top, "Metal3", x, ty, across=True)
+            reach.setdefault(key, []).append(x)
 
 # joints of split tracks, past both ends of the channel
 for net, other in SPLIT.items():
@@ -582,11 +617,13 @@ for net in PORTS + PROBES:
 stubs = []
 for name, row, nets, trans, ends in placed:
     for role, net in nets.items():
-        point = trans * pya.DPoint(*ends[role][:2])
+        width = max(PAD_LONG, WIDE if (name, role) in WIDE_ENDS else 0)
         ty, _ = track_y[track_of(net, row)]
-        reach_box = pya.DBox(point.x - PAD_LONG / 2, min(point.y, ty) - PAD / 2,
-                             point.x + PAD_LONG / 2, max(point.y, ty) + PAD / 2)
-        stubs.append((net, f"{name}.{role}", reach_box))
+        for end in (ends[role] if isinstance(ends[role], list) else [ends[role]]):
+            point = trans * pya.DPoint(*end[:2])
+            reach_box = pya.DBox(point.x - width / 2, min(point.y, ty) - PAD / 2,
+                                 point.x + width / 2, max(point.y, ty) + PAD / 2)
+            stubs.append((net, f"{name}.{role}", reach_box))
 clashes = []
 for i, (net, label, one) in enumerate(stubs):
     for other_net, other_label, other in stubs[i + 1:]:
