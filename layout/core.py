@@ -495,14 +495,13 @@ for net, width in TRACKS:
 channel_top = y
 
 ROW_GAP = 3.0
-placed = []     # (name, nets, trans, ends)
+placed = []     # (name, row, nets, trans, ends)
 groups = {"nmos": [], "pmos": []}
 row_bottom = {"above": channel_top + ROW_GAP, "below": -ROW_GAP}
 
 for row, start, entries in ROWS:
     x = start
     extra = 0.0
-    row_boxes = []
     for count, entry in enumerate(entries):
         if entry.startswith("+"):
             extra += float(entry[1:])
@@ -526,7 +525,6 @@ for row, start, entries in ROWS:
         trans = pya.DTrans(dx, dy)
         top.insert(pya.DCellInstArray(cell.cell_index(), trans))
         placed.append((name, row, nets, trans, ends))
-        row_boxes.append(bbox.transformed(trans))
         kind = None
         if "nmosHV" in cell.name or name.startswith("PT"):
             kind = "nmos"
