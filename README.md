@@ -124,7 +124,7 @@ is the kit's KLayout deck, LVS is Magic and netgen, and the trim row runs
 | DRC | 0 errors |
 | LVS | match |
 | area | 117,500 um2 (579.6 x 202.7 um) |
-| extracted wiring capacitance | 1.46 pF in all |
+| extracted wiring capacitance | 1.50 pF in all |
 | trim error, tt | 2.45 % at code 8 |
 | trim error, slow_cold | 5.16 % at code 9 |
 | trim error, fast_hot | 4.06 % at code 8 |
@@ -138,11 +138,20 @@ schematic, which no longer carries estimated wire loads.
 |---|---|---|
 | worst S21 in band | 20.83 dB | 22.65 dB |
 | S21 at 28 GHz | 21.39 dB | 23.08 dB |
-| worst S11 in band | -10.22 dB | -9.35 dB |
-| lowest K | 64.2 | 43.3 |
-| noise figure at 28 GHz | 5.51 dB | 5.46 dB |
-| tone gain after wake | 21.04 dB | 22.77 dB |
+| worst S11 in band | -10.18 dB | -9.35 dB |
+| lowest K | 63.8 | 43.3 |
+| noise figure at 28 GHz | 5.50 dB | 5.46 dB |
+| tone gain after wake | 21.03 dB | 22.77 dB |
 | wake time | 24.8 ns | 22.3 ns |
+| supply power | 15.96 mW | |
+
+The drop in gain is the wiring of the RF nodes. Adding the extracted wire
+capacitances to the schematic by hand gives the same S21 within 0.05 dB,
+and the larger shares fall on C1, S1OUT, B2 and B1 in that order. The
+stubs on the stage-one current path (Q1 and Q2 collectors and emitters, the
+footer drain) are 1 um wide with two cuts a level, and the footer is tapped
+every fifth stripe, but current density has not been checked against the
+kit's limits.
 
 ## 4. Use
 
