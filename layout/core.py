@@ -306,7 +306,7 @@ NMOS, PMOS = "nmosHV", "pmosHV"
 DEVICE = {
     # input and Q1
     "XC1":      (lambda: cap("14.1u", "14.1u"),          {"top": "RFIN", "bot": "B1"}),
-    "XRB1":     (lambda: resistor("rppd", "1u", "7.6u"), {"a": "B1", "b": "VB1"}),
+    "XRB1":     (lambda: resistor("rppd", "1u", "7.6u"), {"a": "VB1", "b": "B1"}),
     "XMCLAMP":  (lambda: mos(NMOS, "40u", "0.45u", 8),   {"d": "B1", "g": "ENB", "s": "GND"}),
     "XQ1A":     (lambda: npn(8),                         {"c": "C1", "b": "B1", "e": "E1"}),
     "XQ1B":     (lambda: npn(8),                         {"c": "C1", "b": "B1", "e": "E1"}),
@@ -320,14 +320,14 @@ DEVICE = {
     "XMEX":     (lambda: mos(NMOS, "4u", "0.45u"),       {"d": "E1B", "g": "ENB", "s": "X"}),
 
     # collector load, reuse coupling and Q2
-    "XRLX":     (lambda: resistor("rsil", "4u", "30u"),  {"a": "C1", "b": "X"}),
+    "XRLX":     (lambda: resistor("rsil", "4u", "30u"),  {"a": "X", "b": "C1"}),
     "XC3":      (lambda: cap("14.1u", "14.1u"),          {"top": "C1", "bot": "B2"}),
     "XC4L":     (lambda: cap("51.6u", "51.6u"),          {"top": "X", "bot": "GND"}),
     "XC4H":     (lambda: cap("51.6u", "51.6u"),          {"top": "X", "bot": "VCC"}),
-    "XRB2":     (lambda: resistor("rppd", "1u", "7.6u"), {"a": "B2", "b": "VB2"}),
+    "XRB2":     (lambda: resistor("rppd", "1u", "7.6u"), {"a": "VB2", "b": "B2"}),
     "XQ2A":     (lambda: npn(8),                         {"c": "S1OUT", "b": "B2", "e": "X"}),
     "XQ2B":     (lambda: npn(8),                         {"c": "S1OUT", "b": "B2", "e": "X"}),
-    "XRL1":     (lambda: resistor("rppd", "4u", "3u"),   {"a": "S1OUT", "b": "VCC1"}),
+    "XRL1":     (lambda: resistor("rppd", "4u", "3u"),   {"a": "VCC1", "b": "S1OUT"}),
 
     # EN buffer and reference detect
     "XMINV1N":  (lambda: mos(NMOS, "1u", "0.45u"),       {"d": "ENX", "g": "EN", "s": "GND"}),
@@ -450,8 +450,8 @@ ROWS = [
         "XMP3C", "XMP1E", "XMP1F", "XMP0.2", "NT", "XMP1G", "XMP1H", "XMP3D", "DMP.2", "NT", "+3",
         "XMPOFF", "XMUP2", "XMUP4", "NT", "XMTOP1", "XMTOP2", "NT", "XMINV1P", "+1.2", "XMIOKP", "XMNA3", "XMNA4", "NT",
         "XMINV2P", "XMINV3P", "XMDETL", "NT", "+5",
-        "XCE1", "PT", "XMFOOT", "XMFOOTR", "XMEX", "PT", "+3", "XC1", "XMCLAMP", "XRB1",
-        "XQ1A", "XQ1B", "XQ1R", "PT", "XRLX", "XC3", "XRB2", "XQ2A", "XQ2B", "XRL1", "XC4L", "XC4H",
+        "XCE1", "PT", "XMFOOT", "XMFOOTR", "XMEX", "PT", "+3", "XC1", "XMCLAMP", "XRB1", "PT",
+        "XQ1R", "XQ1A", "XQ1B", "XRLX", "XC3", "XRB2", "XQ2A", "XQ2B", "XRL1", "XC4L", "XC4H",
     ]),
 ]
 
@@ -462,9 +462,9 @@ ROWS = [
 # apart by empty tracks or by the AC-grounded X and VCC1.
 SPACER = None
 TRACKS = [
-    ("VCC", 2.0), ("E1", 1.0), (SPACER, 2.0), ("B1", 0.6), (SPACER, 2.0), ("C1", 1.0), ("X", 1.0),
+    ("E1", 1.0), (SPACER, 2.0), ("B1", 0.6), (SPACER, 2.0), ("C1", 1.0), ("X", 1.0),
     ("B2", 0.6), ("VCC1", 1.0), ("S1OUT", 1.0), (SPACER, 1.0), ("RFIN", 0.6), ("E1B", 1.0),
-    ("E1R", 0.4), ("GND", 2.0),
+    ("E1R", 0.4), ("VCC", 2.0), ("GND", 2.0),
     ("ENA", 0.4), ("ENB", 0.4), ("PDAC", 0.4), ("VB1", 0.4), ("B1R", 0.4), ("VB2", 0.4), ("VB3", 0.4),
     ("TAP1", 0.4), ("TAP2", 0.4), ("NUP2", 0.4), ("NUP4", 0.4), ("TTOP1", 0.4), ("TTOP2", 0.4),
     ("EN", 0.4), ("ENX", 0.4), ("IOKB", 0.4), ("IOK", 0.4), ("ENS", 0.4),
