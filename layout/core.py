@@ -543,7 +543,7 @@ def runs(boxes, join=4.0):
         if merged and found.left - merged[-1].right < join and abs(found.center().y - merged[-1].center().y) < 20:
             merged[-1] = merged[-1] + found
         else:
-            merged.append(pya.DBox(found))
+            merged.append(found.dup())
     return merged
 
 for found in runs(groups["pmos"]):
