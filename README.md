@@ -124,7 +124,7 @@ is the kit's KLayout deck, LVS is Magic and netgen, and the trim row runs
 | DRC | 0 errors |
 | LVS | match |
 | area | 117,500 um2 (579.6 x 202.7 um) |
-| extracted wiring capacitance | 1.50 pF in all |
+| extracted wiring capacitance | 1.56 pF in all |
 | trim error, tt | 2.45 % at code 8 |
 | trim error, slow_cold | 5.16 % at code 9 |
 | trim error, fast_hot | 4.06 % at code 8 |
@@ -136,13 +136,13 @@ schematic, which no longer carries estimated wire loads.
 
 | Figure | Extracted | Schematic |
 |---|---|---|
-| worst S21 in band | 20.83 dB | 22.65 dB |
-| S21 at 28 GHz | 21.39 dB | 23.08 dB |
-| worst S11 in band | -10.18 dB | -9.35 dB |
-| lowest K | 63.8 | 43.3 |
-| noise figure at 28 GHz | 5.50 dB | 5.46 dB |
-| tone gain after wake | 21.03 dB | 22.77 dB |
-| wake time | 24.8 ns | 22.3 ns |
+| worst S21 in band | 21.02 dB | 22.65 dB |
+| S21 at 28 GHz | 21.58 dB | 23.08 dB |
+| worst S11 in band | -10.29 dB | -9.35 dB |
+| lowest K | 61.2 | 43.3 |
+| noise figure at 28 GHz | 5.48 dB | 5.46 dB |
+| tone gain after wake | 21.22 dB | 22.77 dB |
+| wake time | 25.1 ns | 22.3 ns |
 | supply power | 15.96 mW | |
 
 The drop in gain is the wiring of the RF nodes. Adding the extracted wire
