@@ -127,11 +127,11 @@ Cload      RFOUT  0      20f
 } \
     core {
 * the spirals that carry the core's DC, as in orivane_lna
-Xcore      RFIN   E1     E1B    C1    X     S1OUT VB3   VB4   TAP2  EN
-+          TRIM0  TRIM1  TRIM2  TRIM3 IREF  VCC   VCC1  0     core
+Xcore      RFIN   E1     E1B    C1    X     S1OUT VF1   VB3   VB4   TAP2
++          EN     TRIM0  TRIM1  TRIM2 TRIM3 IREF  VCC   VCC1  0     core
 XLE        E1     E1B    ind    l=20p
 XLX        X      C1     ind    l=250p
-XL1        VCC1   S1OUT  ind    l=200p
+XL1        VF1    S1OUT  ind    l=200p
 
 * source resistance at the DC-blocked input
 Rsource    RFIN   0      50

@@ -306,36 +306,49 @@ NMOS, PMOS = "nmosHV", "pmosHV"
 DEVICE = {
     # input and Q1
     "XC1":      (lambda: cap("14.1u", "14.1u"),          {"top": "RFIN", "bot": "B1"}),
-    "XRB1":     (lambda: resistor("rppd", "1u", "7.6u"), {"a": "VB1", "b": "B1"}),
-    "XMCLAMP":  (lambda: mos(NMOS, "40u", "0.45u", 8),   {"d": "B1", "g": "ENB", "s": "GND"}),
+    "XRB1":     (lambda: resistor("rppd", "1u", "15.2u"), {"a": "VB1", "b": "B1"}),
+    "XMCLAMP":  (lambda: mos(NMOS, "120u", "0.45u", 24), {"d": "B1", "g": "ENC", "s": "GND"}),
     "XQ1A":     (lambda: npn(8),                         {"c": "C1", "b": "B1", "e": "E1"}),
     "XQ1B":     (lambda: npn(8),                         {"c": "C1", "b": "B1", "e": "E1"}),
     "XQ1R":     (lambda: npn(2),                         {"c": "VB1", "b": "B1R", "e": "E1R"}),
-    "XRB1R":    (lambda: resistor("rppd", "1u", "61u"),  {"a": "B1R", "b": "VB1"}),
+    "XRB1R":    (lambda: resistor("rppd", "1u", "61u", 2), {"a": "B1R", "b": "VB1"}),
 
     # footer
     "XMFOOT":   (lambda: mos(NMOS, "600u", "0.45u", 60, spread=5), {"d": "E1B", "g": "ENA", "s": "GND"}),
     "XMFOOTR":  (lambda: mos(NMOS, "75u", "0.45u", 8),   {"d": "E1R", "g": "ENA", "s": "GND"}),
-    "XCE1":     (lambda: cap("18.3u", "18.3u"),          {"top": "E1B", "bot": "GND"}),
-    "XMEX":     (lambda: mos(NMOS, "4u", "0.45u"),       {"d": "E1B", "g": "ENB", "s": "X"}),
+    "XCE1":     (lambda: cap("51.6u", "51.6u"),          {"top": "E1B", "bot": "GND"}),
+    "XMEX":     (lambda: mos(NMOS, "4u", "0.45u"),       {"d": "E1B", "g": "ENB", "s": "E1H"}),
 
     # collector load, reuse coupling and Q2
-    "XRLX":     (lambda: resistor("rsil", "4u", "30u"),  {"a": "X", "b": "C1"}),
+    "XRLX":     (lambda: resistor("rsil", "4u", "75u"),  {"a": "X", "b": "C1"}),
     "XC3":      (lambda: cap("14.1u", "14.1u"),          {"top": "C1", "bot": "B2"}),
     "XC4L":     (lambda: cap("51.6u", "51.6u"),          {"top": "X", "bot": "GND"}),
     "XC4H":     (lambda: cap("51.6u", "51.6u"),          {"top": "X", "bot": "VCC"}),
     "XRB2":     (lambda: resistor("rppd", "1u", "7.6u"), {"a": "VB2", "b": "B2"}),
     "XQ2A":     (lambda: npn(8),                         {"c": "S1OUT", "b": "B2", "e": "X"}),
     "XQ2B":     (lambda: npn(8),                         {"c": "S1OUT", "b": "B2", "e": "X"}),
-    "XRL1":     (lambda: resistor("rppd", "4u", "3u"),   {"a": "VCC1", "b": "S1OUT"}),
+    "XRL1":     (lambda: resistor("rppd", "4u", "3u"),   {"a": "VF1", "b": "S1OUT"}),
+    "XRF1":     (lambda: resistor("rppd", "10u", "2.9u"), {"a": "VCC1", "b": "VF1"}),
+    "XCF1":     (lambda: cap("51.6u", "51.6u"),          {"top": "VF1", "bot": "GND"}),
 
     # EN buffer and reference detect
     "XMINV1N":  (lambda: mos(NMOS, "1u", "0.45u"),       {"d": "ENX", "g": "EN", "s": "GND"}),
     "XMINV1P":  (lambda: mos(PMOS, "2u", "0.45u"),       {"d": "ENX", "g": "EN", "s": "VCC"}),
-    "XMDET":    (lambda: mos(NMOS, "2u", "1u"),          {"d": "IOKB", "g": "IREF", "s": "GND"}),
-    "XMDETL":   (lambda: mos(PMOS, "0.5u", "8u"),        {"d": "IOKB", "g": "GND", "s": "VCC"}),
-    "XMIOKN":   (lambda: mos(NMOS, "1u", "0.45u"),       {"d": "IOK", "g": "IOKB", "s": "GND"}),
-    "XMIOKP":   (lambda: mos(PMOS, "2u", "0.45u"),       {"d": "IOK", "g": "IOKB", "s": "VCC"}),
+    "XMDR":     (lambda: mos(PMOS, "8u", "2u"),          {"d": "NDR", "g": "NDR", "s": "VCC"}),
+    "XRDR":     (lambda: resistor("rppd", "1u", "69.5u"), {"a": "NDR", "b": "NDRS"}),
+    "XMDRS":    (lambda: mos(NMOS, "4u", "0.45u"),       {"d": "NDRS", "g": "EN", "s": "GND"}),
+    "XMDS":     (lambda: mos(PMOS, "8u", "2u"),          {"d": "IOKB", "g": "NDR", "s": "VCC"}),
+    "XMDET":    (lambda: mos(NMOS, "20u", "2u", 4),      {"d": "IOKB", "g": "IREF", "s": "GND"}),
+    "XMDETH":   (lambda: mos(NMOS, "4u", "0.45u"),       {"d": "IOKB", "g": "IOK1", "s": "DETH"}),
+    "XMDETHC":  (lambda: mos(NMOS, "3u", "2u"),          {"d": "DETH", "g": "IREF", "s": "GND"}),
+    "XMDETP":   (lambda: mos(PMOS, "1u", "0.45u"),       {"d": "IOKB", "g": "EN", "s": "VCC"}),
+    "XCDET":    (lambda: cap("8.2u", "8.2u"),            {"top": "IOK1", "bot": "GND"}),
+    "XMIOK1N":  (lambda: mos(NMOS, "1u", "0.45u"),       {"d": "IOK1", "g": "IOKB", "s": "GND"}),
+    "XMIOK1P":  (lambda: mos(PMOS, "2u", "0.45u"),       {"d": "IOK1", "g": "IOKB", "s": "VCC"}),
+    "XMIOK2N":  (lambda: mos(NMOS, "1u", "0.45u"),       {"d": "IOK2", "g": "IOK1", "s": "GND"}),
+    "XMIOK2P":  (lambda: mos(PMOS, "2u", "0.45u"),       {"d": "IOK2", "g": "IOK1", "s": "VCC"}),
+    "XMIOK3N":  (lambda: mos(NMOS, "2u", "0.45u"),       {"d": "IOK", "g": "IOK2", "s": "GND"}),
+    "XMIOK3P":  (lambda: mos(PMOS, "4u", "0.45u"),       {"d": "IOK", "g": "IOK2", "s": "VCC"}),
     "XMNA1":    (lambda: mos(NMOS, "4u", "0.45u"),       {"d": "ENB", "g": "EN", "s": "NAND"}),
     "XMNA2":    (lambda: mos(NMOS, "4u", "0.45u"),       {"d": "NAND", "g": "IOK", "s": "GND"}),
     "XMNA3":    (lambda: mos(PMOS, "4u", "0.45u"),       {"d": "ENB", "g": "EN", "s": "VCC"}),
@@ -344,6 +357,8 @@ DEVICE = {
     "XMINV2P":  (lambda: mos(PMOS, "16u", "0.45u", 2),   {"d": "ENA", "g": "ENB", "s": "VCC"}),
     "XMINV3N":  (lambda: mos(NMOS, "2u", "0.45u"),       {"d": "ENS", "g": "ENB", "s": "GND"}),
     "XMINV3P":  (lambda: mos(PMOS, "4u", "0.45u"),       {"d": "ENS", "g": "ENB", "s": "VCC"}),
+    "XMINV4N":  (lambda: mos(NMOS, "8u", "0.45u"),       {"d": "ENC", "g": "ENS", "s": "GND"}),
+    "XMINV4P":  (lambda: mos(PMOS, "16u", "0.45u", 2),   {"d": "ENC", "g": "ENS", "s": "VCC"}),
 
     # trim DAC, split in halves about its centre
     "XMREF.1":  (lambda: mos(NMOS, "25u", "2u", 5),      {"d": "IREF", "g": "IREF", "s": "GND"}),
@@ -373,7 +388,7 @@ DEVICE = {
     **{f"XMP3{u}": (lambda: mos(PMOS, "10u", "1u"),     {"d": "VB3", "g": "PDAC", "s": "VCC"}) for u in "ABCD"},
 
     # lower-base references
-    "XCVB1":    (lambda: cap("51.6u", "51.6u"),          {"top": "VB1", "bot": "GND"}),
+    "XCVB1":    (lambda: cap("36.5u", "36.5u"),          {"top": "VB1", "bot": "GND"}),
     "XMVB1CL":  (lambda: mos(NMOS, "10u", "0.45u"),      {"d": "VB1", "g": "ENB", "s": "GND"}),
     "XQ3R":     (lambda: npn(1),                         {"c": "VB3", "b": "B3R", "e": "GND"}),
     "XRB3R":    (lambda: resistor("rppd", "1u", "76u"),  {"a": "B3R", "b": "VB3"}),
@@ -398,18 +413,19 @@ DEVICE = {
 
     # receive tap dividers
     "XMTOP1":   (lambda: mos(PMOS, "40u", "1u", 4),      {"d": "TTOP1", "g": "ENB", "s": "VCC"}),
-    "XRTT1":    (lambda: resistor("rppd", "1u", "28.2u"), {"a": "TAP1", "b": "TTOP1"}),
-    "XRTB1":    (lambda: resistor("rppd", "1u", "32.4u"), {"a": "TBOT1", "b": "TAP1"}),
+    "XRTT1":    (lambda: resistor("rppd", "1u", "28.8u"), {"a": "TAP1", "b": "TTOP1"}),
+    "XRTB1":    (lambda: resistor("rppd", "1u", "31.8u"), {"a": "TBOT1", "b": "TAP1"}),
     "XMBOT1":   (lambda: mos(NMOS, "20u", "1u", 2),      {"d": "TBOT1", "g": "ENS", "s": "GND"}),
     "XMTOP2":   (lambda: mos(PMOS, "40u", "1u", 4),      {"d": "TTOP2", "g": "ENB", "s": "VCC"}),
-    "XRTT2":    (lambda: resistor("rppd", "1u", "27.9u"), {"a": "TAP2", "b": "TTOP2"}),
-    "XRTB2":    (lambda: resistor("rppd", "1u", "32.7u"), {"a": "TBOT2", "b": "TAP2"}),
+    "XRTT2":    (lambda: resistor("rppd", "1u", "28.8u"), {"a": "TAP2", "b": "TTOP2"}),
+    "XRTB2":    (lambda: resistor("rppd", "1u", "31.8u"), {"a": "TBOT2", "b": "TAP2"}),
     "XMBOT2":   (lambda: mos(NMOS, "20u", "1u", 2),      {"d": "TBOT2", "g": "ENS", "s": "GND"}),
 
     # hold divider, rhigh legs folded into series segments
     "XRHT":     (lambda: resistor("rhigh", "0.5u", "27.29u", 10), {"a": "VCC", "b": "TAP1"}),
     "XRHM":     (lambda: resistor("rhigh", "0.5u", "5.35u"),      {"a": "TAP2", "b": "TAP1"}),
-    "XRHB":     (lambda: resistor("rhigh", "0.5u", "25.69u", 10), {"a": "GND", "b": "TAP2"}),
+    "XRHB":     (lambda: resistor("rhigh", "0.5u", "12.31u", 10), {"a": "E1H", "b": "TAP2"}),
+    "XRHE":     (lambda: resistor("rhigh", "0.5u", "13.38u", 10), {"a": "GND", "b": "E1H"}),
     "XCT1L":    (lambda: cap("25.8u", "25.8u"),          {"top": "TAP1", "bot": "GND"}),
     "XCT1H":    (lambda: cap("25.8u", "25.8u"),          {"top": "TAP1", "bot": "VCC"}),
     "XCT2L":    (lambda: cap("25.8u", "25.8u"),          {"top": "TAP2", "bot": "GND"}),
@@ -421,7 +437,7 @@ DEVICE = {
 
 # Terminals on the stage-one current path get wide stubs with rows of cuts.
 WIDE = 1.0
-WIDE_ENDS = {("XQ1A", "c"), ("XQ1A", "e"), ("XQ1B", "c"), ("XQ1B", "e"), ("XQ2A", "c"), ("XQ2A", "e"),
+WIDE_ENDS = {("XRF1", "a"), ("XRF1", "b"), ("XQ1A", "c"), ("XQ1A", "e"), ("XQ1B", "c"), ("XQ1B", "e"), ("XQ2A", "c"), ("XQ2A", "e"),
              ("XQ2B", "c"), ("XQ2B", "e"), ("XMFOOT", "d")}
 
 # ==============================================================================
@@ -437,21 +453,22 @@ ROWS = [
     ("above", 0.0, [
         "PT", "DMDAC.1", "XMREF.1", "PT", "XMFIX.1", "XMB3.1", "XMB1", "PT", "XMB0", "XMB2", "XMB3.2",
         "XMFIX.2", "PT", "XMREF.2", "DMDAC.2", "PT", "+2", "XMS0", "XMS1", "XMS2", "XMS3", "XMIREFCL", "PT", "+2",
-        "XMDET", "XMINV1N", "XMIOKN", "XMNA1", "XMNA2", "XMINV2N", "XMINV3N", "PT", "+2",
+        "XMDET", "XMDETHC", "XMDETH", "XMDRS", "PT", "XMINV1N", "XMIOK1N", "XMIOK2N", "XMIOK3N", "XMNA1", "XMNA2",
+        "XMINV2N", "XMINV3N", "XMINV4N", "PT", "+2",
         "XMVB1CL", "XMVB3CL", "XMSK1", "XMSK2", "XMBOT1", "XMBOT2", "PT", "+4",
         "XQ3R", "XQD2", "XQS1", "XQS2", "XQD4", "+3",
-        "XRB1R", "XRB3R", "XRUP2", "XRS1", "XRUP4", "XRS2", "XRTT1", "XRTB1", "XRTT2", "XRTB2", "+5", "XRHX",
-        "XRHM", "XRHV2", "XRHV4", "XRHT", "XRHB", "+3", "XCVB1", "XCVB3",
+        "XRB1R", "XRB3R", "XRDR", "XRUP2", "XRS1", "XRUP4", "XRS2", "XRTT1", "XRTB1", "XRTT2", "XRTB2", "+5", "XRHX",
+        "XRHM", "XRHV2", "XRHV4", "XRHT", "XRHB", "XRHE", "+3", "XCVB1", "XCVB3", "XCDET",
         "XCT1L", "XCT1H", "XCT2L", "XCT2H", "XCVB2L", "XCVB2H",
     ]),
     # below the channel, the PMOS mirror and switches, then the RF devices
     ("below", 0.0, [
         "NT", "DMP.1", "XMP3A", "XMP1A", "XMP1B", "NT", "XMP0.1", "XMP1C", "XMP1D", "XMP3B", "NT",
         "XMP3C", "XMP1E", "XMP1F", "XMP0.2", "NT", "XMP1G", "XMP1H", "XMP3D", "DMP.2", "NT", "+3",
-        "XMPOFF", "XMUP2", "XMUP4", "NT", "XMTOP1", "XMTOP2", "NT", "XMINV1P", "+1.2", "XMIOKP", "XMNA3", "XMNA4", "NT",
-        "XMINV2P", "XMINV3P", "XMDETL", "NT", "+5",
+        "XMPOFF", "XMUP2", "XMUP4", "NT", "XMTOP1", "XMTOP2", "NT", "XMINV1P", "+1.2", "XMIOK1P", "XMIOK2P", "+1", "XMIOK3P",
+        "XMNA3", "XMNA4", "NT", "XMINV2P", "+1", "XMINV3P", "XMINV4P", "NT", "+2", "XMDR", "XMDS", "XMDETP", "NT", "+5",
         "XCE1", "PT", "XMFOOT", "XMFOOTR", "XMEX", "PT", "+3", "XC1", "XMCLAMP", "XRB1", "PT",
-        "XQ1R", "XQ1A", "XQ1B", "XRLX", "XC3", "XRB2", "XQ2A", "XQ2B", "XRL1", "XC4L", "XC4H",
+        "XQ1R", "XQ1A", "XQ1B", "XRLX", "XC3", "XRB2", "XQ2A", "XQ2B", "XRL1", "XC4L", "XC4H", "XRF1", "XCF1",
     ]),
 ]
 
@@ -463,11 +480,12 @@ ROWS = [
 SPACER = None
 TRACKS = [
     ("E1", 1.0), (SPACER, 2.0), ("B1", 0.6), (SPACER, 2.0), ("C1", 1.0), ("X", 1.0),
-    ("B2", 0.6), ("VCC1", 1.0), ("S1OUT", 1.0), (SPACER, 1.0), ("RFIN", 0.6), ("E1B", 1.0),
+    ("B2", 0.6), ("VCC1", 1.0), ("VF1", 1.0), ("S1OUT", 1.0), (SPACER, 1.0), ("RFIN", 0.6), ("E1B", 1.0),
     ("E1R", 0.4), ("VCC", 2.0), ("GND", 2.0),
     ("ENA", 0.4), ("ENB", 0.4), ("PDAC", 0.4), ("VB1", 0.4), ("B1R", 0.4), ("VB2", 0.4), ("VB3", 0.4),
     ("TAP1", 0.4), ("TAP2", 0.4), ("NUP2", 0.4), ("NUP4", 0.4), ("TTOP1", 0.4), ("TTOP2", 0.4),
-    ("EN", 0.4), ("ENX", 0.4), ("IOKB", 0.4), ("IOK", 0.4), ("ENS", 0.4),
+    ("EN", 0.4), ("ENX", 0.4), ("IOKB", 0.4), ("IOK", 0.4), ("ENS", 0.4), ("ENC", 0.4),
+    ("IOK1", 0.4), ("IOK2", 0.4), ("NDR", 0.4), ("NDRS", 0.4), ("DETH", 0.4), ("E1H", 0.4),
     ("VB4", 0.4), ("NE1", 0.4), ("NE2", 0.4), ("NS1", 0.4), ("NS2", 0.4), ("TBOT1", 0.4),
     ("TBOT2", 0.4), ("B3R", 0.4), ("D0", 0.4), ("D1", 0.4), ("D2", 0.4), ("D3", 0.4),
     ("TRIM0", 0.4), ("TRIM1", 0.4), ("TRIM2", 0.4), ("TRIM3", 0.4), ("IREF", 0.4), ("NAND", 0.4),
@@ -476,7 +494,7 @@ TRACKS = [
 SPLIT = {"GND": "GND.above"}
 
 # labelled so that benches can probe them
-PORTS = ["RFIN", "E1", "E1B", "C1", "X", "S1OUT", "VB3", "VB4", "TAP2", "EN", "TRIM0", "TRIM1",
+PORTS = ["RFIN", "E1", "E1B", "C1", "X", "S1OUT", "VF1", "VB3", "VB4", "TAP2", "EN", "TRIM0", "TRIM1",
          "TRIM2", "TRIM3", "IREF", "VCC", "VCC1", "GND"]
 PROBES = ["VB1", "VB2", "TAP1", "E1R", "B1", "ENA", "ENB", "IOK", "PDAC", "B2"]
 
@@ -498,6 +516,34 @@ ROW_GAP = 3.0
 placed = []     # (name, row, nets, trans, ends)
 groups = {"nmos": [], "pmos": []}
 row_bottom = {"above": channel_top + ROW_GAP, "below": -ROW_GAP}
+
+def track_of(net, row):
+    return SPLIT[net] if row == "above" and net in SPLIT else net
+
+
+def stub_boxes(name, row, nets, trans, ends):
+    """Each terminal's reach from its device to its track, as (net, label, box)."""
+    found = []
+    for role, net in nets.items():
+        width = max(PAD_LONG, WIDE if (name, role) in WIDE_ENDS else 0)
+        ty, _ = track_y[track_of(net, row)]
+        for end in (ends[role] if isinstance(ends[role], list) else [ends[role]]):
+            point = trans * pya.DPoint(*end[:2])
+            found.append((net, f"{name}.{role}", pya.DBox(point.x - width / 2, min(point.y, ty) - PAD / 2,
+                                                          point.x + width / 2, max(point.y, ty) + PAD / 2)))
+    return found
+
+
+def clashing(mine, others):
+    return [(label, net, other_label, other_net, one, other)
+            for net, label, one in mine for other_net, other_label, other in others
+            if net != other_net and one.enlarged(LINE_SPACE, 0).overlaps(other)]
+
+
+# A device of the row below is nudged right until none of its stubs meets a
+# stub of the row above, which is placed first.
+NUDGE = 0.25
+above_stubs = []
 
 for row, start, entries in ROWS:
     x = start
@@ -523,6 +569,10 @@ for row, start, entries in ROWS:
         else:
             dy = snap(row_bottom["below"] - bbox.top)
         trans = pya.DTrans(dx, dy)
+        while row == "below" and clashing(stub_boxes(name, row, nets, trans, ends), above_stubs):
+            trans = pya.DTrans(snap(trans.disp.x + NUDGE), dy)
+        if row == "above":
+            above_stubs += stub_boxes(name, row, nets, trans, ends)
         top.insert(pya.DCellInstArray(cell.cell_index(), trans))
         placed.append((name, row, nets, trans, ends))
         kind = None
@@ -555,10 +605,6 @@ for found in runs(groups["nmos"]):
 # ==============================================================================
 # Stubs and tracks
 # ==============================================================================
-
-def track_of(net, row):
-    return SPLIT[net] if row == "above" and net in SPLIT else net
-
 
 # One via per column: a stub that lands within a pitch of another on the same
 # track shares its via through a short Metal4 bridge.
@@ -612,21 +658,11 @@ for net in PORTS + PROBES:
 
 # Stubs of two nets on one column would short, so they are caught here with
 # their names rather than in LVS.
-stubs = []
-for name, row, nets, trans, ends in placed:
-    for role, net in nets.items():
-        width = max(PAD_LONG, WIDE if (name, role) in WIDE_ENDS else 0)
-        ty, _ = track_y[track_of(net, row)]
-        for end in (ends[role] if isinstance(ends[role], list) else [ends[role]]):
-            point = trans * pya.DPoint(*end[:2])
-            reach_box = pya.DBox(point.x - width / 2, min(point.y, ty) - PAD / 2,
-                                 point.x + width / 2, max(point.y, ty) + PAD / 2)
-            stubs.append((net, f"{name}.{role}", reach_box))
+stubs = [stub for entry in placed for stub in stub_boxes(*entry)]
 clashes = []
-for i, (net, label, one) in enumerate(stubs):
-    for other_net, other_label, other in stubs[i + 1:]:
-        if net != other_net and one.enlarged(LINE_SPACE, 0).overlaps(other):
-            clashes.append(f"{label} ({net}) and {other_label} ({other_net}) at x {one.center().x:.2f}, {other.center().x:.2f}")
+for i, stub in enumerate(stubs):
+    for label, net, other_label, other_net, one, other in clashing([stub], stubs[i + 1:]):
+        clashes.append(f"{label} ({net}) and {other_label} ({other_net}) at x {one.center().x:.2f}, {other.center().x:.2f}")
 if clashes:
     print("stub clashes:\n  " + "\n  ".join(clashes), file=sys.stderr)
     if os.environ.get("CORE_ALLOW_CLASH") != "1":
