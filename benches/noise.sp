@@ -34,9 +34,7 @@ Rsrc   src    ant    {rsource} noisy=0
 
 Xdup   ant    rfin   pa     duplexer
 Xdut   rfin rfout en trim0 trim1 trim2 trim3 iref vcc vcc1 0  orivane_lna
-* The reference detector is bistable, so the operating point is pointed at
-* the enabled state.
-.nodeset v(xdut.xcore.iok)={vdd} v(xdut.xcore.ena)={vdd} v(xdut.xcore.enb)=0
+.include $ROOT/benches/enabled.sp
 
 * ==============================================================================
 * Load

@@ -45,7 +45,7 @@ Cps    rfout  0      20f
 * ==============================================================================
 
 .control
-save v(xdut.c1) v(xdut.e1) v(xdut.s1out) v(xdut.x) v(xdut.s2) v(xdut.xstage2.m3) v(xdut.xcore.vb1) v(xdut.xcore.e1r) v(xdut.vb3) v(xdut.xcore.vb2) v(xdut.xcore.tap1) v(xdut.vb4) v(xdut.tap2) i(vcc1) @q.xdut.xcore.xq1a.qnpn13g2[ic] @q.xdut.xcore.xq1b.qnpn13g2[ic]
+save v(xdut.c1) v(xdut.e1) v(xdut.s1out) v(xdut.x) v(xdut.s2) v(xdut.xstage2.m3) v(xdut.xcore.vb1) v(xdut.xcore.e1r) v(xdut.vb3) v(xdut.xcore.vb2) v(xdut.xcore.tap1) v(xdut.vb4) v(xdut.tap2) i(vcc1) l.xdut.xle.lself#branch
 tran 2n 3u
 
 * every npn13G2 of the headroom bench
@@ -67,13 +67,15 @@ end
 echo "vce_max_v = $&vce_max_v"
 
 * stage-one current against the 3.2 mA trim target, last 200 ns
-let ic1 = @q.xdut.xcore.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xq1b.qnpn13g2[ic]
+* Q1's emitter current is read in Le, outside the core, because the devices
+* of the extracted core lose their names.
+let ie1 = l.xdut.xle.lself#branch
 let ivcc1 = -i(vcc1)
-meas tran ic1_a   avg ic1   from=2.8u to=3u
+meas tran ie1_a   avg ie1   from=2.8u to=3u
 meas tran ivcc1_a avg ivcc1 from=2.8u to=3u
-let ic1_error_pct   = 100 * (ic1_a / 3.2e-3 - 1)
+let ie1_error_pct   = 100 * (ie1_a / 3.2e-3 - 1)
 let ivcc1_error_pct = 100 * (ivcc1_a / 3.2e-3 - 1)
-echo "ic1_error_pct = $&ic1_error_pct"
+echo "ie1_error_pct = $&ie1_error_pct"
 echo "ivcc1_error_pct = $&ivcc1_error_pct"
 .endc
 .end

@@ -120,6 +120,7 @@ Xduplexer  ANT    RFIN   PA     duplexer
 Rantenna   ANT    0      50
 
 Xdut       RFIN   RFOUT  EN     TRIM0 TRIM1 TRIM2 TRIM3 IREF VCC VCC1 0  orivane_lna
+.include "@ROOT@/benches/enabled.sp"
 
 * load
 Rload      RFOUT  0      50

@@ -94,3 +94,64 @@ sign-off figures.
    ended 7.24 % off after trim (signoff sim of the trim bench). The replica
    was doubled to an eighth of Q1 on a 400 uA leg, and its footer scaled to
    match. The worst sample at slow_cold then read 5.93 %.
+
+2. Input rework and drawn core
+------------------------------
+
+The failures below were met while reworking the input, the reference
+detector and the stack feeds, and while drawing the core. Scratch runs were
+made with ``signoff sim`` on scratch decks or copies of the benches, on the
+schematic netlists, and are quoted as seen.
+
+2.1 Base clamp costs noise figure
+   Growing the base clamp from 40 um to 120 um raised the noise figure at
+   28 GHz from 5.47 to 5.69 dB at tt and from 6.43 to 6.62 dB at fast_hot
+   (noise bench). The clamp's off-state loss at B1 sets most of it. It was
+   won back elsewhere: CE1 from 0.5 to 4 pF (0.07 dB), RB1 from 2 to
+   4 kohm with the replica resistor doubled to match (0.06 dB) and RLX from
+   60 to 150 ohm (0.35 dB). The noise figure then read 5.26 dB at tt and
+   6.13 dB at fast_hot, with S11 no worse than -9.6 dB.
+
+2.2 Detector regeneration stops ngspice
+   The first comparator fed its hysteresis leg from the third inverter, so
+   the loop had no gain until the output had nearly switched. On a 20 us
+   IREF ramp ngspice stopped with "timestep too small" at the trip point at
+   several corners, blaming Q1. The hysteresis leg now takes its gate from
+   the first inverter, whose output carries 100 fF. Every 1 us ramp then
+   ran at all three corners and both ends of temperature and supply, but a
+   20 us ramp still stopped ngspice at some corners (fast_hot at -40 C and
+   2.375 V among them), so ramps slower than 1 us are not covered by any
+   bench.
+
+2.3 Operating point lost with the bistable detector
+   The noise bench's operating point failed at tt ("Transient op failed")
+   once the detector had hysteresis, although the sp bench at the same
+   corner converged. The sp, noise and power decks now give ngspice a
+   nodeset with IOK and ENA high and ENB low.
+
+2.4 Wake slowed by the detector and the VB1 decap
+   The wake took 29.9 ns at tt and 32.6 ns at slow_cold (wake bench). EN
+   reached IOK in about 6 ns, and VB1 took 11 ns to charge its 4 pF from
+   the 400 uA mirror leg. VB1's decap was cut to 2 pF, which brought the
+   wake to 25.9 ns at tt and 28.0 ns at slow_cold.
+
+2.5 Base clamp on ENB lifts X at power-down
+   With the 120 um clamp gate on ENB, ENB rose in about 2 ns, the bottom
+   divider switches on ENS opened before the top ones on ENB, and X rose to
+   1.486 V at fast_hot, -40 C and 2.625 V, 3 ns after EN fell (scratch
+   headroom run). The clamp now has its own inverter on ENS, and X peaked
+   at 1.449 V.
+
+2.6 Upper-base shorts dump charge into the taps
+   PMOS switches that shorted VB2 and VB4 to their taps at power-down
+   stopped the follower lift, but the 0.9 pF on VB4 then shared its charge
+   with the 2 pF on TAP2 and lifted M3 to 1.53 V. A 1 pF VB3 decap, tried
+   to let Q3 conduct first on wake, made the power-down lift worse because
+   Q3 then turned off sooner. Both were taken out.
+
+2.7 Mid-node lift on IREF return and at power-down
+   With the receive taps at 0.535 and 0.540 of VCC, Q3 reached 1.558 V when
+   IREF returned at fast_hot, -40 C and 2.625 V, and Q1 reached 1.51 V at
+   EN falling (headroom sequence without its RF phases). Both receive taps
+   were lowered to 0.525 of VCC, which left Q3 at 1.487 V and Q1 at
+   1.462 V as the worst of the twelve supply and temperature points.
