@@ -27,6 +27,8 @@ measure-test:
 # never keeps a stale GDS.
 layout:
 	$(PYTHON) layout/core.py
+	signoff extract layout/extract.toml core
+	tclsh scripts/merge_fingers.tcl build/extracted/core.spice build/extracted/core_merged.spice
 
 picture: layout
 	$(PYTHON) layout/picture.py

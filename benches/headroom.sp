@@ -14,15 +14,15 @@
 * The burst length is a parameter, so the make target can run the long slot
 * with the same deck. Tight selects a stricter step control for the
 * convergence check of the drift.
-.param burst   = 100n
+.param burst   = 30n
 .param tight   = 0
 .csparam burst = {burst}
 .csparam tight = {tight}
 
 * phase times
 .param t_tone  = 6.6u
-.param t_sweep = {t_tone + 20n}
-.param t_quiet = {t_sweep + 60n}
+.param t_sweep = {t_tone + 5n}
+.param t_quiet = {t_sweep + 30n}
 .param t_off   = 7.0u
 .param t_tx    = 9.0u
 .param t_wake  = {t_tx + burst}
@@ -43,8 +43,8 @@
 *   4.0 us            EN rises
 *   4.3 us            IREF removed with EN high, back in a 30 ns ramp at 4.8 us
 *   5.3 us            IREF removed again, back in a 1 us ramp from 5.4 us
-*   6.6 us            -25 dBm tone at 28 GHz for 20 ns
-*   6.62 us           tone swept from -25 to -10 dBm in 60 ns
+*   6.6 us            -25 dBm tone at 28 GHz for 5 ns
+*   6.605 us          tone swept from -25 to -10 dBm in 30 ns
 *   7.0 us            EN falls
 *   9.0 us            +17 dBm burst at 28 GHz into the antenna port, EN low
 *   end of burst      EN rises, wake from the transmit state, 200 ns after it

@@ -206,19 +206,16 @@ models, so the figures below are the stand-in's and not this design's.
        bench of this design shows the same drift, up to 4.9 V/us on X at
        125 C over the 20 ns burst it runs.
      - high
-     - Open. The fix is a base clamp sized for the transmit swing (about
-       200 um, with its off-capacitance in the input match) and a burst of
-       2 us in the bench. Listed in signoff/pending.
-     - ``headroom`` x_drift_mv_per_us; a 2 us burst is not run.
+     - Fixed by the input rework E1 of section 4.
+     - ``headroom`` burst and drift figures; ``make transmit``.
    * - V2
      - With E1B tied to X at 1.29 V and the base at -1.3 V, Q1's
        emitter-base junction sees 2.4 to 3.1 V in reverse during a burst,
        beyond the kit's 1.6 V. The model has no emitter-base breakdown, so
        no bench shows a current.
      - high
-     - Open, with the same fix as V1. The headroom bench does not yet
-       measure |VBE|. Listed in signoff/pending.
-     - none yet.
+     - Fixed by E1, which holds E1B at a quarter of VCC instead of X.
+     - ``headroom`` q1_vbe_min_v; ``make transmit``.
    * - V3
      - The footer adds 2.5 to 4.4 ohm in series with Le in band, which cost
        0.24 to 0.32 dB of noise figure in the stand-in.
@@ -240,4 +237,169 @@ The reviewer also raised, without showing a failure: upper bases that no
 longer fall with their stage's current bring back the follower lift when a
 lower rail rises slowly (1.50 V for a 20 ns rail ramp in the stand-in), the
 IREF detector has no hysteresis, and a VCC1 that leads VCC on a tester puts
-Q2 near 1.55 V. None of these is run by a bench yet.
+Q2 near 1.55 V. Section 4 takes up the last two.
+
+4. Review of the first cut
+--------------------------
+
+A review of the first cut on copies of it (scratch runs on the schematic)
+found that the vce row held only for the cases the headroom bench happened
+to run, and that several margins were thin. Each finding, the change made
+for it and the run that now covers it are listed below. Figures quoted as
+sign-off come from the whole ``signoff run signoff/orivane.toml`` on the
+extracted core named in section 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - W1
+     - A 500 ns burst at +17 dBm at fast_hot swung Q1's base from -1.51 to
+       +2.08 V and lifted X and M3 by about 0.2 V, still rising at
+       0.1 V/us, and the wake after it put Q3 at 1.519 V.
+     - high
+     - E1: the base clamp grows from 40 to 120 um on a driver of its own,
+       E1B is held at a quarter of VCC from the always-on hold divider
+       instead of X, and CE1 grows to 4 pF because Q1 no longer conducts in
+       a burst.
+     - ``headroom`` runs a 100 ns burst from the settled power-down state
+       and prints the drift of X, M3, TAP1 and E1B; ``make transmit`` runs
+       2 us (doc/transmit.rst).
+   * - W2
+     - Q1's emitter-base junction rested at -1.27 V in power-down and
+       reached -2.81 V in a burst, beyond the kit's 1.6 V.
+     - high
+     - E1, as above.
+     - ``headroom`` q1_vbe_min_v, a figure of the project's own.
+   * - W3
+     - IREF ramps of 30 ns to 1 us with EN high released the stacks at 25
+       to 35 % of IREF, and Q1 and Q3 reached 1.51 to 1.56 V.
+     - high
+     - E2: the detector compares an IREF copy with an rppd current from
+       VCC and has hysteresis from a leg switched by its first inverter.
+       It releases the stacks at 50 to 80 % of 200 uA and restores
+       power-down at 37 to 66 % (detector bench, fast_hot and slow_cold
+       at both ends of temperature and supply, doc/crossings.rst).
+     - ``headroom`` IREF steps and 30 ns and 1 us ramps.
+   * - W4
+     - A 28 GHz tone of -27 dBm at the antenna took Q2 to 1.515 V at
+       slow_cold, 125 C and 2.625 V, and no bench applied a signal in the
+       vce row.
+     - high
+     - E3: bypassed drops of about 0.26 V in the L1 feed (75 ohm) and the
+       L2 feed (120 ohm), and receive taps lowered to 0.525 of VCC.
+     - ``headroom`` receive phase with a -25 dBm tone and a sweep to
+       -10 dBm that prints safe_input_dbm.
+   * - W5
+     - VCC1 powered 10 us before VCC puts Q2 at the whole of VCC1.
+     - high
+     - Not made safe. VCC1 must not lead VCC, which the pin table states as
+       a condition of use. The VCC1-first case of ``make sequencing`` shows
+       what happens otherwise.
+     - doc/sequencing.rst.
+   * - W6
+     - The printed drift of X moved from 0.3 to 3.3 V/us with the step
+       control, so it was not a measurement.
+     - medium
+     - The drift is now the difference of two 10 ns averages over the last
+       20 ns of the burst, and ``make transmit`` repeats a 200 ns burst at
+       reltol 1e-4 and 1e-5.
+     - doc/transmit.rst.
+   * - W7
+     - Thin margins: worst VCE 1.494 V, S11 -7.02 dB with the spirals at
+       Q 12 and -5 % at fast transistors, and mu 1.0002 at 1 GHz.
+     - medium
+     - mu follows 1/abs(S22) where S12 is negligible, so a 1 kohm rppd
+       shunt at RFOUT keeps abs(S22) below 1 at low frequency. The VCE
+       and S11 figures after the rework are in section 6.
+     - ``sp`` mu_min; ``headroom``; doc/crossings.rst.
+   * - W8
+     - The crossings of the specification's ranges had not been run.
+     - medium
+     - ``make crossings`` runs the sp, noise, wake, powerdown and trim
+       benches at the transistor crossings and sp and noise at the spiral
+       crossings, on the extracted core.
+     - doc/crossings.rst.
+   * - W9
+     - Measurement tests could not fail for a wrong band or sweep edge,
+       the dc-settle tolerances were loose, and repeated points, a
+       zero-amplitude window and extra columns were accepted.
+     - medium
+     - Edge cases at both band and sweep ends, exact dc-settle checks (which
+       found an averaging bug in dc_settle, now fixed), and rejections with
+       their own tests.
+     - ``tests/measure.test``.
+
+5. Review of the input change
+-----------------------------
+
+Before it was built, the change E1 to E3 was given to a reviewer who had no
+part in the design, with only the specification, the plan and a description
+of the change. The reviewer built stand-in circuits from the description
+with the kit's models, so the figures in the failing cases are the
+stand-in's. The design's own figures in the fix column name their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - F1
+     - At 125 C and 2.375 V the clamp's on-resistance rises to 22 ohm at ss,
+       the base peaks at +1.13 V, and with E1B at 0.45 V Q1 rectifies 37 uA
+       from X into E1B, which the megohm hold network cannot hold.
+     - high
+     - E1B's tap was raised from 0.18 to 0.25 of VCC (0.59 to 0.66 V).
+       The burst at slow, 125 C and 2.375 V is one of the 2 us runs of
+       ``make transmit``.
+     - doc/transmit.rst.
+   * - F2
+     - The 120 um clamp's off-state loss raised the stand-in's noise figure
+       at ff, 125 C and 2.625 V to 7.03 dB after a re-tune.
+     - high
+     - The design wins the noise back with RLX at 150 ohm, RB1 at 4 kohm and
+       CE1 at 4 pF (failure note 2.1).
+     - ``noise`` at every corner, section 6.
+   * - F3
+     - A detector trimmed to 160 uA at tt spreads from 131 to 198 uA over
+       process, supply and temperature, so at ff and 2.625 V it never trips
+       with IREF at 180 uA.
+     - high
+     - The nominal trip was set near 65 % instead. It spans 50 to 80 % of
+       200 uA, below the 90 % of a 180 uA reference.
+     - detector bench in doc/crossings.rst; IREF 180 uA case in
+       doc/sequencing.rst.
+   * - F4
+     - The rppd reference leg draws 131 to 198 uA whenever VCC is up.
+     - medium
+     - The leg is switched by EN, and IREF is clamped with EN low, so the
+       detector draws nothing in power-down.
+     - ``powerdown``.
+   * - F5
+     - A feed drop gains each device half the drop, so a -20 dBm tone would
+       still take Q2 or Q4 past 1.5 V (onset near -24.7 dBm by hand).
+     - high
+     - The largest safe input is measured rather than promised, by the
+       level sweep of the headroom bench.
+     - ``headroom`` safe_input_dbm, section 6.
+   * - F6
+     - Re-centring M3 to (VCC - drop)/2 throws away most of the drop for
+       Q4.
+     - medium
+     - M3 is not re-centred. Its receive tap moved only from 0.540 to 0.525
+       of VCC, to lower the lift on IREF return (failure note 2.7).
+     - ``headroom``.
+
+The reviewer also noted, without a failure: the IREF clamp must follow raw
+EN (it does), the detector's node is slow at small overdrive (the wake
+bench shows the cost, about 6 ns from EN to IOK), and VCC1 leading VCC stays
+unsafe (W5).

@@ -484,7 +484,7 @@ proc transmit {rerun} {
         set pids {}
         foreach {tag bench corner at about} $::transmit_runs {
             set config [expr {$bench eq "headroom" ? "signoff/orivane.toml" : $::config}]
-            set command [list signoff sim --out [file join build crossings transmit_$tag] \
+            set command [list signoff sim --schematic --out [file join build crossings transmit_$tag] \
                 $config $bench --corner $corner]
             foreach item $at {
                 lappend command --at $item
@@ -524,7 +524,7 @@ proc transmit {rerun} {
         "=========================\n" \
         "Orivane transmit slot runs\n" \
         "=========================\n\n" \
-        [string map {"crossings.tcl with ``make crossings``" "crossings.tcl with ``make transmit``" "on benches/crossings.toml" "on signoff/orivane.toml (headroom) and\nbenches/crossings.toml (transmit_pa)"} [provenance transmit]] "\n" \
+        [string map {"crossings.tcl with ``make crossings``" "crossings.tcl with ``make transmit``" "on benches/crossings.toml" "on signoff/orivane.toml (headroom) and\nbenches/crossings.toml (transmit_pa)" "on the extracted core and the schematic of stage2" "on the schematic netlists of core and stage2 (signoff sim --schematic)"} [provenance transmit]] "\n" \
         "1. Runs\n" \
         "=======\n\n" \
         "The headroom bench is the vce row's own deck, run with its burst\n" \
