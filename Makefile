@@ -8,7 +8,7 @@ BENCHES := sp noise power powerdown headroom wake startup trim
 CORNER  ?= tt
 PYTHON  ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all sim test measure-test layout picture signoff crossings sequencing transmit lock clean
+.PHONY: all sim test measure-test gds layout picture signoff crossings sequencing transmit lock clean
 
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -25,8 +25,12 @@ measure-test:
 
 # The script takes about a second, so it runs every time and a patched copy
 # never keeps a stale GDS.
-layout:
+gds:
 	$(PYTHON) layout/core.py
+
+# Magic's netlist with its MOS fingers joined, which the configurations
+# simulate
+layout: gds
 	signoff extract layout/extract.toml core
 	tclsh scripts/merge_fingers.tcl build/extracted/core.spice build/extracted/core_merged.spice
 

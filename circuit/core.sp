@@ -12,7 +12,7 @@
 * input
 XC1      RFIN  B1    cap_cmim  w=14.1u l=14.1u            ; 300 fF, 19 ohm at 28 GHz, sets RFIN near 20 - j42 with Le
 XRB1     VB1   B1    GND rppd  w=1u    l=15.2u            ; 4 kohm base feed
-XMCLAMP  B1    ENC   GND GND   sg13_hv_nmos w=120u l=0.45u ng=24 ; holds the transmit swing below Q1's turn-on, off-capacitance part of the match
+XMCLAMP  B1    ENC   GND GND   sg13_hv_nmos w=200u l=0.45u ng=40 ; holds the transmit swing below Q1 turn-on, off-capacitance part of the match
 
 * lower device, 16 units at 200 uA each for low noise
 XQ1A     C1    B1    E1  GND   npn13G2 Nx=8

@@ -307,7 +307,7 @@ DEVICE = {
     # input and Q1
     "XC1":      (lambda: cap("14.1u", "14.1u"),          {"top": "RFIN", "bot": "B1"}),
     "XRB1":     (lambda: resistor("rppd", "1u", "15.2u"), {"a": "VB1", "b": "B1"}),
-    "XMCLAMP":  (lambda: mos(NMOS, "120u", "0.45u", 24), {"d": "B1", "g": "ENC", "s": "GND"}),
+    "XMCLAMP":  (lambda: mos(NMOS, "200u", "0.45u", 40), {"d": "B1", "g": "ENC", "s": "GND"}),
     "XQ1A":     (lambda: npn(8),                         {"c": "C1", "b": "B1", "e": "E1"}),
     "XQ1B":     (lambda: npn(8),                         {"c": "C1", "b": "B1", "e": "E1"}),
     "XQ1R":     (lambda: npn(2),                         {"c": "VB1", "b": "B1R", "e": "E1R"}),
