@@ -11,22 +11,29 @@ capacitor to Q2's base and a bypass capacitor at its emitter turn the upper
 device into a second common-emitter stage on the same 3.2 mA. Stage two is a
 plain cascode at 2 mA. A mirror with a 4-bit binary current DAC sets both
 stages from a 200 uA reference. Each upper base sits one replica VBE above a
-tap held near VCC/2, so each mid-stack node stays near VCC/2 at any current.
-In power-down an hv NMOS footer opens Q1's emitter path, so a transmit burst
-on the duplexer cannot pull the stage-one stack apart.
+tap held near VCC/2, and L1 and L2 are fed through bypassed drops of about
+0.26 V, so each stack has room for a receive signal at 2.625 V.
+
+In power-down an hv NMOS footer opens Q1's emitter path, Q1's emitter node
+is held at a quarter of VCC by the always-on hold divider, and a 200 um hv
+NMOS clamp on a driver of its own grounds Q1's base. A +17 dBm transmit
+burst on the duplexer then leaves Q1 off and its emitter-base junction
+within the kit's 1.6 V. A detector compares a copy of IREF with an rppd
+current and holds the stacks in power-down until IREF is above 50 to 80 %
+of its nominal value, with hysteresis.
 
 ```
  ANT 50 ohm                 +------------------------- core ---------------------------+
     |                       |                                                          |
  [duplexer]--RFIN--C1--+----Q1 base      Q1 --Lx--> X (C4 to VCC and GND)              |
   ant 335 pH           |    |            |   C3 couples Q1 collector to Q2 base        |
-  lna 387 pH      clamp|    Le           Q2 on the same current --> S1OUT -------------+--L1--VCC1
-  pa  432 pH + 30 fF   |    footer (open in power-down, E1B tied to X)                 |
+  lna 387 pH      clamp|    Le           Q2 on the same current --> S1OUT --L1--VF1----+--75 ohm--VCC1
+  pa  432 pH + 30 fF   |    footer (open in power-down, E1B held at VCC/4)             |
                        |    bias: IREF -> hv MOS DAC -> PMOS mirror -> Q1R, Q3R        |
                        |    upper bases: tap + replica VBE, taps held near VCC/2       |
-                       |    EN buffer gated by an IREF detector                        |
+                       |    EN buffer gated by an IREF detector with hysteresis        |
                        +-----------------------------------------------------------+
- S1OUT --[line]--> stage2: Q3, Q4 --L2--VCC --C--> RFOUT --> phase shifter (50 ohm || 20 fF)
+ S1OUT --[line]--> stage2: Q3, Q4 --L2--VF2--120 ohm--VCC --C--> RFOUT --> phase shifter (50 ohm || 20 fF)
 ```
 
 ## 1. Pins
@@ -39,9 +46,9 @@ The macro has the pins below. Logic inputs swing between GND and VCC.
 | RFOUT | output | into the phase shifter, DC blocked inside |
 | EN | input | high for receive, low for power-down |
 | TRIM0 to TRIM3 | input | static code of the bias DAC, TRIM3 is the MSB, 8 is nominal |
-| IREF | input | 200 uA sourced into the pin, clamped to GND in power-down |
-| VCC | supply | 2.375 to 2.625 V |
-| VCC1 | supply | stage-one load, tied to VCC on the board; its current is the trim reading |
+| IREF | input | 200 uA sourced into the pin, clamped to GND in power-down; the trim holds only for the IREF at which the code was chosen (doc/sequencing.rst) |
+| VCC | supply | 2.375 to 2.625 V, ramps of 1 us or slower |
+| VCC1 | supply | stage-one load, tied to VCC on the board; its current is the trim reading. It must not lead VCC: with VCC1 up 10 us before VCC, Q2 sees all of VCC1 (doc/sequencing.rst) |
 | GND | supply | 0 V |
 
 ## 2. Results
