@@ -23,6 +23,9 @@
 .param t_tone  = 6.6u
 .param t_sweep = {t_tone + 5n}
 .param t_quiet = {t_sweep + 30n}
+* the tone ends at t_quiet at -10 dBm, so the second VCE window opens 20 ns
+* later, once the tuned nodes have rung down
+.param t_calm  = {t_quiet + 20n}
 .param t_off   = 7.0u
 .param t_tx    = 9.0u
 .param t_wake  = {t_tx + burst}
@@ -30,6 +33,7 @@
 .csparam t_tone  = {t_tone}
 .csparam t_sweep = {t_sweep}
 .csparam t_quiet = {t_quiet}
+.csparam t_calm  = {t_calm}
 .csparam t_tx    = {t_tx}
 .csparam t_wake  = {t_wake}
 .csparam t_stop  = {t_stop}
@@ -103,12 +107,12 @@ let q3r = v(xdut.vb3)
 let qd2 = v(xdut.xcore.vb2) - v(xdut.xcore.tap1)
 let qd4 = v(xdut.vb4) - v(xdut.tap2)
 
-* worst device outside the level sweep, named in the log
+* worst device outside the level sweep and its ring-down, named in the log
 let vce_max_v = 0
 set worst = none
 foreach device q1 q2 q3 q4 q1r q3r qd2 qd4
   meas tran vce_a_$device max $device from=0 to=$&t_sweep
-  meas tran vce_b_$device max $device from=$&t_quiet to=$&t_stop
+  meas tran vce_b_$device max $device from=$&t_calm to=$&t_stop
   let vce_$device = vce_a_$device
   if vce_b_$device > vce_$device
     let vce_$device = vce_b_$device

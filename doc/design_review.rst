@@ -263,10 +263,10 @@ extracted core named in section 6.
        +2.08 V and lifted X and M3 by about 0.2 V, still rising at
        0.1 V/us, and the wake after it put Q3 at 1.519 V.
      - high
-     - E1: the base clamp grows from 40 to 120 um on a driver of its own,
-       E1B is held at a quarter of VCC from the always-on hold divider
-       instead of X, and CE1 grows to 4 pF because Q1 no longer conducts in
-       a burst.
+     - E1: the base clamp grows from 40 to 200 um on a driver of its own
+       (120 um first, failure note 2.10), E1B is held at a quarter of VCC
+       from the always-on hold divider instead of X, and CE1 grows to 4 pF
+       because Q1 no longer conducts in a burst.
      - ``headroom`` runs a 100 ns burst from the settled power-down state
        and prints the drift of X, M3, TAP1 and E1B; ``make transmit`` runs
        2 us (doc/transmit.rst).

@@ -173,3 +173,13 @@ schematic netlists, and are quoted as seen.
    at tt), and the RF phases of the headroom bench were cut to a 5 ns tone,
    a 30 ns level sweep and a 30 ns burst. The 2 us bursts run outside CI in
    ``make transmit``, on the schematic.
+
+2.10 Burst swing reaches Q2 at slow_cold
+   With the 120 um base clamp, the headroom bench on the extracted core at
+   slow_cold, 125 C and 2.625 V put Q2 at 1.526 V during the +17 dBm burst.
+   The clamp's on-resistance is highest at ss and 125 C, and the burst
+   swing it left at C1 and Q2's base B2 was the one that grew with it. The
+   clamp was grown to 200 um (40 fingers) on the same driver, which brought
+   Q2 to 1.452 V in a scratch burst at the same corner and cost about
+   0.08 dB of noise figure on the schematic (6.09 dB at fast_hot, 5.26 dB
+   at tt).

@@ -463,8 +463,8 @@ proc sequencing {rerun} {
 # sign-off configuration, so they are the vce row's own deck
 set transmit_runs {
     burst_fast       headroom    fast_hot   {vdd=2.625 temp=125 burst=2u}   "2 us burst, antenna drive"
-    burst_slow_cold  headroom    slow_cold  {vdd=2.375 temp=-40 burst=2u}   "2 us burst, antenna drive"
-    burst_slow_hot   headroom    slow_cold  {vdd=2.375 temp=125 burst=2u}   "2 us burst, antenna drive"
+    burst_slow_cold  headroom    slow_cold  {vdd=2.625 temp=-40 burst=2u}   "2 us burst, antenna drive"
+    burst_slow_hot   headroom    slow_cold  {vdd=2.625 temp=125 burst=2u}   "2 us burst, antenna drive"
     step_loose       headroom    fast_hot   {vdd=2.625 temp=125 burst=200n} "200 ns burst, reltol 1e-4"
     step_tight       headroom    fast_hot   {vdd=2.625 temp=125 burst=200n tight=1} "200 ns burst, reltol 1e-5"
     pa_drive         transmit_pa fast_hot   {burst=500n}                    "500 ns burst, PA winding drive"
@@ -477,22 +477,32 @@ proc transmit_cell {results key name format} {
     return [format $format [dict get $results $key $name]]
 }
 
+# A child that has ended stays in /proc as a zombie until Tcl reaps it, so
+# its state letter is read rather than the folder's existence.
+proc running {pid} {
+    if {[catch {open /proc/$pid/stat} channel]} {
+        return 0
+    }
+    set stat [read $channel]
+    close $channel
+    return [expr {[lindex [split [string range $stat [string last ")" $stat] end]] 1] ne "Z"}]
+}
+
 proc transmit {rerun} {
     # The runs are long and of one ngspice each, so they start together.
     if {$rerun} {
         stamp transmit
         set pids {}
         foreach {tag bench corner at about} $::transmit_runs {
-            set config [expr {$bench eq "headroom" ? "signoff/orivane.toml" : $::config}]
             set command [list signoff sim --schematic --out [file join build crossings transmit_$tag] \
-                $config $bench --corner $corner]
+                $::config $bench --corner $corner]
             foreach item $at {
                 lappend command --at $item
             }
             puts "transmit: $tag: [join $command]"
             lappend pids [exec {*}$command >& [log_path transmit_$tag] &]
         }
-        while {[llength [lmap pid $pids {expr {[file exists /proc/$pid] ? $pid : [continue]}}]]} {
+        while {[llength [lmap pid $pids {expr {[running $pid] ? $pid : [continue]}}]]} {
             after 10000
         }
     }
