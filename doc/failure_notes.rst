@@ -183,3 +183,11 @@ schematic netlists, and are quoted as seen.
    Q2 to 1.452 V in a scratch burst at the same corner and cost about
    0.08 dB of noise figure on the schematic (6.09 dB at fast_hot, 5.26 dB
    at tt).
+
+2.11 Second VCE window read the level sweep's peak
+   The 200 ns bursts of ``make transmit`` at fast_hot, 125 C and 2.625 V
+   reported Q1 at 1.588 V in the headroom bench's second window, which
+   opened at the instant the receive sweep reached -10 dBm, so it read the
+   sweep's own peak (the sweep maximum was 1.602 V) rather than the later
+   phases. The window now opens 20 ns after the tone ends. The corrected
+   bench has not been rerun at the time of this note.
