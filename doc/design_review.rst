@@ -282,8 +282,8 @@ extracted core named in section 6.
      - high
      - E2: the detector compares an IREF copy with an rppd current from
        VCC and has hysteresis from a leg switched by its first inverter.
-       It releases the stacks at 50 to 80 % of 200 uA and restores
-       power-down at 37 to 66 % (detector bench, fast_hot and slow_cold
+       It releases the stacks at 50 to 82 % of 200 uA and restores
+       power-down at 37 to 65 % (detector bench, fast_hot and slow_cold
        at both ends of temperature and supply, doc/crossings.rst).
      - ``headroom`` IREF steps and 30 ns and 1 us ramps.
    * - W4
@@ -374,7 +374,7 @@ stand-in's. The design's own figures in the fix column name their runs.
        process, supply and temperature, so at ff and 2.625 V it never trips
        with IREF at 180 uA.
      - high
-     - The nominal trip was set near 65 % instead. It spans 50 to 80 % of
+     - The nominal trip was set near 65 % instead. It spans 50 to 82 % of
        200 uA, below the 90 % of a 180 uA reference.
      - detector bench in doc/crossings.rst; IREF 180 uA case in
        doc/sequencing.rst.

@@ -459,8 +459,8 @@ proc sequencing {rerun} {
 # Transmit slot
 # ==============================================================================
 
-# tag -> bench, corner, settings and words; the headroom runs use the
-# sign-off configuration, so they are the vce row's own deck
+# tag -> bench, corner, settings and words; the headroom runs are the vce
+# row's own deck, taken from the crossing configuration for its patience
 set transmit_runs {
     burst_fast       headroom    fast_hot   {vdd=2.625 temp=125 burst=2u}   "2 us burst, antenna drive"
     burst_slow_cold  headroom    slow_cold  {vdd=2.625 temp=-40 burst=2u}   "2 us burst, antenna drive"

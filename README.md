@@ -19,7 +19,7 @@ is held at a quarter of VCC by the always-on hold divider, and a 200 um hv
 NMOS clamp on a driver of its own grounds Q1's base. A +17 dBm transmit
 burst on the duplexer then leaves Q1 off and its emitter-base junction
 within the kit's 1.6 V. A detector compares a copy of IREF with an rppd
-current and holds the stacks in power-down until IREF is above 50 to 80 %
+current and holds the stacks in power-down until IREF is above 50 to 82 %
 of its nominal value, with hysteresis.
 
 ```
@@ -53,11 +53,13 @@ The macro has the pins below. Logic inputs swing between GND and VCC.
 
 ## 2. Results
 
-The figures below come from the whole `signoff run signoff/orivane.toml`,
-at the tt corner (27 C, 2.5 V unless the row says otherwise), on the
-schematic netlists of `core` and `stage2` (transistors with estimated wire
-loads), from before the core was drawn. Section 3 gives the tt figures on
-the extracted core.
+The figures below come from the whole `signoff run signoff/orivane.toml`
+of the first cut, at the tt corner (27 C, 2.5 V unless the row says
+otherwise), on the schematic netlists of `core` and `stage2` (transistors
+with estimated wire loads), before the input rework and before the core was
+drawn. They are not figures of the present design, whose whole sign-off run
+on the extracted core has not been completed yet; `signoff/pending` and the
+last `.ci/run` hold its state.
 
 | Figure | Bench | Value at tt | Limit |
 |---|---|---|---|
@@ -89,11 +91,9 @@ from the same run, is given below. The model row is not measured, because the mo
 | lowest K, 1 to 60 GHz | 45.4 | slow_cold | above 1 |
 | bias settling after a 1 us ramp | 0.10 us | slow_cold | at most 1 us |
 
-The macro is not yet safe for a transmit slot longer than about 100 ns.
-The headroom bench runs a 20 ns burst at +17 dBm, within which every
-npn13G2 stays below 1.5 V, but the held nodes drift upward during it, and a
-review of the design changes found that a longer slot takes the stage-two
-mid node past 1.5 V. This is listed in `signoff/pending`.
+The transmit-state figures of the present design are in doc/design_review.rst
+(sections 4 and 5) and, once `make transmit` has completed its 2 us runs,
+in doc/transmit.rst, which is not written yet.
 
 ## 3. Drawn core
 
@@ -122,7 +122,11 @@ A device is added or resized with one line in the `DEVICE` table and one
 name in `ROWS`. The script refuses to write a layout in which two nets'
 stubs would touch, and names the two terminals.
 
-The figures below come from `signoff run signoff/core.toml`, in which DRC
+The figures below come from `signoff run signoff/core.toml` on the layout
+drawn before the input rework. The reworked layout gave DRC 0 errors, an
+LVS match and 166,910 um2 in a later run of the same command, before the
+clamp grew to 200 um; its table has not been rewritten here. In the earlier
+run DRC
 is the kit's KLayout deck, LVS is Magic and netgen, and the trim row runs
 `benches/trim.tcl core` on the extracted core with Le, Lx and L1 around it.
 
