@@ -131,11 +131,13 @@ let stack = stack + (q2 - stack) * (q2 gt stack)
 let stack = stack + (q3 - stack) * (q3 gt stack)
 let stack = stack + (q4 - stack) * (q4 gt stack)
 meas tran stack_sweep_max max stack from=$&t_sweep to=$&t_quiet
-meas tran t_limit when stack=1.5 rise=1 from=$&t_sweep to=$&t_quiet
+* the crossing is looked for only when there is one, since a measure that
+* finds nothing stops the figure
 if stack_sweep_max < 1.5
   let safe_input_dbm = -10
   echo "safe input: no device reaches 1.5 V up to -10 dBm, the top of the sweep"
 else
+  meas tran t_limit when stack=1.5 rise=1 from=$&t_sweep to=$&t_quiet
   let safe_input_dbm = -25 + 15 * (t_limit - t_sweep) / (t_quiet - t_sweep)
 end
 echo "safe_input_dbm = $&safe_input_dbm"

@@ -14,6 +14,11 @@ set fixture [expr {$argc ? [lindex $argv 0] : "whole"}]
 # ==============================================================================
 
 set target_a        3.2e-3
+# The VCC1 pin reads Q2's collector current, which is Q1's less Q2's base
+# current (Q1/VCC1 is 1.0085 on the mean of the three corners' samples), and
+# the drift of the held code is larger towards -40 C than towards 125 C. The
+# pin target sits 1.6 % below the stage-one target for both.
+set pin_target_a    3.15e-3
 set iref_a          200e-6
 set nominal_code    8
 set code_count      16
@@ -239,7 +244,7 @@ foreach {name kind code temp vdd} $points {
     # nearest VCC1 current so far
     if {$kind eq "sweep"} {
         lappend lines \
-            "let miss = abs(ivcc1 - $target_a)" \
+            "let miss = abs(ivcc1 - $pin_target_a)" \
             "if miss < \$best_miss" \
             "  set best_miss = \"\$&miss\"" \
             "  set best = $code" \
@@ -595,7 +600,7 @@ set best_miss ""
 for {set code 0} {$code < $code_count} {incr code} {
     set currents [dict get $results [format code%02d $code]]
     lappend sweep $currents
-    set miss [expr {abs([lindex $currents 1] - $target_a)}]
+    set miss [expr {abs([lindex $currents 1] - $pin_target_a)}]
     if {$chosen eq "" || $miss < $best_miss} {
         set chosen    $code
         set best_miss $miss

@@ -191,3 +191,25 @@ schematic netlists, and are quoted as seen.
    sweep's own peak (the sweep maximum was 1.602 V) rather than the later
    phases. The window now opens 20 ns after the tone ends. The corrected
    bench has not been rerun at the time of this note.
+
+2.12 Safe-input measure found nothing below 1.5 V
+   In the clean-clone CI run of commit d2efd6a the vce row gave no value at
+   7 of its 12 points: at tt, -40 C and 2.375 V no stack device reached
+   1.5 V in the level sweep, and the measure of the crossing instant, which
+   ran before the test for it, failed and voided the run. The crossing is
+   now measured only when the sweep reaches 1.5 V, and safe_input_dbm is
+   -10 dBm, the top of the sweep, otherwise.
+
+2.13 Trim residual at slow_cold over the mismatch set
+   The same CI run gave 6.139 % at slow_cold sample 7 and 6.045 % at tt
+   sample 20 against the 6 % limit, with the code chosen to bring the VCC1
+   pin to 3.2 mA. The pin reads Q2's collector current, 0.85 % below Q1's
+   on the mean of the three corners' samples, and the held code drifts
+   further towards -40 C than towards 125 C (slow_cold: +2.2 % and -1.4 %
+   at 2.5 V about 27 C), so the errors sat on the high side. Mismatch also
+   widens a sample's spread over the grid from 2 % to 7.4 %, because an
+   offset between Q1 and its replica changes with VT. The pin target is now
+   3.15 mA. Re-choosing the code from the same runs' sweeps gave 5.32 % as
+   the worst of the 57 runs whose sweeps were complete (nominal and
+   mismatch, three corners); the rerun with the new target is in the
+   README.

@@ -114,16 +114,47 @@ proc collect {tag} {
             continue
         }
         set figures [dict create]
+        set cut 0
         foreach pair [split $list ,] {
+            # signoff sim shortens a long list to its first figures
+            if {[regexp {^\s*and \d+ more\s*$} $pair]} {
+                set cut 1
+                continue
+            }
             if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]
                     || ![string is double -strict $value]} {
                 fail "$path: not a figure: \"$pair\""
             }
             dict set figures $name $value
         }
+        if {$cut} {
+            set figures [dict merge $figures [run_figures $tag $bench $corner]]
+        }
         dict set found $bench,$corner $figures
     }
     return $found
+}
+
+# Every "name = number" line of the one run.log of a bench and corner under
+# the tag's folder, for a list that signoff sim printed shortened. More than
+# one run there (several --at points) cannot be told apart, so it fails.
+proc run_figures {tag bench corner} {
+    set logs [glob -nocomplain -directory [file join $::root build crossings $tag spec $bench] \
+        -- $corner/run.log ${corner}_*/run.log]
+    if {[llength $logs] != 1} {
+        fail "$tag: $bench at $corner: expected one run.log for the shortened list, found [llength $logs]"
+    }
+    set channel [open [lindex $logs 0] r]
+    set text [read $channel]
+    close $channel
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+)\s*=\s*(\S+)\s*$} $line -> name value]
+                && [string is double -strict $value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
 }
 
 # ==============================================================================
