@@ -49,7 +49,7 @@ Cps    rfout  0      20f
 * ==============================================================================
 
 .control
-noise v(rfout) vsrc lin 21 27e9 29e9
+noise v(rfout) vsrc lin 25 24e9 30e9
 setplot noise1
 wrdata noise.dat inoise_spectrum onoise_spectrum
 .endc
