@@ -7,8 +7,9 @@ CORE    := signoff/core.toml
 BENCHES := sp noise power powerdown headroom wake startup trim
 CORNER  ?= tt
 PYTHON  ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+RUNS    ?= build/signoff
 
-.PHONY: all sim test measure-test gds layout picture signoff crossings sequencing transmit lock clean
+.PHONY: all sim test measure-test gds layout picture signoff crossings sequencing transmit plots results lock clean
 
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -53,6 +54,13 @@ sequencing:
 # about an hour on three cores; doc/transmit.rst
 transmit:
 	tclsh scripts/crossings.tcl transmit
+
+# from the last sign-off runs under $(RUNS), which they do not start
+plots:
+	tclsh scripts/plots.tcl $(RUNS)/orivane
+
+results:
+	tclsh scripts/results_table.tcl $(RUNS)
 
 lock:
 	signoff lock

@@ -1,0 +1,288 @@
+# ------------------------------------------------------------------------------
+# results_table.tcl    sign-off results into doc/results.rst
+# ------------------------------------------------------------------------------
+
+package require Tcl 8.6
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root scripts]
+package require orivane::datasheet
+namespace import ::orivane::datasheet::*
+
+set build   [file normalize [expr {$argc ? [lindex $argv 0] : "build/signoff"}]]
+set runs {
+    orivane  signoff/orivane.limits.toml
+    core     signoff/core.limits.toml
+}
+set corners {tt slow_cold fast_hot}
+set output  doc/results.rst
+
+# figures that the benches print and no row judges: bench, log, worst side,
+# unit and words
+set extras {
+    mu_min          {sp        post.log     min  ""   "lowest Edwards-Sinsky mu, 1 to 60 GHz"}
+    safe_input_dbm  {headroom  run.log      min  dBm  "largest receive tone before a stack VCE reaches 1.5 V, -10 dBm being the top of the sweep"}
+    q1_vbe_min_v    {headroom  run.log      min  V    "lowest Q1 base-emitter voltage, transmit burst included"}
+    untrimmed_pct   {trim      command.log  abs  %    "stage-one current error at the nominal code 8, before trim"}
+}
+
+# ==============================================================================
+# Helpers
+# ==============================================================================
+
+proc corner_of {where} {
+    foreach corner $::corners {
+        if {$where eq $corner || [string match "${corner}\[ _\]*" $where]} {
+            return $corner
+        }
+    }
+    error "values.csv: \"$where\" is at none of the corners $::corners"
+}
+
+# worst of a list of printed numbers, kept as printed
+proc worst {numbers side} {
+    set chosen [lindex $numbers 0]
+    foreach number $numbers {
+        switch -- $side {
+            min { set worse [expr {$number < $chosen}] }
+            max { set worse [expr {$number > $chosen}] }
+            abs { set worse [expr {abs($number) > abs($chosen)}] }
+        }
+        if {$worse} {
+            set chosen $number
+        }
+    }
+    return $chosen
+}
+
+proc lowest {numbers} {
+    return [lindex [lsort -real $numbers] 0]
+}
+
+proc highest {numbers} {
+    return [lindex [lsort -real $numbers] end]
+}
+
+proc limit_text {spec} {
+    set parts {}
+    foreach {side words} {min "at least" max "at most"} {
+        if {[dict exists $spec $side]} {
+            lappend parts "$words [dict get $spec $side]"
+        }
+    }
+    set text [join $parts ", "]
+    if {[dict exists $spec stretch] && [dict get $spec stretch]} {
+        append text " (stretch)"
+    }
+    return $text
+}
+
+# open rows of signoff/pending by key
+proc pending {} {
+    set rows [dict create]
+    foreach line [split [read_text [file join $::root signoff pending]] \n] {
+        if {[regexp {^(\S+)\s+(.+)$} $line -> key reason]} {
+            dict set rows $key $reason
+        }
+    }
+    return $rows
+}
+
+proc wrap {text} {
+    set lines {}
+    set line ""
+    foreach word [split $text " "] {
+        if {$line ne "" && [string length "$line $word"] > 76} {
+            lappend lines $line
+            set line $word
+        } else {
+            set line [string trim "$line $word"]
+        }
+    }
+    return "[join [list {*}$lines $line] \n]\n"
+}
+
+# reStructuredText list table, one list a row, the first being the header
+proc list_table {widths rows} {
+    set text ".. list-table::\n   :header-rows: 1\n   :widths: [join $widths]\n\n"
+    foreach row $rows {
+        set mark "*"
+        foreach item $row {
+            append text "   $mark - [expr {$item eq "" ? "\\ " : $item}]\n"
+            set mark " "
+        }
+    }
+    return "$text\n"
+}
+
+# ==============================================================================
+# Specification rows
+# ==============================================================================
+
+proc spec_rows {run limits prefix} {
+    set values [read_values [file join $::build $run spec values.csv]]
+    set specs  [read_specs [file join $::root $limits]]
+    set open   [pending]
+    set rows {}
+    foreach spec $specs {
+        set name [dict get $spec name]
+        set side [expr {[dict exists $spec min] ? "min" : "max"}]
+
+        # the same figure's words for a row that has none
+        set about [expr {[dict exists $spec about] ? [dict get $spec about] : ""}]
+        foreach other $specs {
+            if {$about eq "" && [dict get $other figure] eq [dict get $spec figure] && [dict exists $other about]} {
+                set about [dict get $other about]
+            }
+        }
+        set unit [expr {[dict exists $spec unit] ? [dict get $spec unit] : ""}]
+
+        set by_corner [dict create]
+        set kinds {}
+        foreach entry $values {
+            lassign $entry row where value unit_printed kind
+            if {$row ne $name} {
+                continue
+            }
+            dict lappend by_corner [corner_of $where] $value
+            set kind [dict get {layout extracted schematic schematic} $kind]
+            if {$kind ni $kinds} {
+                lappend kinds $kind
+            }
+        }
+
+        set label "$prefix$name"
+        if {![dict size $by_corner]} {
+            set key $run:spec:$name
+            set why [expr {[dict exists $open $key] ? "[dict get $open $key] (open in signoff/pending)"
+                                                   : "no value, and signoff/pending has no row for it"}]
+            lappend ::missing "$label: $why"
+            lappend rows [list $label $about "no value" "no value" "no value" $unit [limit_text $spec] none]
+            continue
+        }
+        set per_corner [lmap {corner numbers} $by_corner {worst $numbers $side}]
+        set typical [expr {[dict exists $by_corner tt] ? [worst [dict get $by_corner tt] $side] : "not run at tt"}]
+        lappend rows [list $label $about [lowest $per_corner] $typical [highest $per_corner] \
+            $unit [limit_text $spec] [expr {[llength $kinds] == 1 ? $kinds : "mixed"}]]
+    }
+    return $rows
+}
+
+# ==============================================================================
+# Figures no row judges
+# ==============================================================================
+
+# every printed value of a figure in the corner's folders of a bench,
+# at-points included and mismatch samples left out
+proc logged {run bench log name corner} {
+    set numbers {}
+    set folders [glob -nocomplain -types d -directory [file join $::build $run spec $bench] -- $corner ${corner}_*]
+    foreach folder $folders {
+        if {[string match *_sample_* [file tail $folder]] || ![file isfile [file join $folder $log]]} {
+            continue
+        }
+        foreach {-> value} [regexp -all -line -inline "^$name\\s*=\\s*(\\S+)\\s*$" [read_text [file join $folder $log]]] {
+            if {![string is double -strict $value]} {
+                error "[file join $folder $log]: $name is not a number: \"$value\""
+            }
+            lappend numbers $value
+        }
+    }
+    return $numbers
+}
+
+proc extra_rows {run} {
+    set rows {}
+    foreach {name fields} $::extras {
+        lassign $fields bench log side unit words
+        set row [list $name $words]
+        foreach corner $::corners {
+            set numbers [logged $run $bench $log $name $corner]
+            lappend row [expr {[llength $numbers] ? [worst $numbers $side] : "no value"}]
+        }
+        lappend rows [list {*}$row $unit "$bench $log"]
+    }
+    return $rows
+}
+
+# ==============================================================================
+# Document
+# ==============================================================================
+
+proc stamp_text {run} {
+    set stamp [run_stamp [file join $::build $run]]
+    return "the [dict get $stamp name] run [dict get $stamp commit], started\
+        [dict get $stamp started] with the verdict [dict get $stamp verdict]"
+}
+
+# cells and their netlists, from the first bench folder at tt
+proc cells_text {run} {
+    set paths [lsort [glob -nocomplain [file join $::build $run spec * tt cells.spice]]]
+    if {![llength $paths]} {
+        error "no bench of the $run run left a cells.spice at tt"
+    }
+    set parts [lmap {cell source} [cell_sources [lindex $paths 0]] {
+        expr {$source eq "extracted" ? "the $cell extracted from its layout" : "the $cell from its schematic"}
+    }]
+    return "the $run run simulated [join $parts { and }]"
+}
+
+proc document {} {
+    set ::missing {}
+    set rows [list {Row Description Minimum "Typical (tt)" Maximum Unit Limit Netlist}]
+    set provenance {}
+    set cells {}
+    dict for {run limits} $::runs {
+        lappend provenance [stamp_text $run]
+        lappend cells [cells_text $run]
+        lappend rows {*}[spec_rows $run $limits [expr {$run eq "orivane" ? "" : "$run "}]]
+    }
+    set extras [list_table {14 40 10 10 10 6 14} [list \
+        {Figure Description tt slow_cold fast_hot Unit Log} {*}[extra_rows orivane]]]
+
+    set missing ""
+    if {[llength $::missing]} {
+        append missing "The rows below have no value in these runs.\n\n"
+        foreach item $::missing {
+            append missing "- $item\n"
+        }
+        append missing \n
+    }
+
+    return [string cat \
+        ".. Generated by scripts/results_table.tcl (make results) from\n" \
+        "   [join $provenance ",\n   "].\n" \
+        "   Not edited by hand.\n\n" \
+        "===============\n" \
+        "Orivane results\n" \
+        "===============\n\n" \
+        "1. Specification rows\n" \
+        "=====================\n\n" \
+        [wrap "The figures below come from [join $provenance " and from "].\
+            A row with several points at a corner (temperature and supply points,\
+            or mismatch samples) gives its worst point there. Minimum and maximum\
+            are taken over the corners that the row covers. The netlist column is\
+            that of values.csv, where a row is extracted only when every cell came\
+            from its layout. [string toupper [join $cells {, and }] 0 0]. Rows of the core\
+            run are prefixed with core."] \n \
+        [list_table {14 40 9 9 9 5 12 9} $rows] \
+        $missing \
+        "2. Figures no row judges\n" \
+        "========================\n\n" \
+        "The benches print the figures below without a row to judge them, so\n" \
+        "spec/values.csv does not hold them. They are read from the logs of the\n" \
+        "same orivane run, named in the last column, and each gives its worst\n" \
+        "point at the corner.\n\n" \
+        $extras]
+}
+
+if {[catch {
+    set text [document]
+    set channel [open [file join $root $output] w]
+    puts -nonewline $channel $text
+    close $channel
+} message]} {
+    puts stderr "results_table: $message"
+    exit 1
+}
+puts "results_table: wrote $output"

@@ -177,9 +177,20 @@ python3), tclsh 8.6 and GNU make.
     make crossings   # corner crossings into doc/crossings.rst, outside CI
     make sequencing  # supply, enable and reference cases into doc/sequencing.rst
     make transmit    # long transmit slots into doc/transmit.rst, outside CI
+    make plots       # datasheet plots into doc/plots/ from the last sign-off run
+    make results     # results table into doc/results.rst from the same runs
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means every failure is listed in `signoff/pending`.
+
+The plots and results targets start no simulation. They read the output of
+the last `signoff run` of both configurations under `build/signoff/`, or
+under another folder given as `RUNS=...`, and stop with a message when a
+file is missing or cannot be parsed. The plots are drawn by gnuplot 5 or
+later with its pngcairo terminal (Debian package gnuplot-nox), which must be
+on PATH. Every plot and the table name the run they came from and whether the
+core was extracted. Both outputs are generated files and are committed with
+their generator.
 
 The crossing and sequencing targets run `signoff sim` on
 `benches/crossings.toml` on three cores at most, keep their logs under
@@ -204,4 +215,4 @@ params, with Q 15 and a scale of 1 as defaults.
 | scripts/ | the Tcl measurement package, the bench post scripts and the crossing tables |
 | signoff/ | the configurations of the whole circuit and of the core, the locked limits and the open rows |
 | tests/ | measurement tests, their cases and the planted faults |
-| doc/ | review table, failure notes, generated crossing, sequencing and transmit tables, layout picture |
+| doc/ | review table, failure notes, generated results, crossing, sequencing and transmit tables, plots of the last sign-off run, layout picture |
