@@ -22,7 +22,7 @@
 * phase times
 .param t_tone  = 6.6u
 .param t_sweep = {t_tone + 5n}
-.param t_quiet = {t_sweep + 30n}
+.param t_quiet = {t_sweep + 20n}
 * the tone ends at t_quiet at -10 dBm, so the second VCE window opens 20 ns
 * later, once the tuned nodes have rung down
 .param t_calm  = {t_quiet + 20n}
@@ -48,7 +48,7 @@
 *   4.3 us            IREF removed with EN high, back in a 30 ns ramp at 4.8 us
 *   5.3 us            IREF removed again, back in a 1 us ramp from 5.4 us
 *   6.6 us            -25 dBm tone at 28 GHz for 5 ns
-*   6.605 us          tone swept from -25 to -10 dBm in 30 ns
+*   6.605 us          tone swept from -25 to -10 dBm in 20 ns
 *   7.0 us            EN falls
 *   9.0 us            +17 dBm burst at 28 GHz into the antenna port, EN low
 *   end of burst      EN rises, wake from the transmit state, 200 ns after it
@@ -87,6 +87,10 @@ Cps    rfout  0      20f
 * ==============================================================================
 * Measurements
 * ==============================================================================
+
+* KLU cuts the run by about a quarter. It is set here rather than in the
+* configuration because ngspice's .noise does not run with it.
+.option klu
 
 .control
 if tight > 0

@@ -10,7 +10,8 @@ XRB3     VB3   B3    GND rppd  w=1u    l=7.6u             ; 2 kohm base feed
 Cw_b3    B3    GND   6f                                   ; estimated wire load
 
 * cascode, 10 units at 200 uA each
-XQ3      M3    B3    GND GND   npn13G2 Nx=10
+XQ3      M3    B3    E3  GND   npn13G2 Nx=10
+XRE3     E3    GND   GND rsil  w=4u    l=2u               ; about 4 ohm, keeps M3 within 1.5 V under a -25 dBm tone at -40 C
 XQ4      S2    B4    M3  GND   npn13G2 Nx=10
 Cw_m3    M3    GND   4f                                   ; estimated wire load
 

@@ -213,3 +213,20 @@ schematic netlists, and are quoted as seen.
    the worst of the 57 runs whose sweeps were complete (nominal and
    mismatch, three corners); the rerun with the new target is in the
    README.
+
+2.14 Stage-two swing at -40 C under a receive tone
+   The same CI run, with the safe-input measure repaired, gave Q3 1.712 V
+   at fast_hot, -40 C and 2.625 V, 1.560 V at tt at the same point and
+   1.546 V at fast_hot, -40 C and 2.375 V, all during the -25 dBm tone. The
+   gain is highest at -40 C, and stage two is then driven hard enough that
+   its collector current is pulsed and M3 swings 0.67 to 0.83 V peak to
+   peak, so Q3's VCE peaks 0.3 to 0.45 V above its rest. A smaller Q4
+   (10 to 5 or 4 units) moved Q3 by only 20 to 45 mV in scratch tone runs
+   (tt and ff at -40 C and 2.625 V, extracted core). An rsil emitter
+   resistor under Q3 linearises the stage. With 0.5 square (about 4 ohm)
+   the same runs gave Q3 1.375 V at tt and 1.387 V at ff. It costs about
+   3.8 dB of S21 (band minimum 17.4 dB at tt and 15.1 dB at fast_hot, sp
+   bench) and 0.02 to 0.03 dB of noise figure, and the crossing of wcs HBT
+   with bcs resistors and capacitors at 125 C drops to 9.70 dB at 29.5 GHz
+   (signoff sim of the sp bench on the crossing configuration), which is
+   listed as open.
