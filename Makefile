@@ -61,6 +61,7 @@ plots:
 
 results:
 	tclsh scripts/results_table.tcl $(RUNS)
+	tclsh scripts/trim_table.tcl $(RUNS)
 
 lock:
 	signoff lock

@@ -5,7 +5,7 @@
 package require Tcl 8.6
 
 namespace eval ::orivane::datasheet {
-    namespace export read_specs read_values read_text run_stamp cell_sources
+    namespace export read_specs read_values read_text run_stamp cell_sources wrap list_table
 }
 
 # ==============================================================================
@@ -150,6 +150,43 @@ proc ::orivane::datasheet::run_stamp {run} {
     }
     return [dict create name $name verdict $verdict commit $commit \
         started [clock format $start -format "%Y-%m-%d %H:%M UTC" -gmt 1]]
+}
+
+# ==============================================================================
+# Text
+# ==============================================================================
+
+# words refilled to 76 columns
+proc ::orivane::datasheet::wrap {text} {
+    set lines {}
+    set line ""
+    foreach word [split $text " "] {
+        if {$line ne "" && [string length "$line $word"] > 76} {
+            lappend lines $line
+            set line $word
+        } else {
+            set line [string trim "$line $word"]
+        }
+    }
+    return "[join [list {*}$lines $line] \n]\n"
+}
+
+# reStructuredText list table, one list a row, the first being the header
+proc ::orivane::datasheet::list_table {widths rows} {
+    set text ".. list-table::\n   :header-rows: 1\n   :widths: [join $widths]\n\n"
+    foreach row $rows {
+        set mark "*"
+        foreach item $row {
+            # An empty cell gets an escaped blank. Others are written as
+            # given, so "+0.60" keeps its sign and its last zero.
+            if {$item eq ""} {
+                set item "\\ "
+            }
+            append text "   $mark - $item\n"
+            set mark " "
+        }
+    }
+    return "$text\n"
 }
 
 package provide orivane::datasheet 1.0
