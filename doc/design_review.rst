@@ -403,3 +403,73 @@ The reviewer also noted, without a failure: the IREF clamp must follow raw
 EN (it does), the detector's node is slow at small overdrive (the wake
 bench shows the cost, about 6 ns from EN to IOK), and VCC1 leading VCC stays
 unsafe (W5).
+
+6. Results after the rework
+---------------------------
+
+The figures below come from the whole ``signoff run`` of both
+configurations in a clean clone of commit e0d2ff9 (orivane run started
+2026-12-22 16:54 UTC, verdict OPEN with only the model row open; core run
+PASS), with the core extracted from its layout and stage two from its
+schematic. doc/results.rst holds the full table of that run. A design
+target that was missed is marked so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 24 24
+
+   * - Finding
+     - Figure after the rework
+     - Target or limit
+     - Status
+   * - W1, W2
+     - 30 ns burst at +17 dBm from the settled power-down state at every
+       corner and at -40 and 125 C, 2.375 and 2.625 V: Q1's lowest
+       base-emitter voltage -1.195 V (fast_hot, 125 C, 2.625 V)
+     - within the kit's 1.6 V
+     - met; the 2 us slots are in doc/transmit.rst
+   * - W3
+     - IREF steps and 30 ns and 1 us ramps with EN high are inside the vce
+       row's runs
+     - 1.5 V
+     - met, see the vce figure below
+   * - W4, F5
+     - -25 dBm tone at every point of the vce row; the largest safe input is
+       -23.9 dBm (fast_hot, -40 C, 2.625 V), and -10 dBm, the top of the
+       sweep, at every 2.375 V point
+     - aim -20 dBm
+     - -25 dBm met; the -20 dBm aim is missed at two of the twelve points
+       (fast_hot and tt at -40 C and 2.625 V, -21.7 dBm at tt)
+   * - W7
+     - highest VCE 1.492 V (Q3, fast_hot, 125 C, 2.625 V)
+     - aim 1.45 V, limit 1.5 V
+     - limit met, aim missed
+   * - W7
+     - worst S11 in band -10.54 dB (slow_cold)
+     - aim -8 dB, limit -7 dB
+     - met
+   * - W7
+     - lowest mu over 1 to 60 GHz 1.089 (slow_cold, near 8 GHz)
+     - above 1
+     - met
+   * - W7
+     - trim error 2.95 % (slow_cold), 5.48 % over the mismatch set
+       (slow_cold, sample 20)
+     - aim 5 %, limit 6 %
+     - limit met, aim missed over the mismatch set (failure note 2.13)
+   * - F2
+     - noise figure at 28 GHz 4.98 to 6.46 dB over the corners
+     - 7 dB
+     - met; the 5.5 dB stretch is missed at tt (5.57 dB)
+   * - 2.14
+     - worst S21 in band 15.12 dB (fast_hot) after the stage-two emitter
+       resistor
+     - 10 dB
+     - met; 9.70 dB at the hot crossing of wcs HBT and bcs passives, open
+       in signoff/pending
+
+The orivane run notes that one headroom operating point needed ngspice's
+transient fallback (slow_cold, -40 C). That point is the bench's start at
+t = 0 with the supplies at 0 V and IREF already flowing, ahead of a 1 us
+supply ramp and several microseconds of settling, so no measured window
+starts from it.

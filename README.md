@@ -119,11 +119,8 @@ A device is added or resized with one line in the `DEVICE` table and one
 name in `ROWS`. The script refuses to write a layout in which two nets'
 stubs would touch, and names the two terminals.
 
-The figures below come from `signoff run signoff/core.toml` on the layout
-drawn before the input rework. The reworked layout gave DRC 0 errors, an
-LVS match and 166,910 um2 in a later run of the same command, before the
-clamp grew to 200 um; its table has not been rewritten here. In the earlier
-run DRC
+The figures below come from `signoff run signoff/core.toml` in the clean
+clone of commit e0d2ff9 (started 2026-12-22 16:49 UTC, SIGNOFF PASS). DRC
 is the kit's KLayout deck, LVS is Magic and netgen, and the trim row runs
 `benches/trim.tcl core` on the extracted core with Le, Lx and L1 around it.
 
@@ -131,35 +128,19 @@ is the kit's KLayout deck, LVS is Magic and netgen, and the trim row runs
 |---|---|
 | DRC | 0 errors |
 | LVS | match |
-| area | 117,500 um2 (579.6 x 202.7 um) |
-| extracted wiring capacitance | 1.56 pF in all |
-| trim error, tt | 2.45 % at code 8 |
-| trim error, slow_cold | 5.16 % at code 9 |
-| trim error, fast_hot | 4.06 % at code 8 |
+| area | 166,910 um2 (717.3 x 232.7 um) |
+| extracted wiring capacitance | 1.93 pF in 823 capacitors |
+| trim error, tt | 2.41 % at code 8 |
+| trim error, slow_cold | 2.94 % at code 8 |
+| trim error, fast_hot | 2.63 % at code 7 |
 | planted fault (DAC leg drain on D2) | caught by LVS |
 
-The whole circuit simulates the extracted core once the layout exists.
-The tt figures of the extracted core are compared below with the
-schematic, which no longer carries estimated wire loads.
-
-| Figure | Extracted | Schematic |
-|---|---|---|
-| worst S21 in band | 21.02 dB | 22.65 dB |
-| S21 at 28 GHz | 21.58 dB | 23.08 dB |
-| worst S11 in band | -10.29 dB | -9.35 dB |
-| lowest K | 61.2 | 43.3 |
-| noise figure at 28 GHz | 5.48 dB | 5.46 dB |
-| tone gain after wake | 21.22 dB | 22.77 dB |
-| wake time | 25.1 ns | 22.3 ns |
-| supply power | 15.96 mW | |
-
-The drop in gain is the wiring of the RF nodes. Adding the extracted wire
-capacitances to the schematic by hand gives the same S21 within 0.05 dB,
-and the larger shares fall on C1, S1OUT, B2 and B1 in that order. The
-stubs on the stage-one current path (Q1 and Q2 collectors and emitters, the
-footer drain) are 1 um wide with two cuts a level, and the footer is tapped
-every fifth stripe, but current density has not been checked against the
-kit's limits.
+The whole circuit simulates the extracted core in `signoff/orivane.toml`,
+so every figure of section 2 is of the extracted core. The stubs on the
+stage-one current path (Q1 and Q2 collectors and emitters, the footer
+drain) are 1 um wide with two cuts a level, and the footer is tapped every
+fifth stripe, but current density has not been checked against the kit's
+limits.
 
 ## 4. Use
 
