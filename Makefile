@@ -4,18 +4,18 @@
 
 CONFIG  := signoff/orivane.toml
 CORE    := signoff/core.toml
-BENCHES := sp noise power powerdown headroom wake startup trim
+BENCHES := sp noise power powerdown headroom wake startup trim model
 CORNER  ?= tt
 PYTHON  ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all sim test measure-test gds layout picture signoff crossings sequencing transmit lock clean
+.PHONY: all sim test measure-test gds layout picture model signoff crossings sequencing transmit compression band lock clean
 
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 all: sim
 
 # typical-corner results, one bench at a time
-sim: layout
+sim: layout model
 	@for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
@@ -37,7 +37,13 @@ layout: gds
 picture: layout
 	$(PYTHON) layout/picture.py
 
-signoff: layout
+model: build/model/orivane_lna.osdi
+
+build/model/orivane_lna.osdi: model/orivane_lna.va
+	mkdir -p build/model
+	openvaf model/orivane_lna.va -o $@
+
+signoff: layout model
 	signoff run $(CORE)
 	signoff run $(CONFIG)
 
