@@ -2,11 +2,12 @@
 # Makefile    Orivane simulation, tests and sign-off
 # ------------------------------------------------------------------------------
 
-CONFIG  := signoff/orivane.toml
-CORE    := signoff/core.toml
-BENCHES := sp noise power powerdown headroom wake startup trim model
-CORNER  ?= tt
-PYTHON  ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+CONFIG    := signoff/orivane.toml
+CORE      := signoff/core.toml
+BENCHES   := sp noise power powerdown headroom wake startup trim model
+CORNER    ?= tt
+MODEL_RUN ?= build/signoff/orivane/spec/model/$(CORNER)
+PYTHON    ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
 .PHONY: all sim test measure-test gds layout picture model signoff crossings sequencing transmit compression band lock clean
 
@@ -59,6 +60,14 @@ sequencing:
 # about an hour on three cores; doc/transmit.rst
 transmit:
 	tclsh scripts/crossings.tcl transmit
+
+# the model with the parameters of a corner's model run, outside CI;
+# doc/model_compression.rst and doc/model_band.rst
+compression: model
+	tclsh scripts/model_tables.tcl compression $(MODEL_RUN)
+
+band: model
+	tclsh scripts/model_tables.tcl band $(MODEL_RUN)
 
 lock:
 	signoff lock

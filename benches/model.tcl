@@ -48,6 +48,8 @@ set first_hold      2e-9
 set step_hold       0.5e-9
 set vce_limit       1.5
 set fit_floor_db    0.3
+set compression_agree 0.02
+set compression_tries 8
 
 # model ladder for the compression point
 set model_from      -40
@@ -175,6 +177,7 @@ if {[catch {::orivane::measure::Positive $vdd "SIGNOFF_VDD"} message]} {
 # Sessions
 # ==============================================================================
 
+set started [clock milliseconds]
 set seconds [dict create]
 set running [dict create]
 
@@ -184,6 +187,7 @@ set fatal {^\s*(?:Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|inte
 # the log as it comes. Line buffering keeps ngspice's stderr notes from
 # splitting a printed number.
 proc launch {tag deck} {
+    unset -nocomplain ::finished($tag)
     set deck_path [file join $::folder $tag.sp]
     set channel [open $deck_path w]
     puts -nonewline $channel $deck
@@ -207,7 +211,7 @@ proc drain {tag pipe log started} {
     set status [catch {close $pipe} result]
     dict unset ::running $tag
     close $log
-    dict set ::seconds $tag [expr {([clock milliseconds] - $started) / 1000}]
+    dict incr ::seconds $tag [expr {([clock milliseconds] - $started) / 1000}]
     set ::finished($tag) [list $status $result]
 }
 
@@ -484,9 +488,9 @@ proc input_noise_psd {name} {
 # Series R-L-C on Z = 1 / Y, held exactly at f_ref, the one free reactance
 # term fitted to the band edges. A non-physical L or C falls back to the
 # f_ref element alone.
-proc fit_input {y11s} {
+proc fit_input {admittances} {
     set omegas [lmap freq [list $::f_low $::f_ref $::f_high] {expr {2.0 * acos(-1.0) * $freq}}]
-    set zs [lmap y $y11s {c/ {1.0 0.0} $y}]
+    set zs [lmap y $admittances {c/ {1.0 0.0} $y}]
     lassign [lindex $zs 1] resistance reactance
     if {$resistance <= 0.0} {
         fail "Re(Z11) at [expr {$::f_ref / 1e9}] GHz is $resistance ohm; a passive input cannot model it"
@@ -517,9 +521,9 @@ proc fit_input {y11s} {
 }
 
 # Parallel G-C-L on Y22 in the same way, with G and B exact at f_ref
-proc fit_output {y22s} {
+proc fit_output {admittances} {
     set omegas [lmap freq [list $::f_low $::f_ref $::f_high] {expr {2.0 * acos(-1.0) * $freq}}]
-    lassign [lindex $y22s 1] conductance susceptance
+    lassign [lindex $admittances 1] conductance susceptance
     if {$conductance <= 0.0} {
         fail "Re(Y22) at [expr {$::f_ref / 1e9}] GHz is $conductance S; a passive output cannot model it"
     }
@@ -530,7 +534,7 @@ proc fit_output {y22s} {
     set bottom 0.0
     foreach index {0 2} {
         set w [lindex $omegas $index]
-        set b [lindex $y22s $index 1]
+        set b [lindex $admittances $index 1]
         set slope [expr {$w / $w_ref / $w_ref - 1.0 / $w}]
         set rest  [expr {$b - $w * $susceptance / $w_ref}]
         set top    [expr {$top + $slope * $rest}]
@@ -601,21 +605,31 @@ proc tanh_compression {x} {
     return [expr {-20.0 * log10($fundamental / $x)}]
 }
 
-# v_sat that puts target dB of compression between the first step and the
-# stop, both amplitudes at the limiter
-proc fit_v_sat {first stop target} {
-    set low  [expr {1e-3 * $stop}]
-    set high [expr {1e3 * $stop}]
+# amplitude over v_sat that gives target dB of compression
+proc tanh_drive {target} {
+    set low  1e-3
+    set high 1e3
     for {set index 0} {$index < 200} {incr index} {
-        set v_sat [expr {sqrt($low * $high)}]
-        set drop [expr {[tanh_compression [expr {$stop / $v_sat}]] - [tanh_compression [expr {$first / $v_sat}]]}]
-        if {$drop > $target} {
-            set low $v_sat
+        set x [expr {sqrt($low * $high)}]
+        if {[tanh_compression $x] > $target} {
+            set high $x
         } else {
-            set high $v_sat
+            set low $x
         }
     }
     return [expr {sqrt($low * $high)}]
+}
+
+# compression at a level between the steps of a ladder, {dbm compression}
+proc compression_at {points dbm} {
+    foreach point [lrange $points 1 end] previous [lrange $points 0 end-1] {
+        lassign $previous dbm_low low
+        lassign $point dbm_high high
+        if {$dbm >= $dbm_low - 1e-9 && $dbm <= $dbm_high + 1e-9} {
+            return [expr {$low + ($high - $low) * ($dbm - $dbm_low) / ($dbm_high - $dbm_low)}]
+        }
+    }
+    fail "no model step brackets $dbm dBm"
 }
 
 # The first-order tone envelope 1 - exp(-t / tau) judged as settle_time does:
@@ -662,7 +676,6 @@ proc card {values} {
 # ==============================================================================
 # Transistor runs
 # ==============================================================================
-
 
 # wake, the longest run, beside the others
 set body [string cat [drive 1] [format "Vsrc   src    0      dc 0 sin(0 %.7g %g)\n" [emf $wake_tone_dbm] $f_ref] [chain tone_chain lna]]
@@ -748,9 +761,15 @@ foreach step $steps {
     }
 }
 set stop_dbm [lindex $steps $stop_index 0]
-set gain_first [db [expr {2.0 * [lindex $amplitudes 0] / [emf $ladder_from]}]]
-set gain_stop  [db [expr {2.0 * [lindex $amplitudes $stop_index] / [emf $stop_dbm]}]]
-set compression_stop [expr {$gain_first - $gain_stop}]
+set compressions {}
+foreach step $steps amplitude $amplitudes {
+    set gain [db [expr {2.0 * $amplitude / [emf [lindex $step 0]]}]]
+    if {![llength $compressions]} {
+        set gain_first $gain
+    }
+    lappend compressions [expr {$gain_first - $gain}]
+}
+set compression_stop [lindex $compressions $stop_index]
 if {$highest >= $vce_limit} {
     note "the transistor sweep stopped at $stop_dbm dBm, where $highest_device reached [format %.3f $highest] V VCE"
 } else {
@@ -826,19 +845,39 @@ if {$f_target < $f_zero} {
 # Compression
 # ==============================================================================
 
+# The stages clip harder than a tanh. Fitted to the 13 dB that slow_cold
+# reaches at -10 dBm, a tanh put its 1 dB point 5 dB below the transistors'.
+# A sweep that passes 1 dB before its stop is therefore fitted at the
+# transistors' own 1 dB point, interpolated between the steps either side.
+set fit_dbm $stop_dbm
+set fit_db  $compression_stop
+if {$compression_stop >= 1.0} {
+    set index 0
+    foreach compression [lrange $compressions 0 $stop_index] {
+        if {$compression >= 1.0} {
+            break
+        }
+        incr index
+    }
+    set below [lindex $compressions $index-1]
+    set above [lindex $compressions $index]
+    set fit_dbm [expr {[lindex $steps $index-1 0] + $ladder_step_db * (1.0 - $below) / ($above - $below)}]
+    set fit_db 1.0
+    note "the transistors reach 1 dB of compression at [format %.2f $fit_dbm] dBm, where v_sat is fitted"
+}
+
 # Below the fit floor the transistors' own compression would set v_sat by
 # little more than its rounding, so the floor is taken at the stop instead
 # and the model's compression point can only be lower than theirs.
 set bound 0
-set first_amplitude [expr {$rfin_gain * [emf $ladder_from]}]
-set stop_amplitude  [expr {$rfin_gain * [emf $stop_dbm]}]
-if {$compression_stop >= $fit_floor_db} {
-    dict set values v_sat [fit_v_sat $first_amplitude $stop_amplitude $compression_stop]
-} else {
+if {$fit_db < $fit_floor_db} {
     set bound 1
-    dict set values v_sat [fit_v_sat $first_amplitude $stop_amplitude $fit_floor_db]
+    set fit_db $fit_floor_db
     note "the transistors compress by [format %.3f $compression_stop] dB at $stop_dbm dBm, less than the $fit_floor_db dB a fit needs, so v_sat gives $fit_floor_db dB there and model.ip1db_dbm is a lower bound"
 }
+
+# first guess from the small-signal swing at RFIN
+dict set values v_sat [expr {$rfin_gain * [emf $fit_dbm] / [tanh_drive $fit_db]}]
 
 # ==============================================================================
 # Wake
@@ -866,16 +905,55 @@ if {!$agreed} {
 }
 
 # ==============================================================================
+# Compression on the model
+# ==============================================================================
+
+# The transient reads the chain's gain 0.3 dB below its .sp value at 20
+# points a period, and the transistors' ladder shares that loss, so v_sat
+# is moved until the model's own ladder gives the fitted compression.
+lassign [ladder $model_from $model_to $model_step_db] source model_steps
+set ladder_body [string cat [drive] $source [chain tone_chain model]]
+set ladder_analyses [format "tran %g %g 0 %g\nwrdata %s v(rfout)" $step_s [lindex $model_steps end 2] $step_s [wrdata_path model_ladder.dat]]
+
+proc model_compressions {} {
+    lassign [waveforms model_ladder.dat 1] times columns
+    set amplitudes [step_amplitudes $times [lindex $columns 0] $::model_steps]
+    set reference [expr {[lindex $amplitudes 0] / [emf $::model_from]}]
+    return [lmap step $::model_steps amplitude $amplitudes {
+        set dbm [lindex $step 0]
+        list $dbm [expr {[db $reference] - [db [expr {$amplitude / [emf $dbm]}]]}]
+    }]
+}
+
+set agreed 0
+for {set try 1} {$try <= $compression_tries} {incr try} {
+    simulate model_ladder [model_deck model_ladder [card $values] $ladder_body $ladder_analyses]
+    set reached [compression_at [model_compressions] $fit_dbm]
+    if {abs($reached - $fit_db) <= $compression_agree} {
+        set agreed 1
+        break
+    }
+    if {$reached <= 0.0} {
+        fail "the model does not compress at [format %.2f $fit_dbm] dBm with v_sat [dict get $values v_sat] V"
+    }
+    set scale [expr {[tanh_drive $reached] / [tanh_drive $fit_db]}]
+    dict set values v_sat [expr {[dict get $values v_sat] * $scale}]
+}
+if {!$agreed} {
+    fail "the model compresses by [format %.3f $reached] dB at [format %.2f $fit_dbm] dBm after $compression_tries values of v_sat, against [format %.3f $fit_db] dB"
+}
+
+# ==============================================================================
 # Parameters
 # ==============================================================================
 
 set channel [open [file join $folder model_parameters.txt] w]
 puts $channel "# orivane_lna parameters, corner $corner, SI units"
 foreach name $parameter_order {
-    puts $channel [format "%-9s %.8g" $name [dict get $values $name]]
+    puts $channel [format "%-12s %.8g" $name [dict get $values $name]]
 }
-puts $channel [format "%-9s %s" input_form  [dict get $input input_form]]
-puts $channel [format "%-9s %s" output_form [dict get $output output_form]]
+puts $channel [format "%-12s %s" input_form  [dict get $input input_form]]
+puts $channel [format "%-12s %s" output_form [dict get $output output_form]]
 close $channel
 
 set card_path [file join $folder model_card.sp]
@@ -900,34 +978,20 @@ set body [string cat [drive] [chain noise_chain model]]
 simulate model_noise [model_deck model_noise $include $body [noise_analysis model_noise.dat]]
 set nf_model [noise_figure_db [input_noise_psd model_noise.dat] $z0 $t_ref]
 
-# level ladder of the model
-lassign [ladder $model_from $model_to $model_step_db] source model_steps
-set body [string cat [drive] $source [chain tone_chain model]]
-set analyses [format "tran %g %g 0 %g\nwrdata %s v(rfout)" $step_s [lindex $model_steps end 2] $step_s [wrdata_path model_ladder.dat]]
-simulate model_ladder [model_deck model_ladder $include $body $analyses]
-lassign [waveforms model_ladder.dat 1] times columns
-set model_amplitudes [step_amplitudes $times [lindex $columns 0] $model_steps]
-
-set reference [expr {[lindex $model_amplitudes 0] / [emf $model_from]}]
+simulate model_ladder [model_deck model_ladder $include $ladder_body $ladder_analyses]
+set model_points [model_compressions]
+set model_at_stop [compression_at $model_points $stop_dbm]
 set ip1db ""
-set model_at_stop ""
-set previous 0.0
-foreach step $model_steps amplitude $model_amplitudes {
-    set dbm [lindex $step 0]
-    set compression [expr {[db $reference] - [db [expr {$amplitude / [emf $dbm]}]]}]
-    if {abs($dbm - $stop_dbm) < 1e-6} {
-        set model_at_stop $compression
+foreach point [lrange $model_points 1 end] previous [lrange $model_points 0 end-1] {
+    if {[lindex $point 1] >= 1.0} {
+        lassign $previous dbm_low low
+        lassign $point dbm_high high
+        set ip1db [expr {$dbm_low + ($dbm_high - $dbm_low) * (1.0 - $low) / ($high - $low)}]
+        break
     }
-    if {$ip1db eq "" && $compression >= 1.0} {
-        set ip1db [expr {$dbm - $model_step_db * ($compression - 1.0) / ($compression - $previous)}]
-    }
-    set previous $compression
 }
 if {$ip1db eq ""} {
     fail "the model compresses by less than 1 dB up to $model_to dBm"
-}
-if {$model_at_stop eq ""} {
-    fail "the model sweep has no step at $stop_dbm dBm"
 }
 
 # ==============================================================================
@@ -970,8 +1034,4 @@ figure l_out_ph               [expr {[dict get $values l_out] * 1e12}] 2
 figure tau_wake_ns            [expr {[dict get $values tau_wake] * 1e9}] 3
 figure i_n_pa_rthz            [expr {sqrt([dict get $values i_n2]) * 1e12}] 3
 
-set spent 0
-dict for {tag time} $seconds {
-    incr spent $time
-}
-note "ngspice ran for $spent s in all ([join [lmap {tag time} $seconds {string cat $tag " " $time " s"}] {, }])"
+note "the bench took [expr {([clock milliseconds] - $started) / 1000}] s, the runs [join [lmap {tag time} $seconds {string cat $tag " " $time " s"}] {, }]"
