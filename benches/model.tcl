@@ -994,6 +994,23 @@ if {$ip1db eq ""} {
     fail "the model compresses by less than 1 dB up to $model_to dBm"
 }
 
+# The ladder runs on past its stop, and the steps there, with a device above
+# the VCE limit, can show the transistors clipping before a bounded model.
+if {$bound} {
+    set index 0
+    foreach compression $compressions {
+        if {$index > $stop_index && $compression >= 1.0} {
+            set below [lindex $compressions $index-1]
+            set past [expr {[lindex $steps $index-1 0] + $ladder_step_db * (1.0 - $below) / ($compression - $below)}]
+            if {$past < $ip1db} {
+                note "past the stop, with an npn13G2 above $vce_limit V VCE, the transistors compress by 1 dB at [format %.2f $past] dBm, below the model's [format %.2f $ip1db] dBm, so the bound does not hold beyond the stop"
+            }
+            break
+        }
+        incr index
+    }
+}
+
 # ==============================================================================
 # Figures
 # ==============================================================================
