@@ -213,3 +213,64 @@ schematic netlists, and are quoted as seen.
    the worst of the 57 runs whose sweeps were complete (nominal and
    mismatch, three corners); the rerun with the new target is in the
    README.
+
+3. Behavioural model
+--------------------
+
+The failures below were met while fitting the Verilog-A model to the
+transistors. Runs were made with ``signoff sim`` on the model bench, or with
+a copy of the bench that took a corner's transistor runs from an earlier
+run, on the extracted core and the schematic of stage2, and are quoted as
+seen.
+
+3.1 Input impedance falls in reactance over the band
+   The series R-L-C fit of the input impedance at 24.25, 28 and 29.5 GHz
+   gave L = -196 pH at tt and -164 pH at slow_cold, because the reactance
+   becomes more capacitive towards 29.5 GHz (-34 ohm at 24.25 GHz, -39 ohm
+   at 28 GHz on Z11 at tt). The bench then takes the 28 GHz element alone,
+   a series R and C (14.6 ohm and 147 fF at tt), and the band-shape
+   resonator takes up the band edges, which leaves the model within
+   0.014 dB of the transistors' S21 from 24.25 to 29.5 GHz at tt.
+
+3.2 Output is series-resonant, not a parallel tank
+   The parallel G-C-L fit of Y22 gave C = -1.36 pF at tt. Through the
+   200 fF DC block the output looks like a series resonance near 28 GHz,
+   8.2 ohm at 28 GHz against 6.1 - j9.8 ohm at 24.25 GHz and 9.3 + j3.0 ohm
+   at 29.5 GHz. The 28 GHz element alone is used, a capacitor at tt
+   (45.5 fF across 120 mS) and an inductor at slow_cold (158 pH), where
+   Im(Y22) is negative.
+
+3.3 S21 off by 0.17 dB with Y11 as the input
+   With Y11 as the model's input admittance the model chain read 21.727 dB
+   at 28 GHz at tt against 21.562 dB on the transistors. The model has no
+   Y12, and Y12 through the 8 ohm output moves the input admittance by a
+   few percent. The input now takes Y11 - Y12 Y21 / (Y22 + YL), with YL
+   the chain's 50 ohm and 20 fF, and the error is below 0.001 dB.
+
+3.4 Compression point 5 dB low from a deep fit
+   At slow_cold no npn13G2 reaches 1.5 V up to -10 dBm, where the
+   transistors compress by 13.4 dB. A tanh fitted there gave the model's
+   1 dB point at -28.15 dBm, while the transistors compress by 1 dB at
+   -22.84 dBm, because the stages clip much harder than a tanh. A ladder
+   that passes 1 dB before its stop is now fitted at that point.
+
+3.5 Compression point moved by the transient's gain
+   Fitting the tanh analytically from the .sp swing at RFIN left the
+   model's 1 dB point 0.35 dB low when referred to the -30 dBm step (where
+   a tanh has already lost 0.1 dB) and 0.8 dB high when referred to zero
+   amplitude. The transient at 20 points a period reads the chain's gain
+   about 0.3 dB below the .sp value, so the swing at the limiter is not
+   the one the .sp predicts. v_sat is now moved on the model's own ladder until it
+   reads the fitted compression within 0.02 dB, which puts the model's
+   1 dB point within 0.06 dB of the transistors' at tt and slow_cold.
+
+3.6 Bounded compression point above the transistors' at fast_hot
+   At fast_hot Q3 reaches 1.519 V at -21 dBm, where the transistors are
+   0.63 dB above their small-signal gain, so v_sat is set to give 0.3 dB
+   there and the model's 1 dB point reads -16.15 dBm. The steps past the
+   stop, with Q3 above 1.5 V, show the gain rising up to -23 dBm and then
+   falling by 0.6 to 0.8 dB a dB, which is 1 dB of compression at
+   -18.65 dBm. The stages clip harder than a tanh, so a tanh held to 0.3 dB
+   at the stop is not a lower bound here. The bench now says so in a note,
+   and the fast_hot figure of the stretch row is not taken as met. No
+   design attempt has been made.
