@@ -9,6 +9,10 @@ lappend auto_path [file join $root scripts]
 package require orivane::measure
 namespace import ::orivane::measure::*
 
+set started [clock milliseconds]
+set seconds [dict create]
+set running [dict create]
+
 # ==============================================================================
 # Settings
 # ==============================================================================
@@ -177,9 +181,6 @@ if {[catch {::orivane::measure::Positive $vdd "SIGNOFF_VDD"} message]} {
 # Sessions
 # ==============================================================================
 
-set started [clock milliseconds]
-set seconds [dict create]
-set running [dict create]
 
 set fatal {^\s*(?:Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid .* line|Undefined parameter|Unable to open|cannot open|Too (?:few|many) parameters|Transient op|DC solution failed}
 
