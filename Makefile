@@ -2,21 +2,22 @@
 # Makefile    Orivane simulation, tests and sign-off
 # ------------------------------------------------------------------------------
 
-CONFIG  := signoff/orivane.toml
-CORE    := signoff/core.toml
-BENCHES := sp noise power powerdown headroom wake startup trim
-CORNER  ?= tt
-PYTHON  ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
-RUNS    ?= build/signoff
+CONFIG    := signoff/orivane.toml
+CORE      := signoff/core.toml
+BENCHES   := sp noise power powerdown headroom wake startup trim model
+CORNER    ?= tt
+MODEL_RUN ?= build/signoff/orivane/spec/model/$(CORNER)
+PYTHON    ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+RUNS      ?= build/signoff
 
-.PHONY: all sim test measure-test gds layout picture signoff crossings sequencing transmit plots results lock clean
+.PHONY: all sim test measure-test gds layout picture model signoff crossings sequencing transmit compression band plots results lock clean
 
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 all: sim
 
 # typical-corner results, one bench at a time
-sim: layout
+sim: layout model
 	@for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
@@ -38,7 +39,13 @@ layout: gds
 picture: layout
 	$(PYTHON) layout/picture.py
 
-signoff: layout
+model: build/model/orivane_lna.osdi
+
+build/model/orivane_lna.osdi: model/orivane_lna.va
+	mkdir -p build/model
+	openvaf model/orivane_lna.va -o $@
+
+signoff: layout model
 	signoff run $(CORE)
 	signoff run $(CONFIG)
 
@@ -62,6 +69,14 @@ plots:
 results:
 	tclsh scripts/results_table.tcl $(RUNS)
 	tclsh scripts/trim_table.tcl $(RUNS)
+
+# the model with the parameters of a corner's model run, outside CI;
+# doc/model_compression.rst and doc/model_band.rst
+compression: model
+	tclsh scripts/model_tables.tcl compression $(MODEL_RUN)
+
+band: model
+	tclsh scripts/model_tables.tcl band $(MODEL_RUN)
 
 lock:
 	signoff lock
