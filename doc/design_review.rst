@@ -473,3 +473,97 @@ transient fallback (slow_cold, -40 C). That point is the bench's start at
 t = 0 with the supplies at 0 V and IREF already flowing, ahead of a 1 us
 supply ramp and several microseconds of settling, so no measured window
 starts from it.
+
+7. Review of the behavioural model
+----------------------------------
+
+Before it was built, the model's equations and its parameter extraction
+were given to a reviewer who had no part in the design, with only the
+specification, the plan and a description of the model. The reviewer
+worked the cases on stand-in two-ports and a stand-in Verilog-A model with
+the kit's HBTs, so the figures in the failing cases are the stand-in's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - M1
+     - A unity-peak band-shape resonator whose centre is not at 28 GHz
+       leaves the model low by its own response there, -0.52 to -1.41 dB.
+     - high
+     - The resonator is scaled to exactly 1 at 28 GHz (gain_at_ref in the
+       model).
+     - ``model`` s21_error_db at every corner.
+   * - M2
+     - Input and output admittances fitted at 28 GHz alone miss the band
+       edges by up to -5.9 and +2.4 dB.
+     - medium
+     - The bench fits a series R-L-C input and a parallel G-C-L output from
+       three frequencies and falls back to the 28 GHz element when a fit
+       is not physical, which it is at every corner (failure notes 3.1 and
+       3.2). The band-shape resonator is fitted to the chain's band, and
+       the bench prints the worst error over 24.25 to 29.5 GHz.
+     - ``model`` s21_band_error_db.
+   * - M3
+     - A negative output capacitance at fast_hot makes a transient abort or
+       return a wrong level.
+     - medium
+     - An inductor replaces the capacitor when Im(Y22) is negative.
+     - ``model`` c_out_ff and l_out_ph.
+   * - M4
+     - A Y22 taken with the 20 fF load inside counts the load twice, up to
+       -0.34 dB.
+     - medium
+     - The LNA alone is taken between bare 50 ohm ports.
+     - ``model``.
+   * - M5
+     - A first-order wake fitted as if the 80 ns run settled fully reads
+       7 ns short at a 50 ns wake.
+     - medium
+     - tau_wake is moved on the model's own 80 ns run until its wake time
+       agrees with the transistors' within 0.1 ns.
+     - ``model`` wake_model_ns against wake_transistor_ns.
+   * - M6
+     - An enable state written on a variable compiles and wakes at once.
+     - medium
+     - The state is an internal node of the model.
+     - ``model`` wake_model_ns.
+   * - M7
+     - A tanh fitted at a small compression misplaces the 1 dB point, and
+       the transistors may not compress before a VCE reaches 1.5 V.
+     - medium
+     - v_sat is fitted at the transistors' 1 dB point when the sweep
+       passes it, and otherwise held to 0.3 dB at the stop with the figure
+       called a lower bound. At fast_hot the transistors expand before the
+       stop, so that bound does not hold (failure note 3.6, open in
+       signoff/pending).
+     - ``model`` ip1db_dbm and its notes.
+   * - M8
+     - Where the limiter sits changes compression against frequency by up
+       to 4.6 dB.
+     - low
+     - Not changed. The model's compression is fitted and quoted at 28 GHz
+       only.
+     - none.
+   * - M9
+     - A ladder's first step from zero amplitude reads low.
+     - low
+     - The first step is held longer, and compression is taken against the
+       first step's gain.
+     - ``model``.
+   * - M10
+     - The model has no S12, so K and db(S12) fail on its chain.
+     - low
+     - The bench runs neither on the model.
+     - none.
+
+The reviewer found the noise fit well posed, one input noise current
+enough to match the noise figure at 28 GHz, and the unilateral form within
+0.07 dB at 28 GHz on the stand-ins once M1 was fixed. On this design the
+unilateral model reads 0.17 dB above the transistors at tt (failure note
+3.3), which is the feedback it leaves out.

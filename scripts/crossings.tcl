@@ -113,14 +113,10 @@ proc collect {tag} {
         if {![regexp {^(\w+) (\w+)(?: [^:]*)?: (\w+=.*)$} $line -> bench corner list]} {
             continue
         }
+        # signoff sim shortens a long list to its first figures
         set figures [dict create]
-        set cut 0
+        set cut [regsub { and \d+ more$} $list "" list]
         foreach pair [split $list ,] {
-            # signoff sim shortens a long list to its first figures
-            if {[regexp {^\s*and \d+ more\s*$} $pair]} {
-                set cut 1
-                continue
-            }
             if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]
                     || ![string is double -strict $value]} {
                 fail "$path: not a figure: \"$pair\""
@@ -565,7 +561,7 @@ proc transmit {rerun} {
         "=========================\n" \
         "Orivane transmit slot runs\n" \
         "=========================\n\n" \
-        [string map {"crossings.tcl with ``make crossings``" "crossings.tcl with ``make transmit``" "on benches/crossings.toml" "on signoff/orivane.toml (headroom) and\nbenches/crossings.toml (transmit_pa)" "on the extracted core and the schematic of stage2" "on the schematic netlists of core and stage2 (signoff sim --schematic)"} [provenance transmit]] "\n" \
+        [string map {"crossings.tcl with ``make crossings``" "crossings.tcl with ``make transmit``" "on the extracted core and the schematic of stage2" "on the schematic netlists of core and stage2 (signoff sim --schematic)"} [provenance transmit]] "\n" \
         "1. Runs\n" \
         "=======\n\n" \
         "The headroom bench is the vce row's own deck, run with its burst\n" \
