@@ -108,10 +108,10 @@ sees more than 1.5 V between collector and emitter.
      - EN low, +17 dBm at the antenna, any slot length
      - headroom, transmit
    * - Largest receive input with every VCE within 1.5 V
-     - @SAFE_INPUT@
+     - -23.9 dBm at the antenna (fast_hot, -40 C, 2.625 V)
      - headroom
    * - Input 1 dB compression on the model
-     - @IP1DB@
+     - per corner in section 3 of the results below
      - model
 
 The largest safe receive input is the lowest over the three corners and
@@ -135,20 +135,73 @@ slow_cold and fast_hot corners.
 
 The shortest bench of each block was run once outside CI at the crossings
 that the specification's ranges allow (doc/crossings.rst, ``make
-crossings``). @CROSSINGS@
+crossings``). In that run
+(started 2026-12-22 09:19 UTC, before the stage-two emitter resistor) one
+figure missed its limit: a noise figure of 7.42 dB at 28 GHz where wcs HBTs
+meet bcs resistors and capacitors at 125 C. Every S11 was -9.71 dB or
+better, the lowest mu 1.084, and the IREF detector released the stacks at
+50.5 to 81.6 % of 200 uA and restored power-down at 36.7 to 65.0 %. With
+the stage-two emitter resistor, the sp bench at the same crossing reads a
+band minimum S21 of 9.70 dB at 29.5 GHz (signoff sim on the crossing
+configuration, commit e0d2ff9). Both misses are open in signoff/pending.
 
 The transmit slot was run on the headroom bench with a 2 us burst at
-+17 dBm (doc/transmit.rst, ``make transmit``). @TRANSMIT@
++17 dBm (doc/transmit.rst, ``make transmit``). The burst
+starts from the settled power-down state and EN rises as it ends, so the
+wake from the transmit state is inside the run. The runs used the
+schematic netlists and were started on commit d2efd6a, before the stage-two
+emitter resistor was added; stage two carries no current during a burst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 16 16 16
+
+   * - Run
+     - Corner
+     - Highest VCE (V)
+     - Q1 VBE, lowest (V)
+     - Drift of X (mV/us)
+   * - 2 us burst
+     - fast_hot, 125 C, 2.625 V
+     - 1.487
+     - -1.220
+     - -1.8
+   * - 2 us burst
+     - slow_cold, -40 C, 2.625 V
+     - 1.448
+     - -1.021
+     - -6.3
+   * - 2 us burst
+     - slow_cold, 125 C, 2.625 V
+     - 1.480
+     - -1.256
+     - +0.2
+   * - 200 ns burst, reltol 1e-4 and 1e-5
+     - fast_hot, 125 C, 2.625 V
+     - 1.487
+     - -1.217, -1.219
+     - -5.4, -5.4
+
+The drift is taken over the last 20 ns of the burst, and the two step
+controls agree, so it is a measurement. Driven through the PA winding from
+50 ohm for 500 ns, with +16.72 dBm delivered to the antenna, the LNA winding
+absorbs +9.24 dBm (8.4 mW), which the transmit driver sees as loss, and the
+highest VCE is 1.449 V.
 
 6. Power-down and wake
 ======================
 
 With EN low the footer under Q1 opens, Q1's base is clamped to GND, the
 stacks' mid nodes are held near half the supply by the always-on rhigh
-dividers and the reference leg is off. @POWERDOWN@
+dividers and the reference leg is off. The power-down supply current at 125 C, bench reference excluded, is
+1.39 uA at slow_cold and 2.55 uA at fast_hot against the 5 uA limit
+(the clean-clone sign-off run of commit e0d2ff9 (orivane run started 2026-12-22 16:54 UTC)).
 
 EN high starts the wake. The bias rails rise first and release the RF
-devices once the detector sees IREF. @WAKE@
+devices once the detector sees IREF. The output tone is within 1 dB of its settled level 27.3 ns
+(fast_hot) to 31.5 ns (slow_cold) after EN in an 80 ns run, against the
+50 ns limit, and the tone gain after the wake is 15.25 to 18.89 dB. After a
+1 us supply ramp the bias settles within 0.1 us (the clean-clone sign-off run of commit e0d2ff9 (orivane run started 2026-12-22 16:54 UTC)).
 
 .. image:: plots/wake.png
 
@@ -178,7 +231,10 @@ four readings finds the same code.
 
 The trim bench runs exactly this search on each corner and on each of the
 20 fixed-seed mismatch samples, then holds the code over -40, 27 and
-125 C and 2.375, 2.5 and 2.625 V. @TRIM@ The tables per corner and per
+125 C and 2.375, 2.5 and 2.625 V. In the clean-clone sign-off run of commit e0d2ff9 (orivane run started 2026-12-22 16:54 UTC) the worst error after trim is 2.37 % at tt,
+2.95 % at slow_cold and 2.67 % at fast_hot, and 5.48 % over the mismatch
+samples (slow_cold, sample 20), against the 6 % limit. Untrimmed, at code 8,
+the samples spread from -9.31 to +18.97 % over the three corners. The tables per corner and per
 sample are in doc/trim.rst.
 
 .. image:: plots/trim.png
@@ -186,7 +242,51 @@ sample are in doc/trim.rst.
 8. Behavioural model
 ====================
 
-@MODEL@
+The Verilog-A model (model/orivane_lna.va, compiled by OpenVAF with
+``make model``) stands for the macro between RFIN and RFOUT, enabled by EN.
+It is continuous-time and uses ddt, tanh and white_noise only. Its
+equations are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Quantity
+     - Equation
+   * - Input
+     - series r_in, l_in and c_in from RFIN to GND, and a white noise
+       current i_n in parallel
+   * - Band shape
+     - V(shape) = g(f_ref) V(RFIN) / (1 + j q_shape (f/f0 - f0/f)), with
+       g(f_ref) chosen so that the gain is exactly 1 at 28 GHz
+   * - Compression
+     - v = v_sat tanh(V(shape) / v_sat)
+   * - Enable
+     - tau_wake ds/dt + s = (1 + tanh((V(EN) - VCC/2) / 50 mV)) / 2, with s
+       an internal node
+   * - Output
+     - I(RFOUT) = -gm s v + g_out V(RFOUT) + c_out dV(RFOUT)/dt, or an
+       inductor l_out in place of c_out where Im(Y22) is negative
+
+The model bench (benches/model.tcl) takes the parameters at each corner
+from transistor runs on the extracted core and stage two's schematic: Y11,
+Y21 and Y22 of the LNA alone between bare 50 ohm ports at 24.25, 28 and
+29.5 GHz, the chain's S21 over the band and its noise figure at 28 GHz, the
+80 ns wake, and a 28 GHz power ladder in 1 dB steps that stops where any
+npn13G2 reaches 1.5 V. It then runs the model in the same chain and prints
+the difference in S21 at 28 GHz, which the model row judges, and the
+model's input 1 dB compression point. The model has no reverse
+transmission, so that difference is the feedback it leaves out. Where the
+transistors compress by less than 0.3 dB before the ladder stops, v_sat is
+set to 0.3 dB at the stop and the compression point is given as a lower
+bound. At fast_hot the transistors expand before the stop, and that bound
+does not hold (open in signoff/pending).
+
+The parameters and comparison figures per corner are in section 3 of the
+results (doc/results.rst). ``make compression`` and ``make band`` run the
+compiled model with a corner's parameters over -40 to 0 dBm and over 20 to
+35 GHz, into doc/model_compression.rst and doc/model_band.rst. Those
+records are the model's, not the transistors'.
 
 9. Curves
 =========

@@ -26,6 +26,33 @@ set extras {
     untrimmed_pct   {trim      command.log  abs  %    "stage-one current error at the nominal code 8, before trim"}
 }
 
+# the model bench's fitted parameters and comparison figures, unit and words
+set model_figures {
+    s21_transistor_db       dB      "S21 at 28 GHz, transistors"
+    s21_model_db            dB      "S21 at 28 GHz, model"
+    s21_band_error_db       dB      "worst S21 difference, 24.25 to 29.5 GHz"
+    nf_transistor_db        dB      "noise figure at 28 GHz, transistors"
+    nf_model_db             dB      "noise figure at 28 GHz, model"
+    wake_transistor_ns      ns      "wake time, transistors"
+    wake_model_ns           ns      "wake time, model"
+    sweep_stop_dbm          dBm     "top of the transistor power sweep"
+    compression_at_stop_db  dB      "transistor compression there"
+    ip1db_dbm               dBm     "input 1 dB compression, model"
+    ip1db_bound             {}      "1 where the compression point is a lower bound"
+    r_in_ohm                ohm     "r_in, input series resistance"
+    c_in_ff                 fF      "c_in, input series capacitance"
+    l_in_ph                 pH      "l_in, input series inductance"
+    f0_ghz                  GHz     "f0, band-shape centre"
+    q_shape                 {}      "q_shape, band-shape Q"
+    gm_ms                   mS      "gm, transfer at 28 GHz"
+    v_sat_mv                mV      "v_sat, tanh limit"
+    g_out_ms                mS      "g_out, output conductance"
+    c_out_ff                fF      "c_out, output capacitance"
+    l_out_ph                pH      "l_out, output inductance"
+    tau_wake_ns             ns      "tau_wake, enable time constant"
+    i_n_pa_rthz             pA/rtHz "input noise current"
+}
+
 # ==============================================================================
 # Helpers
 # ==============================================================================
@@ -178,6 +205,22 @@ proc logged {run bench log name corner} {
     return $numbers
 }
 
+proc model_rows {run} {
+    set rows {}
+    foreach {name unit words} $::model_figures {
+        set row [list $name $words]
+        foreach corner $::corners {
+            set numbers [logged $run model command.log $name $corner]
+            if {[llength $numbers] != 1} {
+                error "the model run at $corner printed $name [llength $numbers] times"
+            }
+            lappend row [lindex $numbers 0]
+        }
+        lappend rows [list {*}$row $unit]
+    }
+    return $rows
+}
+
 proc extra_rows {run} {
     set rows {}
     foreach {name fields} $::extras {
@@ -291,7 +334,13 @@ proc document {} {
         "spec/values.csv does not hold them. They are read from the logs of the\n" \
         "same orivane run, named in the last column, and each gives its worst\n" \
         "point at the corner.\n\n" \
-        $extras]
+        $extras \
+        "3. Model parameters\n" \
+        "===================\n\n" \
+        [wrap "The Verilog-A model's parameters and its comparison with the\
+            transistors, as the model bench of the same orivane run printed them\
+            at each corner, are given below."] \n \
+        [list_table {16 40 12 12 12 8} [list {Figure Description tt slow_cold fast_hot Unit} {*}[model_rows orivane]]]]
 }
 
 if {[catch {

@@ -147,85 +147,22 @@ limits.
 The Verilog-A model `model/orivane_lna.va` (module `orivane_lna`, pins RFIN,
 RFOUT, EN and GND) stands in for the macro in simulations of the receive
 chain. `make model` compiles it with OpenVAF into
-`build/model/orivane_lna.osdi`, which ngspice loads with `pre_osdi`. The
-supplies, the trim word and IREF are not modelled. The model has no reverse
-transfer, so S12 is exactly zero and neither S12 nor K can be taken from it.
-
-RFIN sees a series R-L-C branch to GND with a white noise current across
-it. The RFIN voltage drives a band-shape resonator whose gain is exactly 1
-at f_ref, followed by a tanh limit of v_sat. An enable state s follows
-tau_wake ds/dt + s = e, where e is a smooth step of V(EN) about v_th. RFOUT
-carries the Norton current gm s v_lim with a parallel G, C and L to GND. The
-parameters are listed below.
-
-| Parameter | Unit | Description |
-|---|---|---|
-| r_in, l_in, c_in | ohm, H, F | series input branch, c_in = 0 leaves the capacitor out |
-| f_ref | Hz | frequency at which the band shape is 1 (28 GHz) |
-| f0, q_shape | Hz, 1 | centre and Q of the band shape |
-| gm | S | transfer, \|Y21\| at f_ref |
-| v_sat | V | limit of the tanh on the resonator voltage |
-| g_out, c_out, l_out | S, F, H | output admittance, l_out = 0 leaves the inductor out |
-| tau_wake | s | enable time constant |
-| v_th, v_w | V | EN threshold (VCC/2) and width of the enable step |
-| i_n2 | A^2/Hz | input noise current density |
+`build/model/orivane_lna.osdi`, which ngspice loads with `pre_osdi`. It
+carries the input impedance, the gain and its band shape, the noise figure,
+a tanh compression and a first-order enable settling. The supplies, the
+trim word and IREF are not modelled, and it has no reverse transfer, so
+neither S12 nor K can be taken from it.
 
 The model bench (`benches/model.tcl`) fits the parameters at each corner
 from its own transistor runs on the extracted core and the schematic of
-stage2, enabled at code 8 with 200 uA of IREF. Y11, Y21 and Y22 come from
-the LNA alone between 50 ohm ports at 24.25, 28 and 29.5 GHz. The input takes
-the admittance seen with the chain's load (50 ohm and 20 fF) on RFOUT, since
-the model has no Y12, and the output admittance excludes the 20 fF. A fit
-over the three points that gives a negative element is replaced by the
-28 GHz element alone (failure notes 3.1 and 3.2). The band shape takes up
-the chain's S21 at the band edges, i_n2 the chain's noise figure at 28 GHz
-and tau_wake the wake time, by the wake bench's measure in the same 80 ns
-run.
-
-Compression comes from a ladder of 1 dB steps at 28 GHz from -30 dBm at the
-antenna, the first step held 2 ns and the others 0.5 ns. The ladder stops at
-the first step at which any npn13G2 of the headroom bench's list reaches
-1.5 V VCE, or at -10 dBm. v_sat is fitted at the transistors' own 1 dB point
-when the ladder passes it before the stop, and at the stop when the
-compression there is 0.3 to 1 dB. Below 0.3 dB, expansion included, v_sat
-is set to give 0.3 dB at the stop and the model's compression point is only
-a lower bound (`ip1db_bound` = 1). tau_wake and v_sat are then moved until
-the model's own transients agree within 0.1 ns and 0.02 dB. The bench writes
-`model_parameters.txt` and `model_card.sp` (the `.model` card that its
-model decks include) into its run folder.
-
-The model bench gave the figures below, one `signoff sim` run a corner. The
-bench times were taken on a machine shared with other simulations, and the
-transistor wake run, which runs beside the others, sets them.
-
-| Figure | tt | slow_cold | fast_hot | Limit |
-|---|---|---|---|---|
-| S21 at 28 GHz, transistors | 21.562 dB | 22.616 dB | 19.460 dB | |
-| S21 error at 28 GHz (row model) | 0.000 dB | 0.000 dB | 0.000 dB | at most 0.5 dB |
-| worst S21 error, 24.25 to 29.5 GHz | 0.014 dB | 0.006 dB | 0.005 dB | |
-| noise figure at 28 GHz, transistors and model | 5.553 dB | 4.972 dB | 6.429 dB | |
-| wake time, transistors | 29.39 ns | 31.89 ns | 27.86 ns | |
-| wake time, model | 29.46 ns | 31.93 ns | 27.93 ns | |
-| ladder stop | -21 dBm (Q3 at 1.537 V) | -10 dBm (Q3 at 1.438 V) | -21 dBm (Q3 at 1.519 V) | |
-| compression at the stop | 1.309 dB | 13.394 dB | -0.626 dB | |
-| transistors' 1 dB point in the ladder | -21.40 dBm | -22.84 dBm | not reached | |
-| model input 1 dB compression (row ip1db_stretch) | -21.46 dBm | -22.83 dBm | -16.15 dBm, bound | at least -20 dBm (stretch) |
-| bench time | 303 s | 562 s | 354 s | |
-
-The model's S21 at 28 GHz matches by construction, because the input, Y21
-and Y22 are taken exactly at 28 GHz. The stretch row is missed at tt and
-slow_cold, where the model's 1 dB point follows the transistors'. At
-fast_hot the transistors expand by 0.63 dB at the stop, so v_sat is set to
-give 0.3 dB there. The steps past the stop, with Q3 above 1.5 V, show the
-transistors compressing by 1 dB at -18.65 dBm, so the fast_hot figure is
-not a lower bound of the transistors' and its pass of the stretch row does
-not stand (failure note 3.6).
-
-`make compression` and `make band` run the model with the parameters of a
-corner's model run (`CORNER=tt` by default, or `MODEL_RUN=` a run folder)
-and write a power sweep from -40 to 0 dBm at 28 GHz into
-doc/model_compression.rst and the gain from 20 to 35 GHz into
-doc/model_band.rst. Neither runs in CI.
+stage2: Y11, Y21 and Y22 of the LNA alone between bare 50 ohm ports, the
+chain's S21 and noise figure, the 80 ns wake and a 28 GHz power ladder that
+stops where any npn13G2 reaches 1.5 V. It then runs the model in the same
+chain and prints the S21 difference at 28 GHz, which the model row judges,
+and the model's input 1 dB compression point. Its parameters and figures
+per corner are section 3 of doc/results.rst, and the datasheet
+(doc/datasheet.rst, section 8) gives the equations. `make compression` and
+`make band` run the model alone, outside CI.
 
 ## 5. Use
 
