@@ -486,6 +486,24 @@ proc input_noise_psd {name} {
 # Fits
 # ==============================================================================
 
+# Least-squares fit of y(w) = w k - m / w to the band edges, held exact at
+# the middle frequency; returns m and k
+proc edge_fit {omegas values} {
+    set w_ref [lindex $omegas 1]
+    set fixed [lindex $values 1]
+    set top 0.0
+    set bottom 0.0
+    foreach index {0 2} {
+        set w [lindex $omegas $index]
+        set slope [expr {$w / $w_ref / $w_ref - 1.0 / $w}]
+        set rest  [expr {[lindex $values $index] - $w * $fixed / $w_ref}]
+        set top    [expr {$top + $slope * $rest}]
+        set bottom [expr {$bottom + $slope * $slope}]
+    }
+    set m [expr {$top / $bottom}]
+    return [list $m [expr {($fixed + $m / $w_ref) / $w_ref}]]
+}
+
 # Series R-L-C on Z = 1 / Y, held exactly at f_ref, the one free reactance
 # term fitted to the band edges. A non-physical L or C falls back to the
 # f_ref element alone.
@@ -497,20 +515,8 @@ proc fit_input {admittances} {
         fail "Re(Z11) at [expr {$::f_ref / 1e9}] GHz is $resistance ohm; a passive input cannot model it"
     }
 
-    # X(w) = w L - b / w with b = 1 / C, and X(w_ref) fixed
-    set w_ref [lindex $omegas 1]
-    set top 0.0
-    set bottom 0.0
-    foreach index {0 2} {
-        set w [lindex $omegas $index]
-        set x [lindex $zs $index 1]
-        set slope [expr {$w / $w_ref / $w_ref - 1.0 / $w}]
-        set rest  [expr {$x - $w * $reactance / $w_ref}]
-        set top    [expr {$top + $slope * $rest}]
-        set bottom [expr {$bottom + $slope * $slope}]
-    }
-    set b [expr {$top / $bottom}]
-    set l [expr {($reactance + $b / $w_ref) / $w_ref}]
+    # X(w) = w L - b / w with b = 1 / C
+    lassign [edge_fit $omegas [lmap z $zs {lindex $z 1}]] b l
     if {$b > 0.0 && $l >= 0.0} {
         return [list r_in $resistance l_in $l c_in [expr {1.0 / $b}] input_form series]
     }
@@ -530,19 +536,7 @@ proc fit_output {admittances} {
     }
 
     # B(w) = w C - a / w with a = 1 / L
-    set w_ref [lindex $omegas 1]
-    set top 0.0
-    set bottom 0.0
-    foreach index {0 2} {
-        set w [lindex $omegas $index]
-        set b [lindex $admittances $index 1]
-        set slope [expr {$w / $w_ref / $w_ref - 1.0 / $w}]
-        set rest  [expr {$b - $w * $susceptance / $w_ref}]
-        set top    [expr {$top + $slope * $rest}]
-        set bottom [expr {$bottom + $slope * $slope}]
-    }
-    set a [expr {$top / $bottom}]
-    set c [expr {($susceptance + $a / $w_ref) / $w_ref}]
+    lassign [edge_fit $omegas [lmap y $admittances {lindex $y 1}]] a c
     if {$a > 0.0 && $c >= 0.0} {
         return [list g_out $conductance c_out $c l_out [expr {1.0 / $a}] output_form tuned]
     }
