@@ -237,8 +237,8 @@ schematic netlists, and are quoted as seen.
 The failures below were met while fitting the Verilog-A model to the
 transistors. Runs were made with ``signoff sim`` on the model bench, or with
 a copy of the bench that took a corner's transistor runs from an earlier
-run, on the extracted core and the schematic of stage2, and are quoted as
-seen.
+run, on the extracted core and the schematic of stage2 before the stage-two
+emitter resistor of note 2.14 was added, and are quoted as seen.
 
 3.1 Input impedance falls in reactance over the band
    The series R-L-C fit of the input impedance at 24.25, 28 and 29.5 GHz
