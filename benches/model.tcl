@@ -517,6 +517,7 @@ proc fit_input {admittances} {
 
     # X(w) = w L - b / w with b = 1 / C
     lassign [edge_fit $omegas [lmap z $zs {lindex $z 1}]] b l
+    set w_ref [lindex $omegas 1]
     if {$b > 0.0 && $l >= 0.0} {
         return [list r_in $resistance l_in $l c_in [expr {1.0 / $b}] input_form series]
     }
@@ -537,6 +538,7 @@ proc fit_output {admittances} {
 
     # B(w) = w C - a / w with a = 1 / L
     lassign [edge_fit $omegas [lmap y $admittances {lindex $y 1}]] a c
+    set w_ref [lindex $omegas 1]
     if {$a > 0.0 && $c >= 0.0} {
         return [list g_out $conductance c_out $c l_out [expr {1.0 / $a}] output_form tuned]
     }
