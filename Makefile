@@ -68,7 +68,6 @@ plots:
 
 results:
 	tclsh scripts/results_table.tcl $(RUNS)
-	tclsh scripts/trim_table.tcl $(RUNS)
 
 # the model with the parameters of a corner's model run, outside CI;
 # doc/model_compression.rst and doc/model_band.rst

@@ -7,7 +7,15 @@ package require Tcl 8.6
 set root [pwd]
 lappend auto_path [file join $root scripts]
 package require orivane::measure
-namespace import ::orivane::measure::*
+package require orivane::bench
+namespace import ::orivane::measure::* ::orivane::bench::*
+
+# A run still going when the bench gives up is stopped with it.
+::orivane::bench::init model {
+    foreach process [dict values $::running] {
+        catch {exec kill {*}$process}
+    }
+}
 
 set started [clock milliseconds]
 set seconds [dict create]
@@ -66,33 +74,6 @@ set enable_width    0.05
 # ==============================================================================
 # Helpers
 # ==============================================================================
-
-# A run still going when the bench gives up is stopped with it.
-proc fail {message} {
-    puts stderr "error: model: $message"
-    foreach process [dict values $::running] {
-        catch {exec kill {*}$process}
-    }
-    exit 1
-}
-
-proc note {message} {
-    puts stderr "note: model: $message"
-}
-
-proc setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
-    }
-    return $::env($name)
-}
-
-proc readable {path what} {
-    if {![file isfile $path] || ![file readable $path]} {
-        fail "$what $path is not a readable file"
-    }
-    return [file normalize $path]
-}
 
 proc figure {name value places} {
     set scale [expr {10.0 ** $places}]
@@ -504,49 +485,46 @@ proc edge_fit {omegas values} {
     return [list $m [expr {($fixed + $m / $w_ref) / $w_ref}]]
 }
 
-# Series R-L-C on Z = 1 / Y, held exactly at f_ref, the one free reactance
-# term fitted to the band edges. A non-physical L or C falls back to the
-# f_ref element alone.
-proc fit_input {admittances} {
+# One resonant immittance, held exactly at f_ref: the real part, and the
+# imaginary part w k - 1 / (w e) with its one free term fitted to the band
+# edges. rising and falling name each element with its unit. Returns the
+# real part, the element k that grows with frequency and the element e that
+# falls with it, either of them 0 where a non-physical fit
+# falls back to the f_ref element alone, and which of the two was kept (both,
+# rising or falling).
+proc resonant_fit {immittances what fit rising falling} {
     set omegas [lmap freq [list $::f_low $::f_ref $::f_high] {expr {2.0 * acos(-1.0) * $freq}}]
-    set zs [lmap y $admittances {c/ {1.0 0.0} $y}]
-    lassign [lindex $zs 1] resistance reactance
-    if {$resistance <= 0.0} {
-        fail "Re(Z11) at [expr {$::f_ref / 1e9}] GHz is $resistance ohm; a passive input cannot model it"
-    }
-
-    # X(w) = w L - b / w with b = 1 / C
-    lassign [edge_fit $omegas [lmap z $zs {lindex $z 1}]] b l
     set w_ref [lindex $omegas 1]
-    if {$b > 0.0 && $l >= 0.0} {
-        return [list r_in $resistance l_in $l c_in [expr {1.0 / $b}] input_form series]
+    lassign [lindex $immittances 1] real imaginary
+    if {$real <= 0.0} {
+        fail "$what at [expr {$::f_ref / 1e9}] GHz is $real; a passive port cannot model it"
     }
-    note "the series R-L-C fit of the input impedance gives L = [format %.3g $l] H and 1/C = [format %.3g $b] 1/F, so the input is the [expr {$::f_ref / 1e9}] GHz element alone"
-    if {$reactance < 0.0} {
-        return [list r_in $resistance l_in 0 c_in [expr {-1.0 / ($w_ref * $reactance)}] input_form capacitive]
+    lassign [edge_fit $omegas [lmap value $immittances {lindex $value 1}]] m k
+    if {$m > 0.0 && $k >= 0.0} {
+        return [list $real $k [expr {1.0 / $m}] both]
     }
-    return [list r_in $resistance l_in [expr {$reactance / $w_ref}] c_in 0 input_form inductive]
+    lassign $rising rising_name rising_unit
+    lassign $falling falling_name falling_unit
+    note "the $fit gives $rising_name = [format %.3g $k] $rising_unit and 1/$falling_name = [format %.3g $m] 1/$falling_unit, so it is the [expr {$::f_ref / 1e9}] GHz element alone"
+    if {$imaginary < 0.0} {
+        return [list $real 0 [expr {-1.0 / ($w_ref * $imaginary)}] falling]
+    }
+    return [list $real [expr {$imaginary / $w_ref}] 0 rising]
 }
 
-# Parallel G-C-L on Y22 in the same way, with G and B exact at f_ref
-proc fit_output {admittances} {
-    set omegas [lmap freq [list $::f_low $::f_ref $::f_high] {expr {2.0 * acos(-1.0) * $freq}}]
-    lassign [lindex $admittances 1] conductance susceptance
-    if {$conductance <= 0.0} {
-        fail "Re(Y22) at [expr {$::f_ref / 1e9}] GHz is $conductance S; a passive output cannot model it"
-    }
+# Series R-L-C on Z = 1 / Y11: X(w) = w L - 1 / (w C)
+proc fit_input {admittances} {
+    set zs [lmap y $admittances {c/ {1.0 0.0} $y}]
+    lassign [resonant_fit $zs "Re(Z11) in ohm" "series R-L-C fit of the input impedance" {L H} {C F}] r l c form
+    set forms {both series rising inductive falling capacitive}
+    return [list r_in $r l_in $l c_in $c input_form [dict get $forms $form]]
+}
 
-    # B(w) = w C - a / w with a = 1 / L
-    lassign [edge_fit $omegas [lmap y $admittances {lindex $y 1}]] a c
-    set w_ref [lindex $omegas 1]
-    if {$a > 0.0 && $c >= 0.0} {
-        return [list g_out $conductance c_out $c l_out [expr {1.0 / $a}] output_form tuned]
-    }
-    note "the parallel G-C-L fit of Y22 gives C = [format %.3g $c] F and 1/L = [format %.3g $a] 1/H, so the output is the [expr {$::f_ref / 1e9}] GHz element alone"
-    if {$susceptance >= 0.0} {
-        return [list g_out $conductance c_out [expr {$susceptance / $w_ref}] l_out 0 output_form capacitive]
-    }
-    return [list g_out $conductance c_out 0 l_out [expr {-1.0 / ($w_ref * $susceptance)}] output_form inductive]
+# Parallel G-C-L on Y22: B(w) = w C - 1 / (w L)
+proc fit_output {admittances} {
+    lassign [resonant_fit $admittances "Re(Y22) in S" "parallel G-C-L fit of Y22" {C F} {L H}] g c l form
+    set forms {both tuned rising capacitive falling inductive}
+    return [list g_out $g c_out $c l_out $l output_form [dict get $forms $form]]
 }
 
 # |H(f)| of the band shape, 1 at f_ref

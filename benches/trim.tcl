@@ -5,6 +5,10 @@
 package require Tcl 8.6
 
 set root [pwd]
+lappend auto_path [file join $root scripts]
+package require orivane::bench
+namespace import ::orivane::bench::*
+::orivane::bench::init trim
 
 # whole circuit (the default) or the core alone with its DC inductors
 set fixture [expr {$argc ? [lindex $argv 0] : "whole"}]
@@ -41,29 +45,6 @@ set fallback_limit  2e-3
 # ==============================================================================
 # Helpers
 # ==============================================================================
-
-proc fail {message} {
-    puts stderr "error: trim: $message"
-    exit 1
-}
-
-proc note {message} {
-    puts stderr "note: trim: $message"
-}
-
-proc setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
-    }
-    return $::env($name)
-}
-
-proc readable {path what} {
-    if {![file isfile $path] || ![file readable $path]} {
-        fail "$what $path is not a readable file"
-    }
-    return [file normalize $path]
-}
 
 proc point_name {temp vdd} {
     set degrees [string map {- m} [format %d $temp]]
@@ -136,7 +117,7 @@ Cload      RFOUT  0      20f
 Xcore      RFIN   E1     E1B    C1    X     S1OUT VF1   VB3   VB4   TAP2
 +          EN     TRIM0  TRIM1  TRIM2 TRIM3 IREF  VCC   VCC1  0     core
 XLE        E1     E1B    ind    l=20p
-XLX        X      C1     ind    l=250p
+XLX        X      C1     ind    l=215p
 XL1        VF1    S1OUT  ind    l=200p
 
 * source resistance at the DC-blocked input

@@ -293,5 +293,34 @@ emitter resistor of note 2.14 was added, and are quoted as seen.
    falling by 0.6 to 0.8 dB a dB, which is 1 dB of compression at
    -18.65 dBm. The stages clip harder than a tanh, so a tanh held to 0.3 dB
    at the stop is not a lower bound here. The bench now says so in a note,
-   and the fast_hot figure of the stretch row is not taken as met. No
-   design attempt has been made.
+   and the fast_hot figure of the stretch row was not taken as met.
+
+   With the stage-two emitter resistor of note 2.14, the model bench of the
+   clean-clone CI run of commit 2533c87 stopped the fast_hot ladder at
+   -16 dBm (Q3 at 1.517 V) with 0.118 dB of compression, so v_sat again
+   gives 0.3 dB at the stop and the model reads -11.08 dBm. The steps past
+   the stop compress by 1 dB at -14.52 dBm. Both figures lie above the
+   stretch row's -20 dBm, so the row holds on the transistors' own figure
+   too, and it is no longer listed as open. The model's compression point
+   at fast_hot is an extrapolation past the largest safe input; the
+   datasheet gives the transistors' figure beside it and says so.
+
+3.7 No planted slip moved the model row
+   The model is fitted to the planted circuit's own runs, so a slip moves
+   the row only through what the model leaves out, which at 28 GHz is the
+   LNA's reverse transmission: the row reads |Y12 Y21| against the source
+   and load admittances. Five slips tried on tt model runs (upper-base
+   bypass of Q4 a tenth of its size, Q4's collector and emitter swapped, a
+   DC block on M3, a line into Q4's base, C3 onto S1OUT) left the error at
+   0.025 to 0.13 dB. Scratch runs that took the LNA's two-port at 28 GHz
+   from the extracted core at all three corners and worked out the chain
+   with and without Y12 (they give the bench's figures to the last digit on
+   the same runs) then screened further slips. L2 fed from VF1, or L1 from
+   VF2, lifts S12 from -69.6 to -55 dB, but the added feedback sits near
+   quadrature at tt and gives 0.13 and 0.10 dB there (0.54 and 0.49 dB at
+   fast_hot). Stage two's ground pin on E1B does nothing in ngspice, where
+   a node named GND is ground inside every subcircuit. The 150 ohm resistor
+   across L2 landing on IN instead of VF2 gives 0.61 dB at tt, 0.83 dB at
+   slow_cold and 0.25 dB at fast_hot (model bench runs at tt and slow_cold
+   on the planted copy), and is the planted fault of the model row
+   (tests/faults/rl2_on_input.patch).

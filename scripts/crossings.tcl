@@ -26,7 +26,7 @@ set sequence_benches {
     sequence_vcc1_first sequence_vcc_first sequence_slow_ramp
     sequence_en_edge sequence_en_toggle
 }
-set iref_benches {sequence_iref_low sequence_iref_high}
+set iref_benches {sequence_iref_low sequence_iref_high sequence_iref_ramp}
 
 # ==============================================================================
 # Limits
@@ -435,6 +435,7 @@ proc sequencing {rerun} {
         sequence_en_toggle   "EN toggled every 100 ns"
         sequence_iref_low    "IREF 180 uA, code chosen at 200 uA"
         sequence_iref_high   "IREF 220 uA, code chosen at 200 uA"
+        sequence_iref_ramp   "IREF returning over 20 us with EN high"
     }
     set rows {}
     foreach {bench about} $cases {
@@ -468,9 +469,12 @@ proc sequencing {rerun} {
         "the highest VCE of each npn13G2 that the headroom bench watches.\n\n" \
         "The IREF cases hold the code that the trim bench chose at 200 uA on the\n" \
         "same corner. Their stage-one error is taken against the 3.2 mA target\n" \
-        "over the last 200 ns of a 3 us run, from Q1's emitter current in Le and\n" \
+        "over the last 200 ns of the run, from Q1's emitter current in Le and\n" \
         "from the VCC1 pin. It is marked against the 6 % trim limit, although the\n" \
-        "specification sets that limit at 200 uA.\n\n" \
+        "specification sets that limit at 200 uA. The runs last 3 us, except the\n" \
+        "returning reference: supplies and EN are held high, IREF is zero for\n" \
+        "2 us and then rises to 200 uA over 20 us, slower than the reference\n" \
+        "detector regenerates, and the run ends 4 us after it.\n\n" \
         "2. Results\n" \
         "==========\n\n" \
         "The worst VCE of each case, the device that sets it and the IREF errors\n" \

@@ -354,3 +354,6 @@ if {[catch {
     exit 1
 }
 puts "results_table: wrote $output and the README's results table"
+
+# the trim procedure's tables from the same runs
+source [file join $root scripts trim_table.tcl]

@@ -2,14 +2,9 @@
 # trim_table.tcl    trim bench figures into doc/trim.rst
 # ------------------------------------------------------------------------------
 
-package require Tcl 8.6
+# results_table.tcl sources this file once the results are written, with the
+# datasheet package loaded and $build set to the sign-off runs' folder.
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root scripts]
-package require orivane::datasheet
-namespace import ::orivane::datasheet::*
-
-set build   [file normalize [expr {$argc ? [lindex $argv 0] : "build/signoff"}]]
 set run     [file join $build orivane]
 set corners {tt slow_cold fast_hot}
 set samples 20
