@@ -262,18 +262,16 @@ proc drive {{wake 0}} {
 }]
 }
 
-proc transistor_deck {tag body analyses} {
+# A deck of the bench: title, includes, the body, and a control block whose
+# first lines (loading the model) come before the analyses.
+proc deck {title includes body control analyses} {
     return [string map [list \
-        @TAG@ $tag @CORNER@ $::corner @HEADER@ $::header @NETLIST@ $::netlist \
-        @ROOT@ $::root @BODY@ $body @ANALYSES@ $analyses] {* model bench, transistors, @TAG@, corner @CORNER@
-.include "@HEADER@"
-.include "@NETLIST@"
-.include "@ROOT@/circuit/passives.sp"
-.include "@ROOT@/circuit/duplexer.sp"
-.include "@ROOT@/circuit/orivane_lna.sp"
+        @TITLE@ $title @INCLUDES@ $includes @BODY@ $body @CONTROL@ $control \
+        @ANALYSES@ $analyses] {* model bench, @TITLE@
+@INCLUDES@
 @BODY@
 .control
-if $?num_threads = 0
+@CONTROL@if $?num_threads = 0
   set num_threads=1
 end
 @ANALYSES@
@@ -282,23 +280,17 @@ end
 }]
 }
 
+proc transistor_deck {tag body analyses} {
+    set includes [join [lmap path [list $::header $::netlist \
+        $::root/circuit/passives.sp $::root/circuit/duplexer.sp $::root/circuit/orivane_lna.sp] {
+        format {.include "%s"} $path
+    }] \n]
+    return [deck "transistors, $tag, corner $::corner" $includes $body "" $analyses]
+}
+
 proc model_deck {tag card body analyses} {
-    return [string map [list \
-        @TAG@ $tag @CORNER@ $::corner @HEADER@ $::header @ROOT@ $::root \
-        @CARD@ $card @OSDI@ $::osdi @BODY@ $body @ANALYSES@ $analyses] {* model bench, Verilog-A model, @TAG@, corner @CORNER@
-.include "@HEADER@"
-.include "@ROOT@/circuit/duplexer.sp"
-@CARD@
-@BODY@
-.control
-pre_osdi @OSDI@
-if $?num_threads = 0
-  set num_threads=1
-end
-@ANALYSES@
-.endc
-.end
-}]
+    set includes [format ".include \"%s\"\n.include \"%s\"\n%s" $::header $::root/circuit/duplexer.sp $card]
+    return [deck "Verilog-A model, $tag, corner $::corner" $includes $body "pre_osdi $::osdi\n" $analyses]
 }
 
 # circuit parts

@@ -108,7 +108,7 @@ sees more than 1.5 V between collector and emitter.
      - EN low, +17 dBm at the antenna, any slot length
      - headroom, transmit
    * - Largest receive input with every VCE within 1.5 V
-     - -23.9 dBm at the antenna (fast_hot, -40 C, 2.625 V)
+     - -24.5 dBm at the antenna (fast_hot, -40 C, 2.625 V)
      - headroom
    * - Input 1 dB compression on the model
      - per corner in section 3 of the results below
@@ -135,15 +135,21 @@ slow_cold and fast_hot corners.
 
 The shortest bench of each block was run once outside CI at the crossings
 that the specification's ranges allow (doc/crossings.rst, ``make
-crossings``). In that run
-(started 2026-12-22 09:19 UTC, before the stage-two emitter resistor) one
-figure missed its limit: a noise figure of 7.42 dB at 28 GHz where wcs HBTs
-meet bcs resistors and capacitors at 125 C. Every S11 was -9.71 dB or
-better, the lowest mu 1.084, and the IREF detector released the stacks at
-50.5 to 81.6 % of 200 uA and restored power-down at 36.7 to 65.0 %. With
-the stage-two emitter resistor, the sp bench at the same crossing reads a
-band minimum S21 of 9.70 dB at 29.5 GHz (signoff sim on the crossing
-configuration, commit e0d2ff9). Both misses are open in signoff/pending.
+crossings``, run started 2026-12-22 21:15 UTC on commit 0ea4524). One
+figure misses its limit: a noise figure of 7.42 dB at 28 GHz where wcs HBTs
+meet bcs resistors and capacitors at 125 C. It is open in signoff/pending
+after four recorded attempts (failure note 2.16); the duplexer alone has a
+3.85 dB noise figure at 125 C. At the same crossing the band minimum S21 is
+10.50 dB, at 29.5 GHz, after the retune of LX and L2 (failure note 2.15).
+Every S11 was -9.69 dB or better, the lowest mu 1.085, and the IREF
+detector released the stacks at 50.5 to 81.6 % of 200 uA and restored
+power-down at 36.7 to 65.0 %.
+
+The supply, enable and reference sequences (doc/sequencing.rst, ``make
+sequencing``, same run) keep every VCE within 1.5 V except with VCC1
+powered ahead of VCC, which section 3 excludes. IREF returning from zero
+over 20 us with EN high reaches 1.492 V at most (Q3, fast_hot), and the
+stage-one current then lies within 2.1 % of its target.
 
 The transmit slot was run on the headroom bench with a 2 us burst at
 +17 dBm (doc/transmit.rst, ``make transmit``). The burst
@@ -195,13 +201,13 @@ With EN low the footer under Q1 opens, Q1's base is clamped to GND, the
 stacks' mid nodes are held near half the supply by the always-on rhigh
 dividers and the reference leg is off. The power-down supply current at 125 C, bench reference excluded, is
 1.39 uA at slow_cold and 2.55 uA at fast_hot against the 5 uA limit
-(the clean-clone sign-off run of commit e0d2ff9 (orivane run started 2026-12-22 16:54 UTC)).
+(the clean-clone sign-off run of commit 0ea4524, orivane run started 2026-12-22 21:22 UTC).
 
 EN high starts the wake. The bias rails rise first and release the RF
 devices once the detector sees IREF. The output tone is within 1 dB of its settled level 27.3 ns
 (fast_hot) to 31.5 ns (slow_cold) after EN in an 80 ns run, against the
-50 ns limit, and the tone gain after the wake is 15.25 to 18.89 dB. After a
-1 us supply ramp the bias settles within 0.1 us (the clean-clone sign-off run of commit e0d2ff9 (orivane run started 2026-12-22 16:54 UTC)).
+50 ns limit, and the tone gain after the wake is 16.31 to 19.60 dB. After a
+1 us supply ramp the bias settles within 0.1 us (the clean-clone sign-off run of commit 0ea4524, orivane run started 2026-12-22 21:22 UTC).
 
 .. image:: plots/wake.png
 
@@ -231,10 +237,12 @@ four readings finds the same code.
 
 The trim bench runs exactly this search on each corner and on each of the
 20 fixed-seed mismatch samples, then holds the code over -40, 27 and
-125 C and 2.375, 2.5 and 2.625 V. In the clean-clone sign-off run of commit e0d2ff9 (orivane run started 2026-12-22 16:54 UTC) the worst error after trim is 2.37 % at tt,
-2.95 % at slow_cold and 2.67 % at fast_hot, and 5.48 % over the mismatch
-samples (slow_cold, sample 20), against the 6 % limit. Untrimmed, at code 8,
-the samples spread from -9.31 to +18.97 % over the three corners. The tables per corner and per
+125 C and 2.375, 2.5 and 2.625 V. In the clean-clone sign-off run of
+commit 0ea4524 (orivane run started 2026-12-22 21:22 UTC) the worst error
+after trim is 2.39 % at tt, 2.95 % at slow_cold and 2.66 % at fast_hot, and
+5.48 % over the mismatch samples (slow_cold, sample 20), against the 6 %
+limit. Untrimmed, at code 8, the samples spread from -9.30 to +18.99 % over
+the three corners. The tables per corner and per
 sample are in doc/trim.rst.
 
 .. image:: plots/trim.png
@@ -279,8 +287,48 @@ model's input 1 dB compression point. The model has no reverse
 transmission, so that difference is the feedback it leaves out. Where the
 transistors compress by less than 0.3 dB before the ladder stops, v_sat is
 set to 0.3 dB at the stop and the compression point is given as a lower
-bound. At fast_hot the transistors expand before the stop, and that bound
-does not hold (open in signoff/pending).
+bound. That happens at fast_hot, where Q3 reaches 1.5 V before the
+transistors compress by 0.3 dB. Past the stop they clip harder than a tanh,
+so the model's figure there is an extrapolation beyond the largest safe
+input and not a bound; the bench prints the transistors' own 1 dB point
+past the stop beside it (failure note 3.6), and the table below gives
+both. The model is not meant to be driven above the largest safe input of
+section 3.
+
+The model's figures per corner in the clean-clone sign-off run of commit
+0ea4524 (orivane run started 2026-12-22 21:22 UTC) are given below, with
+the transistors' 1 dB point from the same ladder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 22 22 22
+
+   * - Corner
+     - S21 error at 28 GHz (dB)
+     - Ladder stop
+     - Transistors' 1 dB point (dBm)
+     - Model's 1 dB point (dBm)
+   * - tt
+     - 0.159
+     - -17 dBm, Q3 at 1.558 V
+     - -18.13, before the stop
+     - -18.11
+   * - slow_cold
+     - 0.071
+     - none up to -10 dBm, 1.448 V at most
+     - -19.89
+     - -19.88
+   * - fast_hot
+     - 0.116
+     - -17 dBm, Q3 at 1.504 V, 0.135 dB compressed
+     - -15.50, past the stop
+     - -12.16, held to 0.3 dB at the stop
+
+The model row has a planted fault (tests/faults/rl2_on_input.patch): the
+150 ohm resistor across L2 lands on stage two's input, which feeds the
+output back to the input. The model, fitted to that circuit, leaves the
+feedback out, and the sign-off run checks that the model row fails on the
+planted copy.
 
 The parameters and comparison figures per corner are in section 3 of the
 results (doc/results.rst). ``make compression`` and ``make band`` run the

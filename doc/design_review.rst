@@ -408,11 +408,12 @@ unsafe (W5).
 ---------------------------
 
 The figures below come from the whole ``signoff run`` of both
-configurations in a clean clone of commit e0d2ff9 (orivane run started
-2026-12-22 16:54 UTC, verdict OPEN with only the model row open; core run
+configurations in a clean clone of commit 0ea4524 (orivane run started
+2026-12-22 21:22 UTC, verdict PASS, planted faults 2 of 2 caught; core run
 PASS), with the core extracted from its layout and stage two from its
-schematic. doc/results.rst holds the full table of that run. A design
-target that was missed is marked so.
+schematic, and from ``make crossings`` on the same commit (run started
+2026-12-22 21:15 UTC). doc/results.rst holds the full table of the sign-off
+run. A design target that was missed is marked so.
 
 .. list-table::
    :header-rows: 1
@@ -430,26 +431,27 @@ target that was missed is marked so.
      - met; the 2 us slots are in doc/transmit.rst
    * - W3
      - IREF steps and 30 ns and 1 us ramps with EN high are inside the vce
-       row's runs
+       row's runs; a 20 us IREF return is in doc/sequencing.rst, 1.492 V
+       at most
      - 1.5 V
      - met, see the vce figure below
    * - W4, F5
      - -25 dBm tone at every point of the vce row; the largest safe input is
-       -23.9 dBm (fast_hot, -40 C, 2.625 V), and -10 dBm, the top of the
+       -24.5 dBm (fast_hot, -40 C, 2.625 V), and -10 dBm, the top of the
        sweep, at every 2.375 V point
      - aim -20 dBm
      - -25 dBm met; the -20 dBm aim is missed at two of the twelve points
-       (fast_hot and tt at -40 C and 2.625 V, -21.7 dBm at tt)
+       (fast_hot and tt at -40 C and 2.625 V, -22.2 dBm at tt)
    * - W7
      - highest VCE 1.492 V (Q3, fast_hot, 125 C, 2.625 V)
      - aim 1.45 V, limit 1.5 V
      - limit met, aim missed
    * - W7
-     - worst S11 in band -10.54 dB (slow_cold)
+     - worst S11 in band -10.97 dB (slow_cold)
      - aim -8 dB, limit -7 dB
      - met
    * - W7
-     - lowest mu over 1 to 60 GHz 1.089 (slow_cold, near 8 GHz)
+     - lowest mu over 1 to 60 GHz 1.090 (slow_cold)
      - above 1
      - met
    * - W7
@@ -458,21 +460,26 @@ target that was missed is marked so.
      - aim 5 %, limit 6 %
      - limit met, aim missed over the mismatch set (failure note 2.13)
    * - F2
-     - noise figure at 28 GHz 4.98 to 6.46 dB over the corners
+     - noise figure at 28 GHz 4.96 to 6.43 dB over the corners
      - 7 dB
-     - met; the 5.5 dB stretch is missed at tt (5.57 dB)
-   * - 2.14
-     - worst S21 in band 15.12 dB (fast_hot) after the stage-two emitter
-       resistor
+     - met; the 5.5 dB stretch is missed at tt (5.55 dB)
+   * - 2.14, 2.15
+     - worst S21 in band 16.07 dB (fast_hot) with the stage-two emitter
+       resistor and LX and L2 retuned; 10.50 dB at the hot crossing of wcs
+       HBT and bcs passives
      - 10 dB
-     - met; 9.70 dB at the hot crossing of wcs HBT and bcs passives, open
-       in signoff/pending
+     - met
+   * - 2.16
+     - noise figure 7.42 dB at 28 GHz at the hot crossing of wcs HBT and
+       bcs passives
+     - 7 dB
+     - missed; open in signoff/pending after four recorded attempts
 
-The orivane run notes that one headroom operating point needed ngspice's
-transient fallback (slow_cold, -40 C). That point is the bench's start at
-t = 0 with the supplies at 0 V and IREF already flowing, ahead of a 1 us
-supply ramp and several microseconds of settling, so no measured window
-starts from it.
+The orivane run notes that headroom operating points needed ngspice's
+transient fallback (both slow_cold points at -40 C, by their logs). Those
+points are the bench's start at t = 0 with the supplies at 0 V and IREF
+already flowing, ahead of a 1 us supply ramp and several microseconds of
+settling, so no measured window starts from them.
 
 7. Review of the behavioural model
 ----------------------------------
@@ -539,9 +546,11 @@ the kit's HBTs, so the figures in the failing cases are the stand-in's.
      - medium
      - v_sat is fitted at the transistors' 1 dB point when the sweep
        passes it, and otherwise held to 0.3 dB at the stop with the figure
-       called a lower bound. At fast_hot the transistors expand before the
-       stop, so that bound does not hold (failure note 3.6, open in
-       signoff/pending).
+       called a lower bound. At fast_hot the transistors clip harder than a
+       tanh past the stop, so the bound does not hold beyond the largest
+       safe input; both figures stay above the -20 dBm stretch row, and
+       the datasheet gives the transistors' figure beside the model's
+       (failure note 3.6).
      - ``model`` ip1db_dbm and its notes.
    * - M8
      - Where the limiter sits changes compression against frequency by up
@@ -561,6 +570,15 @@ the kit's HBTs, so the figures in the failing cases are the stand-in's.
      - low
      - The bench runs neither on the model.
      - none.
+   * - M11
+     - The model is fitted to whatever circuit it is given, so a slip in
+       the circuit moves the row only through the reverse transmission
+       the model leaves out, and most slips leave it alone.
+     - medium
+     - The planted fault is a slip that feeds stage two's output back to
+       its input: the resistor across L2 lands on IN (failure note 3.7).
+     - the [[fault]] with fails = "spec:model" in the sign-off
+       configuration.
 
 The reviewer found the noise fit well posed, one input noise current
 enough to match the noise figure at 28 GHz, and the unilateral form within

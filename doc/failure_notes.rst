@@ -231,6 +231,58 @@ schematic netlists, and are quoted as seen.
    (signoff sim of the sp bench on the crossing configuration), which is
    listed as open.
 
+2.15 Band edge below 10 dB at the hot wcs-HBT crossing
+   After note 2.14 the crossing of wcs HBT with bcs resistors and
+   capacitors at 125 C and 2.5 V gave S21 9.70 dB at 29.5 GHz (sp bench of
+   benches/crossings.toml, extracted core). Three changes were tried, each
+   with the sp bench at the crossing and the main corners and the headroom
+   bench at fast_hot, -40 C and 2.625 V, where note 2.14 was met:
+
+   1. Q3's emitter resistor replaced by a 15, 22 or 30 pH emitter inductor,
+      which degenerates without a DC drop: 12.18, 11.97 and 11.74 dB at
+      the crossing, but Q3 at 1.585 V with 22 pH. Not kept.
+   2. LX from 250 to 200 pH with L2 from 150 to 160 pH, which moves the
+      gain towards the upper band edge: 10.83 dB at the crossing and
+      1.3 dB more at the main corners, but Q3 at 1.504 V; LX 180 pH with
+      L2 180 pH gave 12.24 dB and 1.574 V. Not kept.
+   3. LX 215 pH with L2 155 pH: 10.50 dB at the crossing, band minimum
+      18.20, 19.42 and 16.07 dB at tt, slow_cold and fast_hot, noise figure
+      5.55, 4.96 and 6.43 dB, and Q3 at 1.457 V (headroom bench, fast_hot,
+      -40 C, 2.625 V). Kept.
+
+2.16 Noise figure above 7 dB at the hot wcs-HBT crossing
+   The same crossing gives 7.48 dB at 28 GHz. A .noise run of the noise
+   bench's deck at the crossing puts 27 % of the output noise in the LNA
+   winding's resistance and 4 % in the antenna winding's, 38 % in Q1 and
+   11 % in Q2; the duplexer alone has a 3.85 dB noise figure at 125 C by
+   the architecture. The schematic core gives 6.94 dB at the crossing, so
+   about 0.5 dB comes from the drawn core's parasitics. Four changes were
+   tried with the noise bench at the crossing:
+
+   1. LE from 20 pH to 12, 28 and 36 pH: 7.48 to 7.49 dB.
+   2. Stage-one current 16 % and 28 % higher (trim codes 12 and 15 at the
+      crossing): 7.28 and 7.17 dB, still above the limit at 28 % more
+      current, which the trim range and the power budget do not leave.
+   3. Q1 of 24 units instead of 16 at the same current (schematic core):
+      7.34 dB against 6.94 dB, worse.
+   4. The retune of note 2.15: 7.41 dB in the scratch run, 7.42 dB in
+      make crossings.
+
+   With the duplexer's share fixed and Q1's current and size tried both
+   ways, no change within this architecture brings the crossing under 7 dB.
+   It stays listed as open with its best figure.
+
+2.17 The returning-reference case now runs
+   Note 2.2 left IREF ramps slower than 1 us without a bench, because a
+   20 us ramp stopped ngspice at some corners. benches/sequence_iref_ramp.sp
+   holds the supplies and EN high and returns IREF from zero over 20 us.
+   Before the retune of note 2.15 it ran at fast_hot and slow_cold, each at
+   -40 and 125 C and 2.375 and 2.625 V, with the highest VCE 1.490 V (Q3,
+   fast_hot, 125 C, 2.625 V) and the stage-one current within 4.1 % of
+   3.2 mA at the end (scratch signoff sim of benches/crossings.toml). It is
+   part of make sequencing, which on the retuned design gives 1.492 V at
+   fast_hot and 1.289 V at slow_cold (doc/sequencing.rst).
+
 3. Behavioural model
 --------------------
 
@@ -308,8 +360,8 @@ emitter resistor of note 2.14 was added, and are quoted as seen.
 3.7 No planted slip moved the model row
    The model is fitted to the planted circuit's own runs, so a slip moves
    the row only through what the model leaves out, which at 28 GHz is the
-   LNA's reverse transmission: the row reads |Y12 Y21| against the source
-   and load admittances. Five slips tried on tt model runs (upper-base
+   LNA's reverse transmission: the row reads the product of Y12 and Y21
+   against the source and load admittances. Five slips tried on tt model runs (upper-base
    bypass of Q4 a tenth of its size, Q4's collector and emitter swapped, a
    DC block on M3, a line into Q4's base, C3 onto S1OUT) left the error at
    0.025 to 0.13 dB. Scratch runs that took the LNA's two-port at 28 GHz

@@ -294,6 +294,20 @@ proc miss_list {} {
 # Crossings
 # ==============================================================================
 
+# A table of corners, one column a heading and its bench,figure
+proc corner_table {results corners columns} {
+    set rows {}
+    foreach corner $corners {
+        set cells [list $corner]
+        foreach {heading where} $columns {
+            lassign [split $where ,] bench figure
+            lappend cells [cell $results $bench,$corner $figure]
+        }
+        lappend rows $cells
+    }
+    return [simple_table [concat Corner [dict keys $columns]] $rows]
+}
+
 proc crossings {rerun} {
     if {$rerun} {
         stamp crossings
@@ -305,32 +319,15 @@ proc crossings {rerun} {
     set results [dict merge [collect transistor] [collect powerdown] [collect spiral]]
     set ::misses {}
 
-    set rows {}
-    foreach corner $::transistor_corners {
-        lappend rows [list $corner \
-            [cell $results sp,$corner s21_min_db] \
-            [cell $results sp,$corner s11_max_db] \
-            [cell $results noise,$corner nf_28g_db] \
-            [cell $results wake,$corner gain_db] \
-            [cell $results wake,$corner wake_ns] \
-            [cell $results powerdown,$corner idd_ua] \
-            [cell $results trim,$corner ic1_error_pct] \
-            [cell $results sp,$corner k_min] \
-            [cell $results sp,$corner mu_min]]
-    }
-    set transistor_table [simple_table \
-        {Corner "S21 (dB)" "S11 (dB)" "NF (dB)" "Gain (dB)" "Wake (ns)" "Idd (uA)" "Trim (%)" "K" "mu"} $rows]
-
-    set rows {}
-    foreach corner $::spiral_corners {
-        lappend rows [list $corner \
-            [cell $results sp,$corner s21_min_db] \
-            [cell $results sp,$corner s11_max_db] \
-            [cell $results noise,$corner nf_28g_db] \
-            [cell $results sp,$corner k_min] \
-            [cell $results sp,$corner mu_min]]
-    }
-    set spiral_table [simple_table {Corner "S21 (dB)" "S11 (dB)" "NF (dB)" "K" "mu"} $rows]
+    set transistor_table [corner_table $results $::transistor_corners {
+        "S21 (dB)"  sp,s21_min_db     "S11 (dB)"  sp,s11_max_db     "NF (dB)"  noise,nf_28g_db
+        "Gain (dB)" wake,gain_db      "Wake (ns)" wake,wake_ns      "Idd (uA)" powerdown,idd_ua
+        "Trim (%)"  trim,ic1_error_pct "K"        sp,k_min          "mu"       sp,mu_min
+    }]
+    set spiral_table [corner_table $results $::spiral_corners {
+        "S21 (dB)"  sp,s21_min_db     "S11 (dB)"  sp,s11_max_db     "NF (dB)"  noise,nf_28g_db
+        "K"         sp,k_min          "mu"        sp,mu_min
+    }]
 
     set rows {}
     foreach line [split [read_log detector] \n] {
@@ -562,9 +559,9 @@ proc transmit {rerun} {
     set table [simple_table {Run Corner Settings "VCE (V)" "Q1 VBE (V)" "X (mV/us)" "M3 (mV/us)" "TAP1 (mV/us)" "Antenna (dBm)" "LNA winding (dBm)"} $rows]
 
     write_doc doc/transmit.rst [string cat \
-        "=========================\n" \
+        "==========================\n" \
         "Orivane transmit slot runs\n" \
-        "=========================\n\n" \
+        "==========================\n\n" \
         [string map {"crossings.tcl with ``make crossings``" "crossings.tcl with ``make transmit``" "on the extracted core and the schematic of stage2" "on the schematic netlists of core and stage2 (signoff sim --schematic)"} [provenance transmit]] "\n" \
         "1. Runs\n" \
         "=======\n\n" \

@@ -139,24 +139,26 @@ proc ::orivane::measure::noise_figure_db {inoise rsource {t0 290.0}} {
     return [expr {10.0 * log10(1.0 + $inoise / $source)}]
 }
 
-proc ::orivane::measure::k_factor {s11 s12 s21 s22} {
+# S11 and S22, the loop product S12 S21 and the determinant
+# S11 S22 - S12 S21, each as real and imaginary parts
+proc ::orivane::measure::Terms {s11 s12 s21 s22} {
     lassign [Complex $s11 S11] a11 b11
     lassign [Complex $s12 S12] a12 b12
     lassign [Complex $s21 S21] a21 b21
     lassign [Complex $s22 S22] a22 b22
-
-    # loop product S12 S21
     set loop_re [expr {$a12 * $a21 - $b12 * $b21}]
     set loop_im [expr {$a12 * $b21 + $b12 * $a21}]
-    set loop    [expr {hypot($loop_re, $loop_im)}]
+    set det_re  [expr {$a11 * $a22 - $b11 * $b22 - $loop_re}]
+    set det_im  [expr {$a11 * $b22 + $b11 * $a22 - $loop_im}]
+    return [list $a11 $b11 $a22 $b22 $loop_re $loop_im $det_re $det_im]
+}
+
+proc ::orivane::measure::k_factor {s11 s12 s21 s22} {
+    lassign [Terms $s11 $s12 $s21 $s22] a11 b11 a22 b22 loop_re loop_im det_re det_im
+    set loop [expr {hypot($loop_re, $loop_im)}]
     if {$loop == 0.0} {
         error "K factor undefined: S12 S21 is zero"
     }
-
-    # determinant S11 S22 - S12 S21
-    set det_re [expr {$a11 * $a22 - $b11 * $b22 - $loop_re}]
-    set det_im [expr {$a11 * $b22 + $b11 * $a22 - $loop_im}]
-
     set mag11 [expr {$a11 * $a11 + $b11 * $b11}]
     set mag22 [expr {$a22 * $a22 + $b22 * $b22}]
     set magd  [expr {$det_re * $det_re + $det_im * $det_im}]
@@ -167,16 +169,7 @@ proc ::orivane::measure::k_factor {s11 s12 s21 s22} {
 # nearest unstable load. mu above 1 alone shows unconditional stability,
 # where K needs |Delta| below 1 as well.
 proc ::orivane::measure::mu_factor {s11 s12 s21 s22} {
-    lassign [Complex $s11 S11] a11 b11
-    lassign [Complex $s12 S12] a12 b12
-    lassign [Complex $s21 S21] a21 b21
-    lassign [Complex $s22 S22] a22 b22
-
-    # loop product and determinant
-    set loop_re [expr {$a12 * $a21 - $b12 * $b21}]
-    set loop_im [expr {$a12 * $b21 + $b12 * $a21}]
-    set det_re  [expr {$a11 * $a22 - $b11 * $b22 - $loop_re}]
-    set det_im  [expr {$a11 * $b22 + $b11 * $a22 - $loop_im}]
+    lassign [Terms $s11 $s12 $s21 $s22] a11 b11 a22 b22 loop_re loop_im det_re det_im
 
     # S22 - Delta conj(S11)
     set far_re [expr {$a22 - ($det_re * $a11 + $det_im * $b11)}]
