@@ -146,17 +146,23 @@ detector released the stacks at 50.5 to 81.6 % of 200 uA and restored
 power-down at 36.7 to 65.0 %.
 
 The supply, enable and reference sequences (doc/sequencing.rst, ``make
-sequencing``, same run) keep every VCE within 1.5 V except with VCC1
-powered ahead of VCC, which section 3 excludes. IREF returning from zero
-over 20 us with EN high reaches 1.492 V at most (Q3, fast_hot), and the
-stage-one current then lies within 2.1 % of its target.
+sequencing``, run started at the same time on the same commit) keep every
+VCE within 1.5 V except with VCC1 powered ahead of VCC, which section 3
+excludes. IREF returning from zero over 20 us with EN high reaches 1.492 V
+at most (Q3, fast_hot), and the stage-one current then lies within 2.1 %
+of its target. With IREF 10 % off its nominal 200 uA and the code held, the
+stage-one current moves by 7.4 to 11.6 %, as a mirror of IREF does; the
+specification sets the trim limit at 200 uA.
 
 The transmit slot was run on the headroom bench with a 2 us burst at
 +17 dBm (doc/transmit.rst, ``make transmit``). The burst
 starts from the settled power-down state and EN rises as it ends, so the
 wake from the transmit state is inside the run. The runs used the
 schematic netlists and were started on commit d2efd6a, before the stage-two
-emitter resistor was added; stage two carries no current during a burst.
+emitter resistor was added and before LX and L2 were retuned (failure
+notes 2.14 and 2.15); stage two carries no current during a burst, and a
+rerun on the present design was started but had not ended when this
+datasheet was written.
 
 .. list-table::
    :header-rows: 1
