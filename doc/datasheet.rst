@@ -158,11 +158,8 @@ The transmit slot was run on the headroom bench with a 2 us burst at
 +17 dBm (doc/transmit.rst, ``make transmit``). The burst
 starts from the settled power-down state and EN rises as it ends, so the
 wake from the transmit state is inside the run. The runs used the
-schematic netlists and were started on commit d2efd6a, before the stage-two
-emitter resistor was added and before LX and L2 were retuned (failure
-notes 2.14 and 2.15); stage two carries no current during a burst, and a
-rerun on the present design was started but had not ended when this
-datasheet was written.
+schematic netlists and were started 2026-12-22 21:38 UTC on commit
+0ea4524, the present circuit.
 
 .. list-table::
    :header-rows: 1
@@ -176,28 +173,28 @@ datasheet was written.
    * - 2 us burst
      - fast_hot, 125 C, 2.625 V
      - 1.487
-     - -1.220
-     - -1.8
+     - -1.223
+     - -2.0
    * - 2 us burst
      - slow_cold, -40 C, 2.625 V
-     - 1.448
-     - -1.021
-     - -6.3
+     - 1.423
+     - -1.023
+     - -6.4
    * - 2 us burst
      - slow_cold, 125 C, 2.625 V
      - 1.480
-     - -1.256
-     - +0.2
+     - -1.260
+     - -0.1
    * - 200 ns burst, reltol 1e-4 and 1e-5
      - fast_hot, 125 C, 2.625 V
      - 1.487
-     - -1.217, -1.219
-     - -5.4, -5.4
+     - -1.220, -1.222
+     - -5.7, -5.7
 
 The drift is taken over the last 20 ns of the burst, and the two step
 controls agree, so it is a measurement. Driven through the PA winding from
 50 ohm for 500 ns, with +16.72 dBm delivered to the antenna, the LNA winding
-absorbs +9.24 dBm (8.4 mW), which the transmit driver sees as loss, and the
+absorbs +9.25 dBm (8.4 mW), which the transmit driver sees as loss, and the
 highest VCE is 1.449 V.
 
 6. Power-down and wake
