@@ -204,13 +204,13 @@ With EN low the footer under Q1 opens, Q1's base is clamped to GND, the
 stacks' mid nodes are held near half the supply by the always-on rhigh
 dividers and the reference leg is off. The power-down supply current at 125 C, bench reference excluded, is
 1.39 uA at slow_cold and 2.55 uA at fast_hot against the 5 uA limit
-(the clean-clone sign-off run of commit 0ea4524, orivane run started 2026-12-22 21:22 UTC).
+(the clean-clone sign-off run of commit 87483f9, orivane run started 2026-12-22 23:33 UTC).
 
 EN high starts the wake. The bias rails rise first and release the RF
 devices once the detector sees IREF. The output tone is within 1 dB of its settled level 27.3 ns
 (fast_hot) to 31.5 ns (slow_cold) after EN in an 80 ns run, against the
 50 ns limit, and the tone gain after the wake is 16.31 to 19.60 dB. After a
-1 us supply ramp the bias settles within 0.1 us (the clean-clone sign-off run of commit 0ea4524, orivane run started 2026-12-22 21:22 UTC).
+1 us supply ramp the bias settles within 0.1 us (the clean-clone sign-off run of commit 87483f9, orivane run started 2026-12-22 23:33 UTC).
 
 .. image:: plots/wake.png
 
@@ -241,7 +241,7 @@ four readings finds the same code.
 The trim bench runs exactly this search on each corner and on each of the
 20 fixed-seed mismatch samples, then holds the code over -40, 27 and
 125 C and 2.375, 2.5 and 2.625 V. In the clean-clone sign-off run of
-commit 0ea4524 (orivane run started 2026-12-22 21:22 UTC) the worst error
+commit 87483f9 (orivane run started 2026-12-22 23:33 UTC) the worst error
 after trim is 2.39 % at tt, 2.95 % at slow_cold and 2.66 % at fast_hot, and
 5.48 % over the mismatch samples (slow_cold, sample 20), against the 6 %
 limit. Untrimmed, at code 8, the samples spread from -9.30 to +18.99 % over
@@ -299,7 +299,7 @@ both. The model is not meant to be driven above the largest safe input of
 section 3.
 
 The model's figures per corner in the clean-clone sign-off run of commit
-0ea4524 (orivane run started 2026-12-22 21:22 UTC) are given below, with
+87483f9 (orivane run started 2026-12-22 23:33 UTC) are given below, with
 the transistors' 1 dB point from the same ladder.
 
 .. list-table::

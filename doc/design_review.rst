@@ -408,10 +408,11 @@ unsafe (W5).
 ---------------------------
 
 The figures below come from the whole ``signoff run`` of both
-configurations in a clean clone of commit 0ea4524 (orivane run started
-2026-12-22 21:22 UTC, verdict PASS, planted faults 2 of 2 caught; core run
+configurations in a clean clone of commit 87483f9 (orivane run started
+2026-12-22 23:33 UTC, verdict PASS, planted faults 2 of 2 caught; core run
 PASS), with the core extracted from its layout and stage two from its
-schematic, and from ``make crossings`` on the same commit (run started
+schematic, and from ``make crossings`` on commit 0ea4524, whose circuit is
+the same (run started
 2026-12-22 21:15 UTC). doc/results.rst holds the full table of the sign-off
 run. A design target that was missed is marked so.
 

@@ -376,5 +376,5 @@ emitter resistor of note 2.14 was added, and are quoted as seen.
    slow_cold and 0.25 dB at fast_hot (model bench runs at tt and slow_cold
    on the planted copy), and is the planted fault of the model row
    (tests/faults/rl2_on_input.patch). With LX and L2 retuned (note 2.15),
-   the sign-off run of commit 0ea4524 caught it on the model row with 0.174
-   to 1.005 dB, two of the three corners above 0.5 dB.
+   the sign-off runs of commits 0ea4524 and 87483f9 caught it on the model
+   row with 0.174 to 1.005 dB, two of the three corners above 0.5 dB.

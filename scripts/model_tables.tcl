@@ -103,8 +103,8 @@ set shown  [file normalize $run]
 set run_folder [file dirname [file dirname [file dirname $shown]]]
 set stamped ""
 if {[file isfile [file join $run_folder report.json]]
-        && ![catch {::orivane::datasheet::run_stamp $run_folder} stamp]} {
-    set stamped "the [dict get $stamp name] sign-off run [dict get $stamp commit], started [dict get $stamp started]"
+        && ![catch {::orivane::datasheet::run_words $run_folder} words]} {
+    set stamped $words
 }
 if {[string first $root/ $shown] == 0} {
     set shown [string range $shown [string length $root/] end]

@@ -239,12 +239,6 @@ proc extra_rows {run} {
 # Document
 # ==============================================================================
 
-proc stamp_text {run} {
-    set stamp [run_stamp [file join $::build $run]]
-    return "the [dict get $stamp name] run [dict get $stamp commit], started\
-        [dict get $stamp started] with the verdict [dict get $stamp verdict]"
-}
-
 # cells and their netlists, from the first bench folder at tt
 proc cells_text {run} {
     set paths [lsort [glob -nocomplain [file join $::build $run spec * tt cells.spice]]]
@@ -293,7 +287,7 @@ proc document {} {
     set provenance {}
     set cells {}
     dict for {run limits} $::runs {
-        lappend provenance [stamp_text $run]
+        lappend provenance [run_words [file join $::build $run] 1]
         lappend cells [cells_text $run]
         lappend rows {*}[spec_rows $run $limits [expr {$run eq "orivane" ? "" : "$run "}]]
     }

@@ -121,9 +121,7 @@ proc summary_table {} {
 # ==============================================================================
 
 proc document {} {
-    set stamp [run_stamp $::run]
-    set source "the [dict get $stamp name] run [dict get $stamp commit], started\
-        [dict get $stamp started]"
+    set source [run_words $::run]
     set corners [corner_table]
     set samples [sample_table]
     set summary [summary_table]

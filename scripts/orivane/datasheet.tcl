@@ -5,7 +5,7 @@
 package require Tcl 8.6
 
 namespace eval ::orivane::datasheet {
-    namespace export read_specs read_values read_text run_stamp cell_sources wrap list_table
+    namespace export read_specs read_values read_text run_stamp run_words cell_sources wrap list_table
 }
 
 # ==============================================================================
@@ -150,6 +150,16 @@ proc ::orivane::datasheet::run_stamp {run} {
     }
     return [dict create name $name verdict $verdict commit $commit \
         started [clock format $start -format "%Y-%m-%d %H:%M UTC" -gmt 1]]
+}
+
+# "the NAME run of commit C, started T", with the verdict if asked
+proc ::orivane::datasheet::run_words {run {with_verdict 0}} {
+    set stamp [run_stamp $run]
+    set words "the [dict get $stamp name] run [dict get $stamp commit], started [dict get $stamp started]"
+    if {$with_verdict} {
+        append words " with the verdict [dict get $stamp verdict]"
+    }
+    return $words
 }
 
 # ==============================================================================
