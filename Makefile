@@ -9,8 +9,9 @@ CORNER    ?= tt
 MODEL_RUN ?= build/signoff/orivane/spec/model/$(CORNER)
 PYTHON    ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 RUNS      ?= build/signoff
+SIGNAL_NETS := B1 E1B
 
-.PHONY: all sim test measure-test gds layout picture model signoff crossings sequencing transmit compression band plots results lock clean
+.PHONY: all sim test measure-test gds layout picture model signoff wiring crossings sequencing transmit compression band plots results lock clean
 
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -31,10 +32,11 @@ gds:
 	$(PYTHON) layout/core.py
 
 # Magic's netlist with its MOS fingers joined, which the configurations
-# simulate
+# simulate. Fingers on the signal nets stay as drawn, which keeps sp and
+# noise equal to the raw netlist's.
 layout: gds
 	signoff extract layout/extract.toml core
-	tclsh scripts/merge_fingers.tcl build/extracted/core.spice build/extracted/core_merged.spice
+	tclsh scripts/merge_fingers.tcl build/extracted/core.spice build/extracted/core_merged.spice $(SIGNAL_NETS)
 
 picture: layout
 	$(PYTHON) layout/picture.py
@@ -57,6 +59,14 @@ crossings:
 
 sequencing:
 	tclsh scripts/crossings.tcl sequencing
+
+# sp and noise at tt and fast_hot with the layout script's estimate of the
+# RF connections' series resistance put into the extracted core
+wiring: layout
+	tclsh scripts/series_netlist.tcl circuit/core.sp build/gds/core_wiring.tsv \
+		build/extracted/core_merged.spice build/extracted/core_series.spice
+	signoff sim -j 3 --out build/wiring $(CONFIG) sp noise --corner tt,fast_hot \
+		-D core_netlist=build/extracted/core_series.spice
 
 # about an hour on three cores; doc/transmit.rst
 transmit:

@@ -8,6 +8,11 @@
 # become one device of ng fingers, with width and junction geometry summed,
 # as the schematic writes them. Capacitors, resistors and HBTs pass as they
 # are.
+#
+# Fingers on the nets named after the two files pass as they are too. The
+# kit's PSP card gives a device of ng fingers other gate, well and junction
+# resistances than the same fingers drawn apart, so a device on a signal
+# node is simulated finger by finger, as drawn.
 
 package require Tcl 8.6
 
@@ -16,13 +21,14 @@ proc fail {message} {
     exit 1
 }
 
-if {[llength $argv] != 2} {
-    fail "usage: tclsh scripts/merge_fingers.tcl EXTRACTED MERGED"
+if {[llength $argv] < 2} {
+    fail "usage: tclsh scripts/merge_fingers.tcl EXTRACTED MERGED ?NET ...?"
 }
-lassign $argv source target
+set signal_nets [lmap net [lrange $argv 2 end] {string tolower $net}]
+lassign $argv extracted target
 
-if {[catch {open $source r} channel]} {
-    fail "cannot read $source: $channel"
+if {[catch {open $extracted r} channel]} {
+    fail "cannot read $extracted: $channel"
 }
 set lines [split [read $channel] \n]
 close $channel
@@ -44,6 +50,7 @@ set devices [dict create]
 set order {}
 set kept {}
 set merged 0
+set unmerged 0
 foreach line $lines {
     set words [regexp -all -inline {\S+} $line]
     if {![regexp {^X\S*$} [lindex $words 0]] || ![regexp {^sg13_hv_[np]mos$} [lindex $words 5]]} {
@@ -51,16 +58,21 @@ foreach line $lines {
         continue
     }
     lassign $words name drain gate source bulk model
+    if {[string tolower $drain] in $signal_nets || [string tolower $source] in $signal_nets} {
+        lappend kept $line
+        incr unmerged
+        continue
+    }
     set values [dict create]
     foreach pair [lrange $words 6 end] {
         if {![regexp {^(\w+)=(\S+)$} $pair -> key value]} {
-            fail "$source: cannot read \"$pair\" of $name"
+            fail "$extracted: cannot read \"$pair\" of $name"
         }
         dict set values $key $value
     }
     foreach key {w l ad as pd ps} {
         if {![dict exists $values $key]} {
-            fail "$source: $name has no $key"
+            fail "$extracted: $name has no $key"
         }
     }
     set ends [lsort [list $drain $source]]
@@ -106,7 +118,7 @@ foreach line $kept {
 
 file mkdir [file dirname $target]
 set channel [open $target w]
-puts $channel "* merged from $source by scripts/merge_fingers.tcl"
+puts $channel "* merged from $extracted by scripts/merge_fingers.tcl"
 puts -nonewline $channel [join $output \n]
 close $channel
-puts "merge_fingers: $merged fingers merged into [llength $order] devices, wrote $target"
+puts "merge_fingers: $merged fingers merged into [llength $order] devices, $unmerged left on signal nets, wrote $target"
