@@ -68,7 +68,10 @@ set positions {npn13g2 {c 0 b 1 e 2} sg13_hv_nmos {d 0 g 1 s 2} sg13_hv_pmos {d 
 # Series resistances
 # ==============================================================================
 
+# A row "port NET" lies between the net's star point and its pin, and a
+# row "total" sums a path, so it adds nothing.
 set series {}
+set ports {}
 foreach line [read_lines $wiring] {
     set fields [split $line \t]
     if {[lindex $fields 0] ne "series"} {
@@ -81,10 +84,20 @@ foreach line [read_lines $wiring] {
     if {$unit ne "ohm" || ![string is double -strict $value] || $value < 0} {
         fail "$wiring: $name has no resistance in ohm"
     }
+    if {$terminal eq "total"} {
+        continue
+    }
     if {[llength $terminal] != 2} {
         fail "$wiring: $name names no device and terminal"
     }
     lassign $terminal instance letter
+    if {$instance eq "port"} {
+        if {[string tolower $letter] ne [string tolower $net]} {
+            fail "$wiring: $name puts the pin of $letter on $net"
+        }
+        lappend ports [list $net $value]
+        continue
+    }
     if {![dict exists $devices $instance]} {
         fail "$wiring: $name names $instance, which $schematic does not hold"
     }
@@ -108,7 +121,19 @@ if {![llength $series]} {
 
 # Each entry takes the first extracted device of the same model and nets
 # whose terminal has no resistor yet, so the two halves of a split device
-# each get their own. Devices are matched on their nets as extracted.
+# each get their own. A MOS takes every finger drawn for it, since they
+# share the strap that the resistance belongs to. Resistors and MOS may come
+# out of the extraction either way round.
+proc ends_sorted {model nodes} {
+    if {$model in {rppd rhigh rsil}} {
+        return [list {*}[lsort [lrange $nodes 0 1]] {*}[lrange $nodes 2 end]]
+    }
+    if {[string match sg13_hv_* $model]} {
+        return [list [lsort [list [lindex $nodes 0] [lindex $nodes 2]]] {*}[lrange $nodes 1 1] {*}[lrange $nodes 3 end]]
+    }
+    return $nodes
+}
+
 set lines [read_lines $extracted]
 set original $lines
 set taken [dict create]
@@ -116,27 +141,69 @@ set added {}
 foreach entry $series {
     lassign $entry name instance model nodes position value
     set count [llength $nodes]
-    set hit -1
+    set wanted [ends_sorted $model $nodes]
+    set net [lindex $nodes $position]
+    set node "${net}_series[llength $added]"
+    set hits {}
     for {set i 0} {$i < [llength $original]} {incr i} {
         set words [regexp -all -inline {\S+} [lindex $original $i]]
+        set found [string tolower [lrange $words 1 $count]]
         if {[string tolower [lindex $words [expr {$count + 1}]]] ne $model
-                || [string tolower [lrange $words 1 $count]] ne $nodes
-                || [dict exists $taken "$i $position"]} {
+                || [ends_sorted $model $found] ne $wanted} {
             continue
         }
-        set hit $i
-        break
+        set at $position
+        if {[llength [lsearch -all -exact $found $net]] == 1} {
+            set at [lsearch -exact $found $net]
+        }
+        if {[dict exists $taken "$i $at"]} {
+            continue
+        }
+        dict set taken "$i $at" 1
+        set words [regexp -all -inline {\S+} [lindex $lines $i]]
+        lset words [expr {$at + 1}] $node
+        lset lines $i [join $words " "]
+        lappend hits $i
+        if {![string match sg13_hv_* $model]} {
+            break
+        }
     }
-    if {$hit < 0} {
+    if {![llength $hits]} {
         fail "$extracted has no free $model on [join $nodes { }] for $name"
     }
-    dict set taken "$hit $position" 1
-    set words [regexp -all -inline {\S+} [lindex $lines $hit]]
-    set net [lindex $words [expr {$position + 1}]]
-    set node "${net}_series[llength $added]"
-    lset words [expr {$position + 1}] $node
-    lset lines $hit [join $words " "]
     lappend added "Rseries[llength $added] $net $node $value"
+}
+
+# A pin's resistor moves every connection of the net but the pin itself
+# onto the star point, the resistors added above included.
+foreach entry $ports {
+    lassign $entry net value
+    set star "[string tolower $net]_star"
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set line [lindex $lines $i]
+        if {[regexp {^[.*]} $line] || [regexp {^\s*$} $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set changed 0
+        for {set k 1} {$k < [llength $words]} {incr k} {
+            if {[string tolower [lindex $words $k]] eq [string tolower $net]} {
+                lset words $k $star
+                set changed 1
+            }
+        }
+        if {$changed} {
+            lset lines $i [join $words " "]
+        }
+    }
+    set added [lmap line $added {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 1]] eq [string tolower $net]} {
+            lset words 1 $star
+        }
+        join $words " "
+    }]
+    lappend added "Rseries[llength $added] $net $star $value"
 }
 
 # resistors go in before the end of the subcircuit
