@@ -32,7 +32,7 @@ LAYER = {
     "Metal3":   (30, 0),  "NWell":    (31, 0),  "ThickGateOx": (44, 0),
     "Via3":     (49, 0),  "Metal4":   (50, 0),  "Via4":     (66, 0),
     "Metal5":   (67, 0),  "EXTBlock": (111, 0), "TopVia1":  (125, 0),
-    "TopMetal1": (126, 0), "PolyRes": (128, 0),
+    "TopMetal1": (126, 0), "PolyRes": (128, 0), "prBoundary": (189, 4),
 }
 LABEL_PURPOSE = 25
 
@@ -112,6 +112,14 @@ def cuts(cell, lower, x, y, width, height):
                    snap(y + (row - (rows - 1) / 2) * step), size)
     square(cell, lower, x, y, width, height)
     square(cell, upper, x, y, width, height)
+    return columns * rows
+
+
+def cuts_across(width):
+    """Cuts that cuts() puts in a pad of one width and PAD high, or one without a width."""
+    if not width:
+        return 1
+    return max(1, int((width - 2 * ENDCAP + RULE["Vn_b"]) // (VIA_CUT["Metal2"] + RULE["Vn_b"])))
 
 
 def stack(cell, x, y, lower, upper, width=None):
@@ -298,38 +306,810 @@ def tap(kind):
 NMOS, PMOS = "nmosHV", "pmosHV"
 
 # ==============================================================================
+# Current limits and wiring resistance
+# ==============================================================================
+
+# SG13G2 Process Specification Rev. 1.2, section 2.14 (Contact & Via
+# Resistances, typical) and section 2.15 (Maximum Current Densities, 11 years
+# at 105 C). A metal's limit is (mA up to a width, that width in um, mA/um
+# above it).
+CUT_OHM  = {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2}
+CUT_MA   = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4}
+METAL_MA = {"Metal1": (0.36, 0.36, 1.0), "Metal2": (0.6, 0.3, 2.0), "Metal3": (0.6, 0.3, 2.0),
+            "Metal4": (0.6, 0.3, 2.0),   "Metal5": (0.6, 0.3, 2.0), "TopMetal1": (0.0, 0.0, 15.0)}
+
+# The limits hold at 105 C and the block runs at up to 125 C. Black's equation
+# with a current exponent of 2 and an activation energy of 0.9 eV keeps the
+# 11-year life at 125 C for half the current density, so every limit is halved.
+DERATE = 0.5
+
+
+def sheet_resistances():
+    path = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
+    found, layer = {}, None
+    with open(path) as stream:
+        for line in stream:
+            words = line.split()
+            if len(words) == 2 and words[0] == "LAYER":
+                layer = words[1]
+            elif words[:2] == ["RESISTANCE", "RPERSQ"]:
+                found[layer] = float(words[2])
+    return found
+
+SHEET = sheet_resistances()
+
+
+def capacity(layer, size):
+    if layer in CUT_MA:
+        return CUT_MA[layer] * size * DERATE
+    flat, below, per_um = METAL_MA[layer]
+    return (flat if size <= below else per_um * size) * DERATE
+
+
+# A PCell's slot contact is counted as the row of square contacts that would
+# fit along it at minimum pitch.
+def slot_contacts(length):
+    return int((length + RULE["Cnt_b"]) // (RULE["Cnt_a"] + RULE["Cnt_b"]))
+
+
+def squares(layer, length, width):
+    return SHEET[layer] * length / width
+
+
+def through(counts):
+    return sum(CUT_OHM[cut] / count for cut, count in counts.items())
+
+
+DENSITY = []    # (net, terminal, layer, width in um or cut count, mA)
+SERIES = []     # (connection, net, device terminal, ohm)
+
+
+def carry(net, terminal, layer, size, current):
+    DENSITY.append((net, terminal, layer, size, current))
+
+# ==============================================================================
+# Terminal currents
+# ==============================================================================
+
+# DC at code 15, 28 % above the 3.2 mA of code 8, at fast_hot. RF is the rms
+# current at the chain's input 1 dB compression point where it compares with
+# the DC: a class-A stage then swings its whole DC current, and the input
+# takes -18 dBm into about 20 ohm. Each terminal is sized for the rms sum.
+PATH    = 4.1
+HALF    = PATH / 2
+SWING   = 2 ** -0.5
+INPUT   = 0.9
+LEG     = 0.51     # stage-one reference, 8 mirror units of 64 uA
+BIAS    = 0.17     # largest other bias terminal, a tap divider at 2.625 V
+
+CURRENT = {
+    "RFIN":  (0.0, INPUT),         "B1":    (0.01, INPUT),
+    "E1":    (PATH, PATH * SWING), "E1B":   (PATH, 0.0),
+    "C1":    (PATH, PATH * SWING), "X":     (PATH, PATH * SWING),
+    "B2":    (0.01, 0.5),          "S1OUT": (PATH, PATH * SWING),
+    "VF1":   (PATH, 0.0),          "VCC1":  (PATH, 0.0),
+    "GND":   (PATH + 1.4, 0.0),    "VCC":   (1.4, 0.0),
+    "VB1":   (LEG, 0.0),           "E1R":   (LEG, 0.0),
+    "VB3":   (0.26, 0.0),
+}
+
+
+def design(net, share=1.0):
+    dc, rf = CURRENT.get(net, (BIAS, 0.0))
+    return share * (dc ** 2 + rf ** 2) ** 0.5
+
+
+# outside the cluster, from the design equations of the schematic at code 15
+TERMINAL_MA = {
+    ("XQ3R", "c"):     0.26,  ("XQ3R", "e"):     0.26,
+    ("XMIREFCL", "d"): 0.2,   ("XMIREFCL", "s"): 0.2,
+    ("XMREF.1", "d"):  0.1,   ("XMREF.1", "s"):  0.1,
+    ("XMREF.2", "d"):  0.1,   ("XMREF.2", "s"):  0.1,
+}
+
+
+# channel tracks, the whole bias current of a net where it adds up; the X
+# track feeds only the TAP1 leg, which carries no current in receive
+TRACK_MA = {"VB1": LEG, "E1R": LEG, "VB3": 0.26, "IREF": 0.2, "VCC": 1.4, "GND": 1.4, "GND.above": 1.4, "X": 0.0}
+
+
+def stub_current(name, role, net):
+    if name == "STAGE1":
+        return LEG if net in ("VB1", "E1R") else 0.0
+    if name.startswith(("PT", "NT", "D")) or role in ("g", "top", "bot"):
+        return 0.0
+    return TERMINAL_MA.get((name, role), BIAS)
+
+# ==============================================================================
+# Stage-one cluster
+# ==============================================================================
+
+LEVELS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIA_OF = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
+MARGIN = 0.005
+CUT_RULE = {    # size, space, space in arrays over 3 x 3, lower and upper enclosure
+    "Via1":    (RULE["V1_a"], RULE["V1_b"], RULE["V1_b1"], ENDCAP, ENDCAP),
+    "Via2":    (RULE["Vn_a"], RULE["Vn_b"], RULE["Vn_b1"], ENDCAP, ENDCAP),
+    "Via3":    (RULE["Vn_a"], RULE["Vn_b"], RULE["Vn_b1"], ENDCAP, ENDCAP),
+    "Via4":    (RULE["Vn_a"], RULE["Vn_b"], RULE["Vn_b1"], ENDCAP, ENDCAP),
+    "TopVia1": (TOP_VIA,      RULE["TV1_b"], RULE["TV1_b"], TOP_VIA_M5, RULE["TV1_d"]),
+}
+TOP_SPACE = RULE["TM1_b"]
+PLATE_SPACE = WIDE_SPACE
+
+
+def area_box(cell, name, area):
+    box(cell, name, *area)
+
+
+def array(cell, lower, area, upper_area=None):
+    """Cuts from a metal to the next over an area, both metals drawn; returns the count."""
+    upper = LEVELS[LEVELS.index(lower) + 1]
+    upper_area = upper_area or area
+    size, space, crowded, low, high = CUT_RULE[VIA_OF[lower]]
+    x1 = max(area[0] + low, upper_area[0] + high) + MARGIN
+    y1 = max(area[1] + low, upper_area[1] + high) + MARGIN
+    x2 = min(area[2] - low, upper_area[2] - high) - MARGIN
+    y2 = min(area[3] - low, upper_area[3] - high) - MARGIN
+
+    def fit(length, gap):
+        return int((length + gap + 1e-6) // (size + gap))
+    columns, rows = fit(x2 - x1, space), fit(y2 - y1, space)
+    if columns > 3 and rows > 3:
+        space = crowded
+        columns, rows = fit(x2 - x1, space), fit(y2 - y1, space)
+    if columns < 1 or rows < 1:
+        sys.exit(f"error: core.py: no {VIA_OF[lower]} fits in {area}")
+    step = size + space
+    xc, yc = (x1 + x2) / 2, (y1 + y2) / 2
+    for column in range(columns):
+        for row in range(rows):
+            square(cell, VIA_OF[lower], snap(xc + (column - (columns - 1) / 2) * step),
+                   snap(yc + (row - (rows - 1) / 2) * step), size)
+    area_box(cell, lower, area)
+    area_box(cell, upper, upper_area)
+    return columns * rows
+
+
+def tower(cell, lower, upper, area):
+    """Arrays on every level between two metals over one area."""
+    return {VIA_OF[metal]: array(cell, metal, area) for metal in LEVELS[LEVELS.index(lower):LEVELS.index(upper)]}
+
+
+def placed_box(trans, area):
+    found = pya.DBox(*area).transformed(trans)
+    return (found.left, found.bottom, found.right, found.top)
+
+
+def instance(cell, child, trans):
+    cell.insert(pya.DCellInstArray(child.cell_index(), trans))
+
+
+def drop(cell, x, y, lower, upper):
+    """Single cuts from one metal up to another at a point, for bias connections."""
+    for metal in LEVELS[LEVELS.index(lower):LEVELS.index(upper)]:
+        via(cell, metal, x, y, across=True)
+
+# ------------------------------------------------------------------------------
+# Strapped devices
+# ------------------------------------------------------------------------------
+
+STRAP = 1.04          # height of a bar's strap
+LEG_WIDE = 0.8        # stubs of the stage-two reference leg
+LEG_COUNTS = {}
+BAND = 6.0            # TopMetal1 band over a collector row
+
+
+def hbt_half():
+    """npn13G2 Nx=8 with base, emitter and collector bars strapped up to Metal5
+    over their whole length, the emitter on to TopMetal1."""
+    def body():
+        device = pcell("npn13G2", Nx=8)
+        cell = layout.create_cell("npn13G2_8_strapped")
+        cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
+        bars = sorted(shapes_of(device, "Metal1", 2), key=lambda b: b.bottom)
+        base, collector = bars[0], bars[-1]
+        emitter = sorted(shapes_of(device, "Metal2"), key=lambda b: b.left)[0]
+        clear = snap(LINE_SPACE + 0.035)
+        info = {"fingers": 8, "collector_bar": collector.height()}
+
+        # base, Metal1 widened away from the emitter
+        base_area = (base.left, snap(emitter.bottom - clear - STRAP), base.right, snap(emitter.bottom - clear))
+        box(cell, "Metal1", base.left, base_area[1], base.right, base.top)
+        info["base"] = {"Via1": array(cell, "Metal1", (base.left, base_area[1], base.right, base.top), base_area)}
+        info["base"].update(tower(cell, "Metal2", "Metal5", base_area))
+        info["base_area"] = base_area
+
+        # emitter, on to TopMetal1
+        emitter_area = (emitter.left, emitter.bottom, emitter.right, emitter.top)
+        info["emitter"] = tower(cell, "Metal2", "Metal5", emitter_area)
+        top = (emitter.left, snap(emitter.bottom - 0.515), emitter.right, snap(emitter.top + 0.43))
+        info["emitter"]["TopVia1"] = array(cell, "Metal5", emitter_area, top)
+        info["emitter_area"], info["emitter_top"] = emitter_area, top
+
+        # collector, Metal5 on up into a TopMetal1 band
+        collector_area = (collector.left, snap(emitter.top + clear), collector.right, snap(emitter.top + clear + STRAP))
+        box(cell, "Metal1", collector.left, collector.bottom, collector.right, collector_area[3])
+        info["collector"] = {"Via1": array(cell, "Metal1", (collector.left, collector.bottom, collector.right,
+                                                            collector_area[3]), collector_area)}
+        info["collector"].update(tower(cell, "Metal2", "Metal4", collector_area))
+        band = (collector.left, snap(top[3] + TOP_SPACE + 0.06), collector.right, snap(top[3] + TOP_SPACE + 0.06 + BAND))
+        reach = (collector.left, collector_area[1], collector.right, band[3])
+        info["collector"]["Via4"] = array(cell, "Metal4", collector_area, reach)
+        info["collector"]["TopVia1"] = array(cell, "Metal5", reach, band)
+        info["collector_area"], info["band"] = collector_area, band
+        info["collector_contacts"] = slot_contacts(max(c.width() for c in shapes_of(device, "Cont")
+                                                       if c.bottom > emitter.top))
+        return cell, info
+    return wrap(("hbt_half",), body)
+
+
+def hbt_replica(nx, low_net, high_net):
+    """Small npn with its emitter and collector strapped for the leg current;
+    stubs leave on Metal4 to the left (emitter), middle (collector), right (base)."""
+    def body():
+        device = pcell("npn13G2", Nx=nx)
+        cell = layout.create_cell(f"npn13G2_{nx}_replica")
+        cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
+        bars = sorted(shapes_of(device, "Metal1", 2), key=lambda b: b.bottom)
+        base, collector = bars[0], bars[-1]
+        emitter = sorted(shapes_of(device, "Metal2"), key=lambda b: b.left)[0]
+        clear = snap(LINE_SPACE + 0.035)
+        info = {}
+        emitter_area = (emitter.left, emitter.bottom, emitter.right, emitter.top)
+        info["e"] = tower(cell, "Metal2", "Metal4", emitter_area)
+        collector_area = (collector.left, snap(emitter.top + clear), collector.right, snap(emitter.top + clear + STRAP))
+        box(cell, "Metal1", collector.left, collector.bottom, collector.right, collector_area[3])
+        info["c"] = {"Via1": array(cell, "Metal1", (collector.left, collector.bottom, collector.right,
+                                                    collector_area[3]), collector_area)}
+        info["c"].update(tower(cell, "Metal2", "Metal4", collector_area))
+
+        # emitter leaves left, collector up from its middle, base right
+        wide = 1.0
+        ex = snap(emitter.left - 0.6 - wide / 2)
+        box(cell, "Metal4", ex - wide / 2, emitter.bottom, emitter.left, emitter.top)
+        cx = snap((collector.left + collector.right) / 2)
+        bx = snap(base.right + 0.6)
+        box(cell, "Metal1", base.right - 0.3, base.bottom, bx + PAD_LONG / 2, base.top)
+        by = snap((base.bottom + base.top) / 2)
+        box(cell, "Metal1", bx - PAD_LONG / 2, by - PAD / 2, bx + PAD_LONG / 2, by + PAD / 2)
+        drop(cell, bx, by, "Metal1", "Metal4")
+        info["ends"] = {"e": (ex, emitter.top, wide), "c": (cx, collector_area[3], wide), "b": (bx, by, WIRE)}
+        info["collector_contacts"] = slot_contacts(max(c.width() for c in shapes_of(device, "Cont")
+                                                       if c.bottom > emitter.top))
+        return cell, info
+    return wrap(("hbt_replica", nx), body)
+
+
+def strapped_mos(w, l, ng, drain_top=False, source_top=False):
+    """hv NMOS of mos() with both straps widened and arrayed up to Metal4, and on
+    to TopMetal1 away from the fingers where asked."""
+    def body():
+        inner, ends = mos(NMOS, w, l, ng)
+        device = pcell(NMOS, w=w, l=l, ng=ng)
+        stripes = sorted(shapes_of(device, "Metal1"), key=lambda b: b.left)
+        cell = layout.create_cell(f"{NMOS}_{w}_{l}_{ng}_strapped".replace(".", "p"))
+        cell.insert(pya.DCellInstArray(inner.cell_index(), pya.DTrans()))
+        finger = stripes[0].top
+        info = {"stripes": len(stripes), "stripe_width": stripes[0].width(), "finger": finger,
+                "contacts": len([c for c in shapes_of(device, "Cont") if stripes[1].contains(c.center())])}
+        for role, picked, y, away, up in (("d", stripes[1::2], ends["d"][1], 1, drain_top),
+                                          ("s", stripes[0::2], ends["s"][1], -1, source_top)):
+            xs = [snap(stripe.center().x) for stripe in picked]
+            area = (xs[0] - PAD / 2, snap(y - STRAP / 2), xs[-1] + PAD / 2, snap(y + STRAP / 2))
+            counts = tower(cell, "Metal2", "Metal4", area)
+            if up:
+                reach = (area[0], area[1], area[2], snap(area[3] + 2.6)) if away > 0 else \
+                        (area[0], snap(area[1] - 2.6), area[2], area[3])
+                counts["Via4"] = array(cell, "Metal4", area, reach)
+                top = (reach[0], snap(area[3] + 0.2), reach[2], snap(reach[3] + 0.4)) if away > 0 else \
+                      (reach[0], snap(reach[1] - 0.4), reach[2], snap(area[1] - 0.2))
+                counts["TopVia1"] = array(cell, "Metal5", reach, top)
+                info[role + "_top"], info[role + "_reach"] = top, reach
+            info[role] = counts
+            info[role + "_area"] = area
+            info[role + "_count"] = len(picked)
+        info["g"] = ends["g"]
+        return cell, info
+    return wrap(("strapped_mos", w, l, ng, drain_top, source_top), body)
+
+
+def cmim(w, l):
+    """Bare MIM PCell; plates are reached by the caller."""
+    def body():
+        device = pcell("cmim", w=w, l=l)
+        bottom = shapes_of(device, "Metal5")[0]
+        plate = shapes_of(device, "TopMetal1")[0]
+        return device, {"bottom": (bottom.left, bottom.bottom, bottom.right, bottom.top),
+                        "plate": (plate.left, plate.bottom, plate.right, plate.top)}
+    return wrap(("cmim", w, l), body)
+
+
+def end_tower(cell, bar, outward, to_top, net, terminal, current):
+    """A resistor head's Metal1 bar widened outward and strapped up; returns the
+    Metal5 area, or the TopMetal1 area when asked."""
+    x1, y1, x2, y2 = bar
+    if outward == "left":
+        grown = (snap(x1 - 0.5), y1, x2, y2)
+    elif outward == "right":
+        grown = (x1, y1, snap(x2 + 0.5), y2)
+    elif outward == "down":
+        grown = (x1, snap(y1 - 0.5), x2, y2)
+    else:
+        grown = (x1, y1, x2, snap(y2 + 0.5))
+    counts = {"Via1": array(cell, "Metal1", grown)}
+    counts.update(tower(cell, "Metal2", "Metal5", grown))
+    long_side = max(x2 - x1, y2 - y1)
+    for cut, count in counts.items():
+        carry(net, terminal, cut, count, current)
+    return grown, counts
+
+
+def npn_leg(nx):
+    """npn of a reference leg in the row above, emitter and collector strapped
+    for the leg current; stubs leave downward, emitter left, collector right,
+    base further right."""
+    def body():
+        device = pcell("npn13G2", Nx=nx)
+        cell = layout.create_cell(f"npn13G2_{nx}_leg")
+        cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
+        bars = sorted(shapes_of(device, "Metal1", 2), key=lambda b: b.bottom)
+        base, collector = bars[0], bars[-1]
+        emitter = sorted(shapes_of(device, "Metal2"), key=lambda b: b.left)[0]
+        clear = snap(LINE_SPACE + 0.035)
+        low = device.dbbox().bottom
+        wide = LEG_WIDE
+        emitter_area = (emitter.left, emitter.bottom, emitter.right, emitter.top)
+        counts = {"e": tower(cell, "Metal2", "Metal4", emitter_area)}
+        collector_area = (collector.left, snap(emitter.top + clear), collector.right, snap(emitter.top + clear + STRAP))
+        box(cell, "Metal1", collector.left, collector.bottom, collector.right, collector_area[3])
+        counts["c"] = {"Via1": array(cell, "Metal1", (collector.left, collector.bottom, collector.right,
+                                                       collector_area[3]), collector_area)}
+        counts["c"].update(tower(cell, "Metal2", "Metal4", collector_area))
+        ex = snap(emitter.left - 0.6 - wide / 2)
+        box(cell, "Metal4", ex - wide / 2, low, emitter.left, emitter.top)
+        cx = snap(collector.right + 0.6 + wide / 2)
+        box(cell, "Metal4", collector.right, collector_area[1], cx + wide / 2, collector_area[3])
+        box(cell, "Metal4", cx - wide / 2, low, cx + wide / 2, collector_area[3])
+        bx = snap(cx + wide / 2 + 0.6 + PAD_LONG / 2)
+        by = snap((base.bottom + base.top) / 2)
+        box(cell, "Metal1", base.right - 0.3, base.bottom, bx + PAD_LONG / 2, base.top)
+        box(cell, "Metal1", bx - PAD_LONG / 2, by - PAD / 2, bx + PAD_LONG / 2, by + PAD / 2)
+        drop(cell, bx, by, "Metal1", "Metal4")
+        box(cell, "Metal4", bx - WIRE / 2, low, bx + WIRE / 2, by)
+        LEG_COUNTS[nx] = counts
+        return cell, {"c": (cx, low, "Metal4"), "e": (ex, low, "Metal4"), "b": (bx, low, "Metal4")}
+    return wrap(("npn_leg", nx), body)
+
+# ------------------------------------------------------------------------------
+# Floorplan of the cluster
+# ------------------------------------------------------------------------------
+
+# The cluster's top edge is y = 0, where its Metal4 stubs leave for the
+# channel. A GND bus on TopMetal1 runs under that edge; the HBT rows hang
+# below it with the RF capacitors under them, and every RF net leaves on
+# TopMetal1 straps through the bottom edge, where its pin is.
+BUS = (-5.0, -0.5)
+ROW_Y = -16.0
+BAND_LOW = 8.0        # bands of B1 and B2 reach this far below the HBT rows
+CLUSTER = {"labels": [], "pins": [], "gnd": None, "vcc": None}
+STAGE1_NETS = ["VB1", "B1R", "E1R", "ENA", "ENB", "ENC", "E1H", "VB2", "TAP1", "X", "VCC", "GND"]
+TERMINAL = {"top": "PLUS", "bot": "MINUS", "a": "1", "b": "2"}
+
+
+def stage_one():
+    def body():
+        cell = layout.create_cell("stage_one")
+        ends, oxide = {}, []
+
+        def stub(net, x, y, width=WIRE):
+            box(cell, "Metal4", x - width / 2, y, x + width / 2, 0.0)
+            ends.setdefault(net, []).append((snap(x), 0.0, "Metal4"))
+
+        def place(child, x, y, mirror=None):
+            trans = pya.DTrans(mirror, pya.DVector(x, y)) if mirror else pya.DTrans(x, y)
+            instance(cell, child, trans)
+            return trans
+
+        def pin(net, area):
+            area = tuple(snap(value) for value in area)
+            box(cell, "TopMetal1", *area)
+            CLUSTER["pins"].append((net, "TopMetal1", area))
+
+        def label(net, layer, x, y):
+            CLUSTER["labels"].append((net, layer, x, y))
+
+        def series(connection, net, terminal, ohm):
+            SERIES.append((connection, net, terminal, ohm))
+
+        def carries(net, terminal, counts, current):
+            for cut, count in counts.items():
+                carry(net, terminal, cut, count, current)
+
+        # ==== bias capacitors of VB2 ====
+        x = 0.0
+        for name, low in (("XCVB2L", "GND"), ("XCVB2H", "VCC")):
+            child, points = cap("12.9u", "12.9u")
+            frame = child.dbbox()
+            trans = place(child, snap(x - frame.left), snap(-7.0 - frame.top))
+            for role, net in (("top", "VB2"), ("bot", low)):
+                point = trans * pya.DPoint(*points[role][:2])
+                stub(net, point.x, point.y)
+            x = frame.transformed(trans).right + GAP
+
+        # ==== footer, its replica, E1B switch and bypass ====
+        footer, foot = strapped_mos("600u", "0.45u", 60, drain_top=True, source_top=True)
+        replica, copy = strapped_mos("75u", "0.45u", 8, source_top=True)
+        switch, switch_ends = mos(NMOS, "4u", "0.45u")
+        tap_cell, tap_ends = tap("ptap1")
+        mirror = pya.DTrans.M0
+
+        # Both footers stand mirrored, sources up against the GND bus.
+        dy = snap(BUS[0] + 4.0 + foot["s_top"][1])
+        x_copy = snap(x + 11.0)
+        x_foot = snap(x_copy + 10.5)
+        t_copy = place(replica, x_copy, dy, mirror)
+        t_foot = place(footer, x_foot, dy, mirror)
+        place(tap_cell, snap(x_copy - 4.2), snap(dy - 2.0))
+        drop(cell, x_copy - 3.7, dy - 1.5, "Metal2", "Metal4")
+        stub("GND", x_copy - 3.7, dy - 1.5)
+        for trans, info in ((t_copy, copy), (t_foot, foot)):
+            gate = trans * pya.DPoint(*info["g"])
+            drop(cell, gate.x, gate.y, "Metal2", "Metal4")
+            stub("ENA", gate.x, gate.y)
+            source = placed_box(trans, info["s_top"])
+            box(cell, "TopMetal1", source[0], source[1], source[2], BUS[1])
+
+        # replica drain, out to the right and up between the footers
+        drain = placed_box(t_copy, copy["d_area"])
+        e1r_x = snap(drain[2] + 1.6)
+        box(cell, "Metal4", drain[2] - 0.5, drain[1], e1r_x + 0.5, drain[3])
+        stub("E1R", e1r_x, drain[1], 1.0)
+        carries("E1R", "XMFOOTR d", copy["d"], LEG)
+        carries("GND", "XMFOOTR s", {cut: n for cut, n in copy["s"].items()}, LEG)
+        carry("E1R", "XMFOOTR d", "Metal4", 1.0, LEG)
+        for name, info, current in (("XMFOOTR", copy, LEG), ("XMFOOT", foot, PATH)):
+            share = current / (info["stripes"] // 2)
+            carry("GND" if name == "XMFOOT" else "E1R", f"{name} d", "Metal1", info["stripe_width"], share)
+            carry("GND" if name == "XMFOOT" else "E1R", f"{name} d", "Via1", 1, share)
+            carry("GND" if name == "XMFOOT" else "E1R", f"{name} d", "Cont", info["contacts"], share)
+        carries("E1B", "XMFOOT d", foot["d"], PATH)
+        carries("GND", "XMFOOT s", foot["s"], PATH)
+
+        # E1B switch, drain on the footer's drain strap
+        foot_drain = placed_box(t_foot, foot["d_area"])
+        drain_y = snap((foot_drain[1] + foot_drain[3]) / 2)
+        x_switch = snap(foot_drain[2] + 3.0)
+        t_switch = place(switch, x_switch, snap(drain_y - switch_ends["d"][1]))
+        near = t_switch * pya.DPoint(*switch_ends["d"])
+        box(cell, "Metal2", foot_drain[2] - 0.5, drain_y - PAD / 2, near.x + PAD / 2, drain_y + PAD / 2)
+        for role, net in (("g", "ENB"), ("s", "E1H")):
+            point = t_switch * pya.DPoint(*switch_ends[role])
+            drop(cell, point.x, point.y, "Metal2", "Metal4")
+            stub(net, point.x, point.y)
+        frame = switch.dbbox().transformed(t_switch)
+        place(tap_cell, snap(frame.right + 1.0), snap(frame.bottom))
+        drop(cell, frame.right + 1.5, frame.bottom + 0.5, "Metal2", "Metal4")
+        stub("GND", frame.right + 1.5, frame.bottom + 0.5)
+        group = replica.dbbox().transformed(t_copy) + footer.dbbox().transformed(t_foot) + frame
+        oxide = [group + pya.DBox(x_copy - 4.2, frame.bottom, frame.right + 2.0, frame.top)]
+
+        # E1B bypass under the footer, its top plate on the footer's drain
+        plate_cell, plate = cmim("51.6u", "51.6u")
+        drain_top = placed_box(t_foot, foot["d_top"])
+        drain_m5 = min(placed_box(t_foot, foot["d_reach"])[1], drain_top[1])
+        t_ce1 = place(plate_cell, snap(x_foot - 1.0 - plate["bottom"][0]),
+                      snap(drain_m5 - 3.0 - plate["bottom"][3]))
+        ce1_bottom = placed_box(t_ce1, plate["bottom"])
+        ce1_plate = placed_box(t_ce1, plate["plate"])
+        box(cell, "TopMetal1", drain_top[0], ce1_plate[3] - 2.0, drain_top[2], drain_top[3])
+
+        # its GND tab on the left, strapped up to the bus
+        tab = (snap(ce1_bottom[0] - 4.6), snap(ce1_bottom[1] + 2.0), ce1_bottom[2], snap(ce1_bottom[1] + 12.0))
+        gnd_strap = (tab[0], tab[1], snap(ce1_plate[0] - TOP_SPACE - 0.05), BUS[1])
+        box(cell, "Metal5", *tab)
+        count = array(cell, "Metal5", (tab[0], tab[1], gnd_strap[2], tab[3]), (gnd_strap[0], gnd_strap[1], gnd_strap[2], tab[3]))
+        box(cell, "TopMetal1", *gnd_strap)
+        carry("GND", "XCE1 MINUS", "TopVia1", count, 0.0)
+
+        # ==== base feeds of Q1 ====
+        x = snap(frame.right + 4.0)
+        feed, feed_ends = resistor("rppd", "1u", "61u", 2)
+        frame = feed.dbbox()
+        t_feed = place(feed, snap(x - frame.left), snap(-1.5 - frame.top))
+        for role, net in (("a", "B1R"), ("b", "VB1")):
+            point = t_feed * pya.DPoint(*feed_ends[role])
+            drop(cell, point.x, point.y, "Metal2", "Metal4")
+            stub(net, point.x, point.y)
+        x = frame.transformed(t_feed).right + GAP
+
+        base_feed, base_ends = resistor("rppd", "1u", "15.2u")
+        frame = base_feed.dbbox()
+        low_end = pya.DPoint(*base_ends["b"]).y
+        t_rb1 = place(base_feed, snap(x - frame.left), snap(ROW_Y - 6.0 + low_end), mirror)
+        rb1_b = t_rb1 * pya.DPoint(*base_ends["b"])
+        rb1_a = t_rb1 * pya.DPoint(*base_ends["a"])
+        drop(cell, rb1_a.x, rb1_a.y, "Metal2", "Metal4")
+        stub("VB1", rb1_a.x, rb1_a.y)
+        drop(cell, rb1_b.x, rb1_b.y, "Metal2", "Metal5")
+        x_q = snap(frame.transformed(t_rb1).right + 2.6)
+
+        # ==== Q1, its replica between mirrored halves, and the input capacitor ====
+        half, q = hbt_half()
+        small, r = hbt_replica(2, "E1R", "VB1")
+        frame, small_frame = half.dbbox(), small.dbbox()
+        t_a = place(half, snap(x_q - frame.left), ROW_Y)
+        x_r = snap(frame.transformed(t_a).right + GAP - small_frame.left)
+        t_r = place(small, x_r, ROW_Y)
+        centre = snap(x_r + (small_frame.left + small_frame.right) / 2)
+        t_b = pya.DTrans(pya.DTrans.M90, pya.DVector(snap(2 * centre - t_a.disp.x), ROW_Y))
+        instance(cell, half, t_b)
+
+        for net, key, role in (("E1R", "e", "e"), ("VB1", "c", "c"), ("B1R", "b", "b")):
+            px, py, width = r["ends"][role]
+            point = t_r * pya.DPoint(px, py)
+            stub(net, point.x, point.y, width)
+        carries("VB1", "XQ1R c", r["c"], LEG)
+        carries("E1R", "XQ1R e", r["e"], LEG)
+        carry("VB1", "XQ1R c", "Cont", r["collector_contacts"] * 2, LEG)
+
+        q1 = {}
+        for name, trans in (("XQ1A", t_a), ("XQ1B", t_b)):
+            q1[name] = {key: placed_box(trans, q[key]) for key in ("base_area", "emitter_area", "emitter_top",
+                                                                   "collector_area", "band")}
+        span = lambda name, key: q1[name][key]
+        left, right = span("XQ1A", "base_area")[0], span("XQ1B", "base_area")[2]
+
+        # B1 band, both bases and the capacitor's bottom plate
+        b1_band = (left, ROW_Y - BAND_LOW, right, span("XQ1A", "base_area")[3])
+        box(cell, "Metal5", *b1_band)
+        box(cell, "Metal5", rb1_b.x - PAD_LONG / 2, rb1_b.y - 0.4, left + 0.5, rb1_b.y + 0.4)
+        label("B1", "Metal5", snap(centre), snap(ROW_Y - BAND_LOW + 1.0))
+        c1_cell, c1 = cmim("14.1u", "14.1u")
+        t_c1 = place(c1_cell, snap(centre - (c1["bottom"][0] + c1["bottom"][2]) / 2),
+                     snap(ROW_Y - BAND_LOW + 4.0 - c1["bottom"][3]))
+        c1_bottom, c1_plate = placed_box(t_c1, c1["bottom"]), placed_box(t_c1, c1["plate"])
+
+        # E1, emitters down on TopMetal1 either side of the capacitor, joined below it
+        join = (span("XQ1A", "emitter_area")[0], snap(c1_bottom[1] - PLATE_SPACE - 10.0),
+                span("XQ1B", "emitter_area")[2], snap(c1_bottom[1] - PLATE_SPACE))
+        box(cell, "Metal5", *join)
+        e1_a = (span("XQ1A", "emitter_top")[0], join[1], snap(c1_plate[0] - TOP_SPACE - 0.05), span("XQ1A", "emitter_top")[3])
+        e1_b = (snap(c1_plate[2] + TOP_SPACE + 0.05), join[1], span("XQ1B", "emitter_top")[2], span("XQ1B", "emitter_top")[3])
+        box(cell, "TopMetal1", *e1_b)
+        join_cuts = {}
+        for name, strap in (("XQ1A", e1_a), ("XQ1B", e1_b)):
+            join_cuts[name] = array(cell, "Metal5", (strap[0], join[1], strap[2], join[3]), (strap[0], join[1], strap[2], join[3]))
+
+        # RFIN, the capacitor's top plate on down to the edge
+        # (pins are drawn once the cluster's bottom is known)
+
+        # clamp under the E1 join, its drain up into the B1 band
+        clamp, hold = strapped_mos("200u", "0.45u", 40)
+        clamp_drain = hold["d_area"]
+        t_clamp = place(clamp, snap(x_q + 2.0), snap(join[1] - 1.2 - clamp_drain[3]))
+        clamp_drain = placed_box(t_clamp, clamp_drain)
+        link = (snap(clamp_drain[2] - 1.0), clamp_drain[1], clamp_drain[2], snap(ROW_Y - BAND_LOW + 3.0))
+        box(cell, "Metal4", *link)
+        count = array(cell, "Metal4", (link[0], snap(ROW_Y - BAND_LOW + 0.6), link[2], link[3]))
+        carry("B1", "XMCLAMP d", "Via4", count, INPUT)
+        carries("B1", "XMCLAMP d", hold["d"], INPUT)
+        gate = t_clamp * pya.DPoint(*hold["g"])
+        drop(cell, gate.x, gate.y, "Metal2", "Metal4")
+        stub("ENC", gate.x, gate.y)
+        clamp_source = placed_box(t_clamp, hold["s_area"])
+        ground_x = snap(x_q + 0.1)
+        source_y = snap((clamp_source[1] + clamp_source[3]) / 2)
+        box(cell, "Metal2", ground_x - PAD / 2, source_y - PAD / 2, clamp_source[0] + 0.5, source_y + PAD / 2)
+        place(tap_cell, snap(ground_x - 0.5), snap(source_y - 0.5))
+        drop(cell, ground_x, source_y, "Metal2", "Metal4")
+        stub("GND", ground_x, source_y)
+        oxide.append(clamp.dbbox().transformed(t_clamp) + pya.DBox(ground_x - 0.6, source_y - 0.6, ground_x + 0.6, source_y + 0.6))
+
+        # ==== reuse capacitor C3 and Q2's base feed ====
+        c3_cell, c3 = cmim("14.1u", "14.1u")
+        x_c3 = snap(span("XQ1B", "band")[2] + 4.0)
+        t_c3 = place(c3_cell, snap(x_c3 - c3["bottom"][0]), snap(ROW_Y - BAND_LOW - c3["bottom"][1]))
+        c3_bottom, c3_plate = placed_box(t_c3, c3["bottom"]), placed_box(t_c3, c3["plate"])
+        c1_band = (span("XQ1A", "band")[0], span("XQ1A", "band")[1], c3_plate[0] + 2.0, span("XQ1A", "band")[3])
+        box(cell, "TopMetal1", *c1_band)
+
+        feed2, feed2_ends = resistor("rppd", "1u", "7.6u")
+        frame = feed2.dbbox()
+        low_end = pya.DPoint(*feed2_ends["b"]).y
+        t_rb2 = place(feed2, snap(c3_bottom[2] + 1.5 - frame.left), snap(ROW_Y - 6.0 + low_end), mirror)
+        rb2_b, rb2_a = t_rb2 * pya.DPoint(*feed2_ends["b"]), t_rb2 * pya.DPoint(*feed2_ends["a"])
+        drop(cell, rb2_a.x, rb2_a.y, "Metal2", "Metal4")
+        stub("VB2", rb2_a.x, rb2_a.y)
+        drop(cell, rb2_b.x, rb2_b.y, "Metal2", "Metal5")
+
+        # ==== Q2, the VB2 diode between mirrored halves, and the X bypass ====
+        x_q2 = snap(c3_plate[2] + TOP_SPACE + 0.05 + 4.0 + TOP_SPACE + 3.0)
+        diode, diode_ends = npn(1)
+        diode_frame = diode.dbbox()
+        t_a2 = place(half, snap(x_q2 - half.dbbox().left), ROW_Y)
+        x_d = snap(half.dbbox().transformed(t_a2).right + GAP - diode_frame.left)
+        t_d = place(diode, x_d, ROW_Y)
+        centre2 = snap(x_d + (diode_frame.left + diode_frame.right) / 2)
+        t_b2 = pya.DTrans(pya.DTrans.M90, pya.DVector(snap(2 * centre2 - t_a2.disp.x), ROW_Y))
+        instance(cell, half, t_b2)
+        for role, net in (("c", "VB2"), ("b", "VB2"), ("e", "TAP1")):
+            end = diode_ends[role]
+            point = t_d * pya.DPoint(*end[:2])
+            drop(cell, point.x, point.y, end[2] if len(end) > 2 else "Metal2", "Metal4")
+            stub(net, point.x, point.y)
+        q2 = {}
+        for name, trans in (("XQ2A", t_a2), ("XQ2B", t_b2)):
+            q2[name] = {key: placed_box(trans, q[key]) for key in ("base_area", "emitter_area", "emitter_top",
+                                                                   "collector_area", "band")}
+        b2_band = (c3_bottom[0], ROW_Y - BAND_LOW, q2["XQ2B"]["base_area"][2], q2["XQ2A"]["base_area"][3])
+        box(cell, "Metal5", *b2_band)
+        label("B2", "Metal5", snap(centre2), snap(ROW_Y - BAND_LOW + 1.0))
+
+        c4_cell, c4 = cmim("51.6u", "51.6u")
+        c4_top = snap(ROW_Y - BAND_LOW - PLATE_SPACE)
+        t_c4l = place(c4_cell, snap(q2["XQ2A"]["base_area"][0] - 2.0 - c4["bottom"][0]), snap(c4_top - c4["bottom"][3]))
+        c4l_bottom, c4l_plate = placed_box(t_c4l, c4["bottom"]), placed_box(t_c4l, c4["plate"])
+        t_c4h = place(c4_cell, snap(c4l_bottom[2] + 4.0 - c4["bottom"][0]), snap(c4_top - c4["bottom"][3]))
+        c4h_bottom, c4h_plate = placed_box(t_c4h, c4["bottom"]), placed_box(t_c4h, c4["plate"])
+        for name in ("XQ2A", "XQ2B"):
+            top = q2[name]["emitter_top"]
+            box(cell, "TopMetal1", top[0], c4l_plate[3] - 2.0, top[2], top[3])
+        bridge = (c4l_plate[2] - 2.0, c4l_plate[1], c4h_plate[0] + 2.0, c4l_plate[3])
+        box(cell, "TopMetal1", *bridge)
+
+        # X to the channel for the TAP1 leg, from the bridge between the plates
+        x_x = snap((c4l_bottom[2] + c4h_bottom[0]) / 2)
+        pad_x = (snap(c4l_bottom[2] + PLATE_SPACE), snap(c4_top - 5.0), snap(c4h_bottom[0] - PLATE_SPACE), snap(c4_top - 2.0))
+        array(cell, "Metal5", pad_x, pad_x)
+        via(cell, "Metal4", x_x, snap(c4_top - 3.5), across=True)
+        stub("X", x_x, snap(c4_top - 3.5))
+
+        # GND tab of XC4L on its left, strapped up to the bus
+        tab = (snap(c4l_bottom[0] - 5.0), snap(c4l_bottom[1] + 2.0), c4l_bottom[0] + 1.0, snap(c4_top - 2.0))
+        strap = (tab[0], tab[1], snap(c4l_plate[0] - TOP_SPACE - 0.05), BUS[1])
+        box(cell, "Metal5", *tab)
+        array(cell, "Metal5", (tab[0], tab[1], strap[2], tab[3]), (strap[0], tab[1], strap[2], tab[3]))
+        box(cell, "TopMetal1", *strap)
+
+        # VCC of XC4H on Metal5 up its right side to the top edge
+        vcc = (c4h_bottom[2] - 1.0, c4h_bottom[1] + 2.0, snap(c4h_bottom[2] + 4.0), 0.0)
+        box(cell, "Metal5", *vcc)
+        CLUSTER["vcc"] = (vcc[0], -1.0, vcc[2], 0.0)
+
+        # ==== S1OUT, the L1 feed and its bypass ====
+        s1_x = snap(vcc[2] + 2.0)
+        s1_strap = (s1_x, None, snap(s1_x + 5.0), q2["XQ2A"]["band"][3])
+        s1_band = (q2["XQ2A"]["band"][0], q2["XQ2A"]["band"][1], snap(s1_strap[2] + 4.5), q2["XQ2A"]["band"][3])
+        box(cell, "TopMetal1", *s1_band)
+        vcc1_x = snap(s1_strap[2] + TOP_SPACE + 0.5)
+        vcc1_strap = [vcc1_x, None, snap(vcc1_x + 4.0), snap(s1_band[1] - TOP_SPACE - 0.1)]
+
+        # XRF1 turned so its heads stand upright, VCC1 left, VF1 right
+        feed_cell = pcell("rppd", w="10u", l="2.9u", b=0, NumberOfSegments=1)
+        heads = sorted(shapes_of(feed_cell, "Metal1"), key=lambda b: b.bottom)
+        turn = pya.DTrans.R270
+        turned = [h.transformed(turn) for h in heads]
+        head_a = min(turned, key=lambda b: b.left)
+        t_rf1 = place(feed_cell, snap(vcc1_strap[2] + 1.5 - head_a.left), snap(ROW_Y + 2.2), pya.DTrans.R270)
+        rf1_heads = sorted([placed_box(t_rf1, (h.left, h.bottom, h.right, h.top)) for h in heads], key=lambda b: b[0])
+        grown, counts = end_tower(cell, rf1_heads[0], "left", True, "VCC1", "XRF1 1", design("VCC1"))
+        reach = (vcc1_strap[0], grown[1], grown[2], grown[3])
+        box(cell, "Metal5", *reach)
+        tv = array(cell, "Metal5", reach, (vcc1_strap[0], grown[1], vcc1_strap[2], vcc1_strap[3]))
+        carry("VCC1", "XRF1 1", "TopVia1", tv, design("VCC1"))
+        feed_slot = slot_contacts(max(c.width() for c in shapes_of(feed_cell, "Cont")))
+        carry("VCC1", "XRF1 1", "Cont", feed_slot, design("VCC1"))
+        rf1_counts_a = dict(counts, TopVia1=tv)
+
+        cf1_cell, cf1 = cmim("51.6u", "51.6u")
+        t_cf1 = place(cf1_cell, snap(vcc1_strap[2] + 4.0 + 0.72 - cf1["bottom"][0] + 5.0), snap(c4_top - cf1["bottom"][3]))
+        cf1_bottom, cf1_plate = placed_box(t_cf1, cf1["bottom"]), placed_box(t_cf1, cf1["plate"])
+        grown, counts = end_tower(cell, rf1_heads[1], "right", True, "VF1", "XRF1 2", design("VF1"))
+        vf1_box = (snap(max(grown[2] + 1.5, cf1_plate[0])), cf1_plate[3] - 2.0, snap(max(grown[2] + 1.5, cf1_plate[0]) + 6.0),
+                   snap(s1_band[3]))
+        reach = (grown[0], grown[1], vf1_box[2], grown[3])
+        box(cell, "Metal5", *reach)
+        tv = array(cell, "Metal5", reach, (vf1_box[0], grown[1], vf1_box[2], grown[3]))
+        box(cell, "TopMetal1", *vf1_box)
+        carry("VF1", "XRF1 2", "TopVia1", tv, design("VF1"))
+        carry("VF1", "XRF1 2", "Cont", feed_slot, design("VF1"))
+        rf1_counts_b = dict(counts, TopVia1=tv)
+
+        # XRL1 over XRF1, S1OUT left, VF1 right
+        load_cell = pcell("rppd", w="4u", l="3u", b=0, NumberOfSegments=1)
+        load_heads = sorted(shapes_of(load_cell, "Metal1"), key=lambda b: b.bottom)
+        t_rl1 = place(load_cell, snap(s1_strap[2] + 1.0 + 3.43), snap(s1_band[1] + 0.5), pya.DTrans.R90)
+        rl1_heads = sorted([placed_box(t_rl1, (h.left, h.bottom, h.right, h.top)) for h in load_heads], key=lambda b: b[0])
+        load_current = 1.0
+        grown_b, counts_b = end_tower(cell, rl1_heads[0], "left", True, "S1OUT", "XRL1 2", load_current)
+        reach = (s1_strap[0], grown_b[1], grown_b[2], grown_b[3])
+        box(cell, "Metal5", *reach)
+        tv = array(cell, "Metal5", reach, (s1_strap[0], grown_b[1], s1_band[2], grown_b[3]))
+        carry("S1OUT", "XRL1 2", "TopVia1", tv, load_current)
+        rl1_counts_b = dict(counts_b, TopVia1=tv)
+        grown_a, counts_a = end_tower(cell, rl1_heads[1], "right", True, "VF1", "XRL1 1", load_current)
+        reach = (grown_a[0], grown_a[1], vf1_box[2], grown_a[3])
+        box(cell, "Metal5", *reach)
+        tv = array(cell, "Metal5", reach, (vf1_box[0], grown_a[1], vf1_box[2], grown_a[3]))
+        carry("VF1", "XRL1 1", "TopVia1", tv, load_current)
+        rl1_counts_a = dict(counts_a, TopVia1=tv)
+        for end in ("XRL1 1", "XRL1 2"):
+            carry("VF1" if end.endswith("1") else "S1OUT", end, "Cont",
+                  slot_contacts(max(c.width() for c in shapes_of(load_cell, "Cont"))), load_current)
+
+        # GND tab of XCF1 on its right, strapped up to the bus
+        tab = (cf1_bottom[2] - 1.0, snap(cf1_bottom[1] + 2.0), snap(cf1_bottom[2] + 5.0), snap(c4_top - 2.0))
+        strap = (snap(cf1_plate[2] + TOP_SPACE + 0.05), tab[1], tab[2], BUS[1])
+        box(cell, "Metal5", *tab)
+        array(cell, "Metal5", (strap[0], tab[1], tab[2], tab[3]), (strap[0], tab[1], strap[2], tab[3]))
+        box(cell, "TopMetal1", *strap)
+
+        # The last GND stub stands at the cluster's right end, so the joint of
+        # the split GND tracks past it crosses no other stub.
+        ground = (strap[0], snap(BUS[0] - 6.0), strap[2], snap(BUS[0] - 1.0))
+        array(cell, "Metal5", ground)
+        gx = snap((strap[0] + strap[2]) / 2)
+        array(cell, "Metal4", (gx - 0.5, ground[1], gx + 0.5, ground[3]))
+        stub("GND", gx, ground[1])
+
+        # ==== Lx shunt under XC4L, C1 on the left, X on the right ====
+        shunt = pcell("rsil", w="4u", l="75u")
+        shunt_heads = sorted(shapes_of(shunt, "Metal1"), key=lambda b: b.bottom)
+        c1_x = snap(c3_plate[0] + 2.5)
+        lowest = min(c4l_bottom[1], c1_bottom[1])
+        t_lx = place(shunt, snap(c1_x - 0.5 + 75.33), snap(c4l_bottom[1] - 5.0), pya.DTrans.R90)
+        lx_heads = sorted([placed_box(t_lx, (h.left, h.bottom, h.right, h.top)) for h in shunt_heads], key=lambda b: b[0])
+        lx = {}
+        for head, side, net, end, strap_x in ((lx_heads[0], "left", "C1", "XRLX 2", c1_x), (lx_heads[1], "right", "X", "XRLX 1", x_x)):
+            grown, counts = end_tower(cell, head, side, True, net, end, design(net, 0.3))
+            reach = (min(grown[0], strap_x - 2.0), grown[1], max(grown[2], strap_x + 2.0), grown[3])
+            box(cell, "Metal5", *reach)
+            counts["TopVia1"] = array(cell, "Metal5", reach, (strap_x - 2.0, grown[1] - 0.5, strap_x + 2.0, grown[3] + 0.5))
+            carry(net, end, "TopVia1", counts["TopVia1"], design(net, 0.3))
+            carry(net, end, "Cont", slot_contacts(max(c.width() for c in shapes_of(shunt, "Cont"))), design(net, 0.3))
+            lx[net] = counts
+        bottom = snap(min(ce1_bottom[1], shunt.dbbox().transformed(t_lx).bottom, join[1],
+                          clamp.dbbox().transformed(t_clamp).bottom) - 2.0)
+
+        # ==== pins on the bottom edge ====
+        pin("E1B", (snap(ce1_plate[2] - 8.0), bottom, ce1_plate[2], ce1_plate[1] + 2.0))
+        pin("E1", (e1_a[0], bottom, e1_a[2], e1_a[3]))
+        pin("RFIN", (c1_plate[0], bottom, c1_plate[2], c1_plate[1] + 2.0))
+        pin("C1", (c1_x - 2.5, bottom, c1_x + 2.5, c3_plate[1] + 2.0))
+        pin("X", (x_x - 2.0, bottom, x_x + 2.0, c4l_plate[1] + 2.0))
+        pin("S1OUT", (s1_strap[0], bottom, s1_strap[2], s1_strap[3]))
+        pin("VCC1", (vcc1_strap[0], bottom, vcc1_strap[2], vcc1_strap[3]))
+        pin("VF1", (vf1_box[0], bottom, vf1_box[2], cf1_plate[1] + 2.0))
+
+        # GND bus along the top edge
+        right = max(cell.dbbox().right, strap[2])
+        box(cell, "TopMetal1", 0.0, BUS[0], right, BUS[1])
+        CLUSTER["gnd"] = (0.0, BUS[0], right, BUS[1])
+
+        # thick oxide over each run of hv NMOS
+        for found in oxide:
+            box(cell, "ThickGateOx", found.left - 0.4, found.bottom - 0.4, found.right + 0.4, found.top + 0.4)
+
+        CLUSTER["geometry"] = dict(q=q, r=r, foot=foot, copy=copy, q1=q1, q2=q2, join=join, join_cuts=join_cuts,
+                                   e1_a=e1_a, e1_b=e1_b, c1_plate=c1_plate, c1_bottom=c1_bottom, b1_band=b1_band,
+                                   b2_band=b2_band, c3_plate=c3_plate, c3_bottom=c3_bottom, c1_band=c1_band,
+                                   s1_band=s1_band, s1_strap=s1_strap, c4l_plate=c4l_plate, c4h_plate=c4h_plate,
+                                   bridge=bridge, bottom=bottom, lx=lx, rf1=(rf1_counts_a, rf1_counts_b),
+                                   rl1=(rl1_counts_a, rl1_counts_b), ce1_plate=ce1_plate, drain_top=drain_top,
+                                   vcc1_strap=vcc1_strap, vf1_box=vf1_box, x_x=x_x, c1_x=c1_x, cf1_plate=cf1_plate)
+        return cell, ends
+    return wrap(("stage_one",), body)
+
+# ==============================================================================
 # Netlist as drawn
 # ==============================================================================
 
 # name: (builder, {terminal: net}). Dummies carry a D prefix and have every
 # terminal on one net, so LVS drops them.
 DEVICE = {
-    # input and Q1
-    "XC1":      (lambda: cap("14.1u", "14.1u"),          {"top": "RFIN", "bot": "B1"}),
-    "XRB1":     (lambda: resistor("rppd", "1u", "15.2u"), {"a": "VB1", "b": "B1"}),
-    "XMCLAMP":  (lambda: mos(NMOS, "200u", "0.45u", 40), {"d": "B1", "g": "ENC", "s": "GND"}),
-    "XQ1A":     (lambda: npn(8),                         {"c": "C1", "b": "B1", "e": "E1"}),
-    "XQ1B":     (lambda: npn(8),                         {"c": "C1", "b": "B1", "e": "E1"}),
-    "XQ1R":     (lambda: npn(2),                         {"c": "VB1", "b": "B1R", "e": "E1R"}),
-    "XRB1R":    (lambda: resistor("rppd", "1u", "61u", 2), {"a": "B1R", "b": "VB1"}),
-
-    # footer
-    "XMFOOT":   (lambda: mos(NMOS, "600u", "0.45u", 60, spread=5), {"d": "E1B", "g": "ENA", "s": "GND"}),
-    "XMFOOTR":  (lambda: mos(NMOS, "75u", "0.45u", 8),   {"d": "E1R", "g": "ENA", "s": "GND"}),
-    "XCE1":     (lambda: cap("51.6u", "51.6u"),          {"top": "E1B", "bot": "GND"}),
-    "XMEX":     (lambda: mos(NMOS, "4u", "0.45u"),       {"d": "E1B", "g": "ENB", "s": "E1H"}),
-
-    # collector load, reuse coupling and Q2
-    "XRLX":     (lambda: resistor("rsil", "4u", "75u"),  {"a": "X", "b": "C1"}),
-    "XC3":      (lambda: cap("14.1u", "14.1u"),          {"top": "C1", "bot": "B2"}),
-    "XC4L":     (lambda: cap("51.6u", "51.6u"),          {"top": "X", "bot": "GND"}),
-    "XC4H":     (lambda: cap("51.6u", "51.6u"),          {"top": "X", "bot": "VCC"}),
-    "XRB2":     (lambda: resistor("rppd", "1u", "7.6u"), {"a": "VB2", "b": "B2"}),
-    "XQ2A":     (lambda: npn(8),                         {"c": "S1OUT", "b": "B2", "e": "X"}),
-    "XQ2B":     (lambda: npn(8),                         {"c": "S1OUT", "b": "B2", "e": "X"}),
-    "XRL1":     (lambda: resistor("rppd", "4u", "3u"),   {"a": "VF1", "b": "S1OUT"}),
-    "XRF1":     (lambda: resistor("rppd", "10u", "2.9u"), {"a": "VCC1", "b": "VF1"}),
-    "XCF1":     (lambda: cap("51.6u", "51.6u"),          {"top": "VF1", "bot": "GND"}),
+    # stage one, one cluster with its own straps
+    "STAGE1":   (stage_one, {net: net for net in STAGE1_NETS}),
 
     # EN buffer and reference detect
     "XMINV1N":  (lambda: mos(NMOS, "1u", "0.45u"),       {"d": "ENX", "g": "EN", "s": "GND"}),
@@ -390,7 +1170,7 @@ DEVICE = {
     # lower-base references
     "XCVB1":    (lambda: cap("36.5u", "36.5u"),          {"top": "VB1", "bot": "GND"}),
     "XMVB1CL":  (lambda: mos(NMOS, "10u", "0.45u"),      {"d": "VB1", "g": "ENB", "s": "GND"}),
-    "XQ3R":     (lambda: npn(1),                         {"c": "VB3", "b": "B3R", "e": "GND"}),
+    "XQ3R":     (lambda: npn_leg(1),                     {"c": "VB3", "b": "B3R", "e": "GND"}),
     "XRB3R":    (lambda: resistor("rppd", "1u", "76u"),  {"a": "B3R", "b": "VB3"}),
     "XCVB3":    (lambda: cap("36.5u", "36.5u"),          {"top": "VB3", "bot": "GND"}),
     "XMVB3CL":  (lambda: mos(NMOS, "10u", "0.45u"),      {"d": "VB3", "g": "ENB", "s": "GND"}),
@@ -398,9 +1178,6 @@ DEVICE = {
     # upper-base generators
     "XMUP2":    (lambda: mos(PMOS, "20u", "1u", 2),      {"d": "NUP2", "g": "ENB", "s": "VCC"}),
     "XRUP2":    (lambda: resistor("rppd", "1u", "38u"),  {"a": "VB2", "b": "NUP2"}),
-    "XQD2":     (lambda: npn(1),                         {"c": "VB2", "b": "VB2", "e": "TAP1"}),
-    "XCVB2L":   (lambda: cap("12.9u", "12.9u"),          {"top": "VB2", "bot": "GND"}),
-    "XCVB2H":   (lambda: cap("12.9u", "12.9u"),          {"top": "VB2", "bot": "VCC"}),
     "XQS1":     (lambda: npn(1),                         {"c": "TAP1", "b": "TAP1", "e": "NE1"}),
     "XRS1":     (lambda: resistor("rppd", "1u", "38u"),  {"a": "NS1", "b": "NE1"}),
     "XMSK1":    (lambda: mos(NMOS, "4u", "1u"),          {"d": "NS1", "g": "ENS", "s": "GND"}),
@@ -435,10 +1212,9 @@ DEVICE = {
     "XRHV4":    (lambda: resistor("rhigh", "0.5u", "33.5u", 2), {"a": "TAP2", "b": "VB4"}),
 }
 
-# Terminals on the stage-one current path get wide stubs with rows of cuts.
+# Terminals of the reference legs get wide stubs with rows of cuts.
 WIDE = 1.0
-WIDE_ENDS = {("XRF1", "a"), ("XRF1", "b"), ("XQ1A", "c"), ("XQ1A", "e"), ("XQ1B", "c"), ("XQ1B", "e"), ("XQ2A", "c"), ("XQ2A", "e"),
-             ("XQ2B", "c"), ("XQ2B", "e"), ("XMFOOT", "d")}
+WIDE_ENDS = {("STAGE1", "VB1"): WIDE, ("STAGE1", "E1R"): WIDE, ("XQ3R", "c"): LEG_WIDE, ("XQ3R", "e"): LEG_WIDE}
 
 # ==============================================================================
 # Floorplan
@@ -456,33 +1232,29 @@ ROWS = [
         "XMDET", "XMDETHC", "XMDETH", "XMDRS", "PT", "XMINV1N", "XMIOK1N", "XMIOK2N", "XMIOK3N", "XMNA1", "XMNA2",
         "XMINV2N", "XMINV3N", "XMINV4N", "PT", "+2",
         "XMVB1CL", "XMVB3CL", "XMSK1", "XMSK2", "XMBOT1", "XMBOT2", "PT", "+4",
-        "XQ3R", "XQD2", "XQS1", "XQS2", "XQD4", "+3",
-        "XRB1R", "XRB3R", "XRDR", "XRUP2", "XRS1", "XRUP4", "XRS2", "XRTT1", "XRTB1", "XRTT2", "XRTB2", "+5", "XRHX",
+        "XQ3R", "XQS1", "XQS2", "XQD4", "+3",
+        "XRB3R", "XRDR", "XRUP2", "XRS1", "XRUP4", "XRS2", "XRTT1", "XRTB1", "XRTT2", "XRTB2", "+5", "XRHX",
         "XRHM", "XRHV2", "XRHV4", "XRHT", "XRHB", "XRHE", "+3", "XCVB1", "XCVB3", "XCDET",
-        "XCT1L", "XCT1H", "XCT2L", "XCT2H", "XCVB2L", "XCVB2H",
+        "XCT1L", "XCT1H", "XCT2L", "XCT2H",
     ]),
-    # below the channel, the PMOS mirror and switches, then the RF devices
+    # below the channel, the PMOS mirror and switches, then the stage-one cluster
     ("below", 0.0, [
         "NT", "DMP.1", "XMP3A", "XMP1A", "XMP1B", "NT", "XMP0.1", "XMP1C", "XMP1D", "XMP3B", "NT",
         "XMP3C", "XMP1E", "XMP1F", "XMP0.2", "NT", "XMP1G", "XMP1H", "XMP3D", "DMP.2", "NT", "+3",
         "XMPOFF", "XMUP2", "XMUP4", "NT", "XMTOP1", "XMTOP2", "NT", "XMINV1P", "+1.2", "XMIOK1P", "XMIOK2P", "+1", "XMIOK3P",
         "XMNA3", "XMNA4", "NT", "XMINV2P", "+1", "XMINV3P", "XMINV4P", "NT", "+2", "XMDR", "XMDS", "XMDETP", "NT", "+5",
-        "XCE1", "PT", "XMFOOT", "XMFOOTR", "XMEX", "PT", "+3", "XC1", "XMCLAMP", "XRB1", "PT",
-        "XQ1R", "XQ1A", "XQ1B", "XRLX", "XC3", "XRB2", "XQ2A", "XQ2B", "XRL1", "XC4L", "XC4H", "XRF1", "XCF1",
+        "STAGE1",
     ]),
 ]
 
-# Channel tracks from the bottom up: nets of the row below first, RF nets
-# nearest to it, nets of both rows in the middle, nets of the row above last.
-# GND has a track on each side, joined at both ends of the channel. The RF
-# nodes that feed back into each other (B1, C1, E1, B2, S1OUT) are kept
-# apart by empty tracks or by the AC-grounded X and VCC1.
+# Channel tracks from the bottom up: nets of the row below first, nets of
+# both rows in the middle, nets of the row above last. GND has a track on each
+# side, joined at both ends of the channel. The RF nets stay inside the
+# stage-one cluster; X has a track only for the TAP1 leg.
 SPACER = None
 TRACKS = [
-    ("E1", 1.0), (SPACER, 2.0), ("B1", 0.6), (SPACER, 2.0), ("C1", 1.0), ("X", 1.0),
-    ("B2", 0.6), ("VCC1", 1.0), ("VF1", 1.0), ("S1OUT", 1.0), (SPACER, 1.0), ("RFIN", 0.6), ("E1B", 1.0),
-    ("E1R", 0.4), ("VCC", 2.0), ("GND", 2.0),
-    ("ENA", 0.4), ("ENB", 0.4), ("PDAC", 0.4), ("VB1", 0.4), ("B1R", 0.4), ("VB2", 0.4), ("VB3", 0.4),
+    ("X", 0.4), ("E1R", 0.8), ("VCC", 2.0), ("GND", 2.0),
+    ("ENA", 0.4), ("ENB", 0.4), ("PDAC", 0.4), ("VB1", 0.8), ("B1R", 0.4), ("VB2", 0.4), ("VB3", 0.4),
     ("TAP1", 0.4), ("TAP2", 0.4), ("NUP2", 0.4), ("NUP4", 0.4), ("TTOP1", 0.4), ("TTOP2", 0.4),
     ("EN", 0.4), ("ENX", 0.4), ("IOKB", 0.4), ("IOK", 0.4), ("ENS", 0.4), ("ENC", 0.4),
     ("IOK1", 0.4), ("IOK2", 0.4), ("NDR", 0.4), ("NDRS", 0.4), ("DETH", 0.4), ("E1H", 0.4),
@@ -525,7 +1297,7 @@ def stub_boxes(name, row, nets, trans, ends):
     """Each terminal's reach from its device to its track, as (net, label, box)."""
     found = []
     for role, net in nets.items():
-        width = max(PAD_LONG, WIDE if (name, role) in WIDE_ENDS else 0)
+        width = max(PAD_LONG, WIDE_ENDS.get((name, role), 0))
         ty, _ = track_y[track_of(net, row)]
         for end in (ends[role] if isinstance(ends[role], list) else [ends[role]]):
             point = trans * pya.DPoint(*end[:2])
@@ -611,7 +1383,8 @@ for found in runs(groups["nmos"]):
 reach = {}
 for name, row, nets, trans, ends in placed:
     for role, net in nets.items():
-        width = WIDE if (name, role) in WIDE_ENDS else None
+        width = WIDE_ENDS.get((name, role))
+        current = stub_current(name, role, net)
         key = track_of(net, row)
         ty, track_width = track_y[key]
         for end in (ends[role] if isinstance(ends[role], list) else [ends[role]]):
@@ -620,13 +1393,20 @@ for name, row, nets, trans, ends in placed:
             first = end[2] if len(end) > 2 else "Metal2"
             stack(top, x, y, first, "Metal4", width)
             box(top, "Metal4", x - (width or WIRE) / 2, y, x + (width or WIRE) / 2, ty)
+            terminal = f"{name} {TERMINAL.get(role, role) if 'a' in nets or role in ('top', 'bot') else role}"
+            single = cuts_across(width)
+            for metal in ORDER[ORDER.index(first):ORDER.index("Metal4")]:
+                carry(net, terminal, CUT[metal], single, current)
+            carry(net, terminal, "Metal4", width or WIRE, current)
             near = [other for other in reach.get(key, []) if abs(other - x) < PAD_LONG + LINE_SPACE + (width or 0)]
             if near:
                 box(top, "Metal4", min(near[0], x) - PAD_LONG / 2, ty - PAD / 2, max(near[0], x) + PAD_LONG / 2, ty + PAD / 2)
+                carry(net, terminal, "Metal4", PAD, current)
             elif width:
-                cuts(top, "Metal3", x, ty, width, min(width, track_width))
+                carry(net, terminal, "Via3", cuts(top, "Metal3", x, ty, width, min(width, track_width)), current)
             else:
                 via(top, "Metal3", x, ty, across=True)
+                carry(net, terminal, "Via3", 1, current)
             reach.setdefault(key, []).append(x)
 
 # joints of split tracks, past both ends of the channel
@@ -644,8 +1424,102 @@ for net, xs in reach.items():
     ty, width = track_y[net]
     box(top, "Metal3", min(xs) - PAD, ty - width / 2, max(xs) + PAD, ty + width / 2)
 
-for net in PORTS + PROBES:
-    if net in reach:
+# ==============================================================================
+# Supply rails
+# ==============================================================================
+
+# GND and VCC run on TopMetal1 over the channel, where no other TopMetal1 is.
+# GND is the lower rail and reaches the cluster's GND bus straight down; VCC
+# reaches the cluster on Metal5 under it.
+RAIL = 8.0
+cluster_name, cluster_trans = next((name, trans) for name, row, nets, trans, ends in placed if name == "STAGE1")
+gnd_y = snap(track_y["GND"][0] + 3.0)
+rail_y = {"GND": (gnd_y, snap(gnd_y + RAIL))}
+rail_y["VCC"] = (snap(gnd_y + RAIL + TOP_SPACE + 2.0), snap(gnd_y + 2 * RAIL + TOP_SPACE + 2.0))
+if rail_y["VCC"][1] > channel_top:
+    sys.exit("error: core.py: the channel is too low for both rails")
+everything = top.dbbox()
+rail_x = (snap(everything.left - 6.0), snap(everything.right + 2.0))
+
+gnd_bus = placed_box(cluster_trans, CLUSTER["gnd"])
+vcc_stem = placed_box(cluster_trans, CLUSTER["vcc"])
+box(top, "TopMetal1", rail_x[0], rail_y["GND"][0], rail_x[1], rail_y["GND"][1])
+box(top, "TopMetal1", rail_x[0], rail_y["VCC"][0], snap(vcc_stem[2] + 2.0), rail_y["VCC"][1])
+box(top, "TopMetal1", gnd_bus[0], gnd_bus[1], gnd_bus[2], rail_y["GND"][1])
+box(top, "Metal5", vcc_stem[0], vcc_stem[1], vcc_stem[2], rail_y["VCC"][1])
+carry("VCC", "rail", "TopVia1", array(top, "Metal5", (vcc_stem[0], rail_y["VCC"][0], vcc_stem[2], rail_y["VCC"][1])),
+      design("VCC"))
+for net in ("GND", "VCC"):
+    carry(net, "rail", "TopMetal1", RAIL, design(net))
+carry("GND", "spine", "TopMetal1", gnd_bus[2] - gnd_bus[0], design("GND"))
+
+# rails onto the channel's tracks past both of its ends
+for x in (snap(min(reach["GND"]) - 0.0), snap(max(reach["GND"]))):
+    area = (x - 1.0, rail_y["GND"][0], x + 1.0, rail_y["GND"][1])
+    count = array(top, "Metal4", area)
+    carry("GND", "rail joint", "Via4", count, design("GND"))
+    carry("GND", "rail joint", "TopVia1", array(top, "Metal5", area), design("GND"))
+vcc_y, vcc_width = track_y["VCC"]
+for x in (snap(min(reach["GND"]) - 5.0),):
+    box(top, "Metal3", x - 1.0, vcc_y - vcc_width / 2, min(reach["VCC"]), vcc_y + vcc_width / 2)
+    carry("VCC", "rail joint", "Via3", array(top, "Metal3", (x - 1.0, vcc_y - vcc_width / 2, x + 1.0, vcc_y + vcc_width / 2)),
+          design("VCC"))
+    area = (x - 1.0, vcc_y - vcc_width / 2, x + 1.0, rail_y["VCC"][1])
+    box(top, "Metal4", x - 1.0, vcc_y - vcc_width / 2, x + 1.0, vcc_y + vcc_width / 2)
+    carry("VCC", "rail joint", "Via4", array(top, "Metal4", (x - 1.0, vcc_y - vcc_width / 2, x + 1.0, vcc_y + vcc_width / 2),
+                                             area), design("VCC"))
+    carry("VCC", "rail joint", "TopVia1", array(top, "Metal5", (x - 1.0, rail_y["VCC"][0], x + 1.0, rail_y["VCC"][1])),
+          design("VCC"))
+for net, width in TRACKS:
+    if net and net in reach:
+        carry(net.split(".")[0], "track", "Metal3", width, TRACK_MA.get(net, BIAS))
+
+# ==============================================================================
+# Pins and labels
+# ==============================================================================
+
+# Every port is a labelled metal shape on the block's edge: the RF pins and
+# VCC1 leave the cluster on TopMetal1 through the bottom edge, VCC and GND are
+# the rails' ends, and the channel's ports run their tracks out to the left.
+PIN_LAYER = {}
+edge = top.dbbox()
+pins = {}
+for net, layer, area in CLUSTER["pins"]:
+    x1, y1, x2, y2 = placed_box(cluster_trans, area)
+    box(top, layer, x1, edge.bottom, x2, y1 + 0.1)
+    pins[net] = (layer, (x1, edge.bottom, x2, y2))
+pins["GND"] = ("TopMetal1", (rail_x[1] - RAIL, rail_y["GND"][0], rail_x[1], rail_y["GND"][1]))
+pins["VCC"] = ("TopMetal1", (rail_x[0], rail_y["VCC"][0], rail_x[0] + RAIL, rail_y["VCC"][1]))
+for net in PORTS:
+    if net in pins:
+        continue
+    if net not in reach:
+        sys.exit(f"error: core.py: port {net} has neither a pin nor a track")
+    ty, width = track_y[net]
+    start = min(reach[net]) - PAD
+    shared = [other for other, (y, _) in track_y.items() if other != net and y == ty and other in reach
+              and min(reach[other]) < start]
+    if shared:
+        sys.exit(f"error: core.py: port {net} cannot reach the left edge past {shared[0]} on its track")
+    box(top, "Metal3", rail_x[0], ty - width / 2, start + PAD, ty + width / 2)
+    pins[net] = ("Metal3", (rail_x[0], ty - width / 2, rail_x[0] + 2.0, ty + width / 2))
+
+for net, (layer, area) in pins.items():
+    number, _ = LAYER[layer]
+    x = area[0] if area[0] <= rail_x[0] + 0.01 else (area[0] + area[2]) / 2
+    y = (area[1] + area[3]) / 2 if area[0] <= rail_x[0] + 0.01 or area[2] >= rail_x[1] - 0.01 else area[1] + 1.0
+    top.shapes(layout.layer(number, LABEL_PURPOSE)).insert(pya.DText(net, snap(x + 0.5), snap(y)))
+    if layer == "TopMetal1" and net in CURRENT and net not in ("GND", "VCC"):
+        carry(net, "pin", layer, area[2] - area[0], design(net))
+
+probes = {net: (layer, x, y) for net, layer, x, y in CLUSTER["labels"]}
+for net in PROBES:
+    if net in probes:
+        layer, x, y = probes[net]
+        point = cluster_trans * pya.DPoint(x, y)
+        number, _ = LAYER[layer]
+        top.shapes(layout.layer(number, LABEL_PURPOSE)).insert(pya.DText(net, point.x, point.y))
+    elif net in reach:
         ty, _ = track_y[net]
         number, _ = LAYER["Metal3"]
         top.shapes(layout.layer(number, LABEL_PURPOSE)).insert(pya.DText(net, min(reach[net]), ty))
@@ -668,6 +1542,168 @@ if clashes:
     if os.environ.get("CORE_ALLOW_CLASH") != "1":
         sys.exit(1)
 
+
+# ==============================================================================
+# Wiring table
+# ==============================================================================
+
+def series_table():
+    """Each RF connection's series resistance, typical cuts plus sheet, in front
+    of the device terminal it feeds; the star point is named in the comment."""
+    g = CLUSTER["geometry"]
+    q, rows = g["q"], []
+    sheet = lambda layer, length, width: squares(layer, max(length, 0.0), width)
+    band_high = ROW_Y - g["b1_band"][1] - 1.06
+    half_span = q["base_area"][2] - q["base_area"][0]
+    bar = sheet("Metal1", STRAP + 0.24, half_span)
+
+    # RFIN, star at XC1's top plate
+    rows.append(("input", "RFIN", "port RFIN", sheet("TopMetal1", g["c1_plate"][1] - g["bottom"], g["c1_plate"][2] - g["c1_plate"][0])))
+
+    # B1, star at XC1's bottom plate; a line fed at one end and drawn along its
+    # length counts a third of its squares
+    for name in ("XQ1A", "XQ1B"):
+        base = g["q1"][name]["base_area"]
+        gap = max(g["c1_bottom"][0] - base[2], base[0] - g["c1_bottom"][2])
+        ohm = sheet("Metal5", gap, band_high) + sheet("Metal5", half_span / 3, band_high) + through(q["base"]) + bar
+        rows.append(("Q1 base", "B1", f"{name} b", ohm))
+
+    # E1, star at the join under XC1 on Q1A's strap
+    join_mid = (g["join"][1] + g["join"][3]) / 2
+    e1_a, e1_b = g["e1_a"], g["e1_b"]
+    rows.append(("Q1 emitter", "E1", "XQ1A e", through(q["emitter"]) + sheet("TopMetal1", ROW_Y - join_mid, e1_a[2] - e1_a[0])))
+    rows.append(("Q1 emitter", "E1", "XQ1B e", through(q["emitter"]) + sheet("TopMetal1", ROW_Y - join_mid, e1_b[2] - e1_b[0])
+                 + CUT_OHM["TopVia1"] * (1 / g["join_cuts"]["XQ1B"] + 1 / g["join_cuts"]["XQ1A"])
+                 + sheet("Metal5", (e1_b[0] + e1_b[2] - e1_a[0] - e1_a[2]) / 2, g["join"][3] - g["join"][1])))
+    rows.append(("Q1 emitter", "E1", "port E1", sheet("TopMetal1", join_mid - g["bottom"], e1_a[2] - e1_a[0])))
+
+    # C1, star at XC3's top plate
+    band = g["c1_band"]
+    for name in ("XQ1A", "XQ1B"):
+        middle = (g["q1"][name]["band"][0] + g["q1"][name]["band"][2]) / 2
+        rows.append(("Q1 collector", "C1", f"{name} c", through(q["collector"])
+                     + sheet("TopMetal1", g["c3_plate"][0] - middle, band[3] - band[1])))
+    strap = 5.0
+    rows.append(("Q1 collector", "C1", "XRLX 2", sheet("TopMetal1", g["c3_plate"][1] - g["bottom"], strap) + through(g["lx"]["C1"])))
+    rows.append(("Q1 collector", "C1", "port C1", sheet("TopMetal1", g["c3_plate"][1] - g["bottom"], strap)))
+
+    # B2, star at XC3's bottom plate
+    for name in ("XQ2A", "XQ2B"):
+        base = g["q2"][name]["base_area"]
+        rows.append(("Q2 base", "B2", f"{name} b", sheet("Metal5", (base[0] + base[2]) / 2 - g["c3_bottom"][2], band_high)
+                     + through(q["base"]) + bar))
+
+    # X, star at XC4L's top plate
+    for name in ("XQ2A", "XQ2B"):
+        rows.append(("X bypass", "X", f"{name} e", through(q["emitter"])
+                     + sheet("TopMetal1", ROW_Y - g["c4l_plate"][3], half_span)))
+    plate_high = g["c4l_plate"][3] - g["c4l_plate"][1]
+    rows.append(("X bypass", "X", "XC4L PLUS", 0.0))
+    rows.append(("X bypass", "X", "XC4H PLUS", sheet("TopMetal1", g["c4h_plate"][0] - g["q2"]["XQ2B"]["emitter_top"][2], plate_high)))
+    rows.append(("X bypass", "X", "XRLX 1", sheet("TopMetal1", g["c4l_plate"][1] - g["bottom"], 3.6) + through(g["lx"]["X"])))
+    rows.append(("X bypass", "X", "port X", sheet("TopMetal1", g["c4l_plate"][1] - g["bottom"], 3.6)))
+
+    # S1OUT, star where its band meets its strap
+    band, strap = g["s1_band"], g["s1_strap"]
+    for name in ("XQ2A", "XQ2B"):
+        middle = (g["q2"][name]["band"][0] + g["q2"][name]["band"][2]) / 2
+        rows.append(("stage-one output", "S1OUT", f"{name} c", through(q["collector"])
+                     + sheet("TopMetal1", strap[0] - middle, band[3] - band[1])))
+    rows.append(("stage-one output", "S1OUT", "XRL1 2", through(g["rl1"][1])))
+    rows.append(("stage-one output", "S1OUT", "port S1OUT", sheet("TopMetal1", band[1] - g["bottom"], strap[2] - strap[0])))
+
+    # VF1, star at XCF1's top plate; VCC1 at its pin
+    rows.append(("L1 feed", "VF1", "XRF1 2", through(g["rf1"][1])))
+    rows.append(("L1 feed", "VF1", "XRL1 1", through(g["rl1"][0])))
+    rows.append(("L1 feed", "VF1", "port VF1", sheet("TopMetal1", g["cf1_plate"][1] - g["bottom"], 6.0)))
+    rows.append(("L1 feed", "VCC1", "XRF1 1", through(g["rf1"][0])))
+
+    # E1B, star at XCE1's top plate
+    foot = g["foot"]
+    rows.append(("footer", "E1B", "XMFOOT d", through({cut: n for cut, n in foot["d"].items() if cut != "Via1"})
+                 + CUT_OHM["Via1"] / (foot["stripes"] // 2)))
+    rows.append(("footer", "E1B", "port E1B", sheet("TopMetal1", g["ce1_plate"][1] - g["bottom"], 8.0)))
+    return rows
+
+
+SERIES = series_table()
+base_path = SERIES[0][3] + 1 / sum(1 / row[3] for row in SERIES if row[0] == "Q1 base")
+emitters = 1 / sum(1 / row[3] for row in SERIES if row[0] == "X bypass" and row[2].endswith(" e"))
+bypass = emitters + max(row[3] for row in SERIES if row[2] in ("XC4L PLUS", "XC4H PLUS"))
+TOTALS = [("Q1 base path, RFIN to the base bars", "B1", base_path), ("X bypass, Q2 emitters to both C4 plates", "X", bypass)]
+
+worst = {}
+for net, terminal, layer, size, current in DENSITY:
+    ratio = current / capacity(layer, size)
+    if ratio > worst.get(net, (0.0,))[0]:
+        worst[net] = (ratio, terminal, layer, size, current)
+
+print("series resistance, typical cuts plus sheet")
+for connection, net, terminal, ohm in SERIES:
+    print(f"  {connection:18s} {net:6s} {terminal:12s} {ohm:7.3f} ohm")
+for name, net, ohm in TOTALS:
+    print(f"  {name:44s} {ohm:7.3f} ohm")
+print(f"worst current-density ratio per net, limits halved for 125 C")
+for net in sorted(worst):
+    ratio, terminal, layer, size, current = worst[net]
+    print(f"  {net:6s} {ratio:5.2f}  {terminal} {layer} {size:g} at {current:.3g} mA")
+
+short = [f"{terminal} ({net}): {layer} {size:g} carries {current:.3g} mA, {current / capacity(layer, size):.2f} of its limit"
+         for net, terminal, layer, size, current in DENSITY if current > capacity(layer, size) + 1e-9]
+if short:
+    sys.exit("error: core.py: drawn short of the current table:\n  " + "\n  ".join(short))
+
+# ==============================================================================
+# Outline, LEF and output
+# ==============================================================================
+
+# The block is moved to the origin, so the GDS and the LEF share coordinates.
+outline = top.dbbox()
+shift = pya.DTrans(-outline.left, -outline.bottom)
+top.transform(shift)
+size = (snap(outline.width()), snap(outline.height()))
+box(top, "prBoundary", 0.0, 0.0, *size)
+pins = {net: (layer, pya.DBox(*area).transformed(shift)) for net, (layer, area) in pins.items()}
+
+DIRECTION = {"RFIN": "INPUT", "EN": "INPUT", "IREF": "INPUT", "TRIM0": "INPUT", "TRIM1": "INPUT", "TRIM2": "INPUT",
+             "TRIM3": "INPUT", "VB3": "OUTPUT", "VB4": "OUTPUT", "TAP2": "OUTPUT"}
+USE = {"VCC": "POWER", "VCC1": "POWER", "GND": "GROUND"}
+SPACE_OF = {"Metal1": METAL_SPACE, "Metal2": LINE_SPACE, "Metal3": LINE_SPACE, "Metal4": LINE_SPACE,
+            "Metal5": LINE_SPACE, "TopMetal1": TOP_SPACE}
+number = lambda value: f"{value:.3f}"
+lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", "MACRO core", "  CLASS BLOCK ;",
+         "  ORIGIN 0 0 ;", "  FOREIGN core 0 0 ;", f"  SIZE {number(size[0])} BY {number(size[1])} ;", "  SYMMETRY X Y ;"]
+for net in PORTS:
+    layer, area = pins[net]
+    lines += [f"  PIN {net}", f"    DIRECTION {DIRECTION.get(net, 'INOUT')} ;", f"    USE {USE.get(net, 'SIGNAL')} ;",
+              "    PORT", f"      LAYER {layer} ;",
+              f"        RECT {number(area.left)} {number(area.bottom)} {number(area.right)} {number(area.top)} ;",
+              "    END", f"  END {net}"]
+lines.append("  OBS")
+for layer in ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]:
+    free = pya.Region()
+    for net, (pin_layer, area) in pins.items():
+        if pin_layer == layer:
+            free.insert(area.enlarged(SPACE_OF[layer], SPACE_OF[layer]).to_itype(layout.dbu))
+    cover = pya.Region(pya.DBox(0, 0, *size).to_itype(layout.dbu)) - free
+    lines.append(f"    LAYER {layer} ;")
+    for polygon in cover.each():
+        points = " ".join(f"{number(p.x * layout.dbu)} {number(p.y * layout.dbu)}" for p in polygon.each_point_hull())
+        lines.append(f"      POLYGON {points} ;")
+lines += ["  END", "END core", "", "END LIBRARY", ""]
+
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+with open(os.path.join(os.path.dirname(OUTPUT), "core.lef"), "w") as stream:
+    stream.write("\n".join(lines))
+with open(os.path.join(os.path.dirname(OUTPUT), "core_wiring.tsv"), "w") as stream:
+    stream.write("kind\tname\tnet\tdevice_terminal\tvalue\tunit\n")
+    for connection, net, terminal, ohm in SERIES:
+        stream.write(f"series\t{connection}\t{net}\t{terminal}\t{ohm:.4f}\tohm\n")
+    for name, net, ohm in TOTALS:
+        stream.write(f"series\t{name}\t{net}\ttotal\t{ohm:.4f}\tohm\n")
+    for net in sorted(worst):
+        ratio, terminal, layer, size, current = worst[net]
+        stream.write(f"density\t{layer} {size:g}\t{net}\t{terminal}\t{ratio:.3f}\tratio\n")
+
 layout.write(OUTPUT)
 print(f"wrote {OUTPUT}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um, {len(placed)} instances")
