@@ -497,7 +497,13 @@ def drop(cell, x, y, lower, upper):
 STRAP = 1.04          # height of a bar's strap
 LEG_WIDE = 0.8        # stubs of the stage-two reference leg
 LEG_COUNTS = {}
-BAND = 6.0            # TopMetal1 band over a collector row
+BAND = 2.5            # TopMetal1 band over a collector row
+NECK = 0.9            # emitter strap above Metal2
+SIDE = 1.3            # height of a stepped strap
+STEP = 0.5            # its step away from the emitter on each level
+DROP = 6.0            # width of an emitter's TopMetal1 drop
+INNER = 4.0           # reach of a base band under a half's inner end
+X_DROP = 4.0          # width of Q2's emitter drops into XC4L
 
 
 def hbt_half():
@@ -514,30 +520,52 @@ def hbt_half():
         info = {"fingers": 8, "collector_bar": collector.height()}
 
         # base, Metal1 widened away from the emitter
-        base_area = (base.left, snap(emitter.bottom - clear - STRAP), base.right, snap(emitter.bottom - clear))
-        box(cell, "Metal1", base.left, base_area[1], base.right, base.top)
-        info["base"] = {"Via1": array(cell, "Metal1", (base.left, base_area[1], base.right, base.top), base_area)}
-        info["base"].update(tower(cell, "Metal2", "Metal5", base_area))
-        info["base_area"] = base_area
+        # Base and collector straps step away from the emitter by half a strap
+        # on every level up, which keeps the base and collector coupling to
+        # the emitter near that of a single stub.
+        def stepped(edge, away, metal_top):
+            areas = []
+            for level, metal in enumerate(LEVELS[1:LEVELS.index(metal_top) + 1]):
+                near = snap(edge + away * level * STEP)
+                areas.append((metal, (bar_left, min(near, near + away * SIDE), bar_right, max(near, near + away * SIDE))))
+            return areas
 
-        # emitter, on to TopMetal1
+        # base
+        bar_left, bar_right = base.left, base.right
+        base_levels = stepped(snap(emitter.bottom - clear), -1, "Metal5")
+        first = base_levels[0][1]
+        lower = (base.left, first[1], base.right, base.top)
+        box(cell, "Metal1", *lower)
+        info["base"] = {"Via1": array(cell, "Metal1", lower, first)}
+        for (metal, area), (_, above) in zip(base_levels, base_levels[1:]):
+            info["base"][VIA_OF[metal]] = array(cell, metal, area, above)
+        info["base_area"] = base_levels[-1][1]
+
+        # emitter, narrower above Metal2 and on to TopMetal1
         emitter_area = (emitter.left, emitter.bottom, emitter.right, emitter.top)
-        info["emitter"] = tower(cell, "Metal2", "Metal5", emitter_area)
+        middle = snap((emitter.bottom + emitter.top) / 2)
+        upper = (emitter.left, snap(middle - NECK / 2), emitter.right, snap(middle + NECK / 2))
+        info["emitter"] = {"Via2": array(cell, "Metal2", emitter_area, upper)}
+        info["emitter"].update(tower(cell, "Metal3", "Metal5", upper))
         top = (emitter.left, snap(emitter.bottom - 0.515), emitter.right, snap(emitter.top + 0.43))
-        info["emitter"]["TopVia1"] = array(cell, "Metal5", emitter_area, top)
+        info["emitter"]["TopVia1"] = array(cell, "Metal5", upper, top)
         info["emitter_area"], info["emitter_top"] = emitter_area, top
 
         # collector, Metal5 on up into a TopMetal1 band
-        collector_area = (collector.left, snap(emitter.top + clear), collector.right, snap(emitter.top + clear + STRAP))
-        box(cell, "Metal1", collector.left, collector.bottom, collector.right, collector_area[3])
-        info["collector"] = {"Via1": array(cell, "Metal1", (collector.left, collector.bottom, collector.right,
-                                                            collector_area[3]), collector_area)}
-        info["collector"].update(tower(cell, "Metal2", "Metal4", collector_area))
+        bar_left, bar_right = collector.left, collector.right
+        collector_levels = stepped(snap(emitter.top + clear), 1, "Metal5")
+        first = collector_levels[0][1]
+        lower = (collector.left, collector.bottom, collector.right, first[3])
+        box(cell, "Metal1", *lower)
+        info["collector"] = {"Via1": array(cell, "Metal1", lower, first)}
         band = (collector.left, snap(top[3] + TOP_SPACE + 0.06), collector.right, snap(top[3] + TOP_SPACE + 0.06 + BAND))
-        reach = (collector.left, collector_area[1], collector.right, band[3])
-        info["collector"]["Via4"] = array(cell, "Metal4", collector_area, reach)
-        info["collector"]["TopVia1"] = array(cell, "Metal5", reach, band)
-        info["collector_area"], info["band"] = collector_area, band
+        metal, last = collector_levels[-1]
+        collector_levels[-1] = (metal, (last[0], last[1], last[2], band[3]))
+        for (metal, area), (_, above) in zip(collector_levels, collector_levels[1:]):
+            info["collector"][VIA_OF[metal]] = array(cell, metal, area, above)
+        info["collector"]["TopVia1"] = array(cell, "Metal5", collector_levels[-1][1], band)
+        info["collector_area"], info["band"] = collector_levels[0][1], band
+        info["steps"] = (SIDE, STEP)
         info["collector_contacts"] = slot_contacts(max(c.width() for c in shapes_of(device, "Cont")
                                                        if c.bottom > emitter.top))
         return cell, info
@@ -861,9 +889,12 @@ def stage_one():
         left, right = span("XQ1A", "base_area")[0], span("XQ1B", "base_area")[2]
 
         # B1 band, both bases and the capacitor's bottom plate
-        b1_band = (left, ROW_Y - BAND_LOW, right, span("XQ1A", "base_area")[3])
+        # B1 joins the halves at their inner ends only, clear of the emitter drops
+        b1_band = (snap(span("XQ1A", "base_area")[2] - INNER), ROW_Y - BAND_LOW,
+                   snap(span("XQ1B", "base_area")[0] + INNER), span("XQ1A", "base_area")[3])
         box(cell, "Metal5", *b1_band)
         box(cell, "Metal5", rb1_b.x - PAD_LONG / 2, rb1_b.y - 0.4, left + 0.5, rb1_b.y + 0.4)
+        box(cell, "Metal5", left, span("XQ1A", "base_area")[1], left + 1.0, rb1_b.y + 0.4)
         label("B1", "Metal5", snap(centre), snap(ROW_Y - BAND_LOW + 1.0))
         c1_cell, c1 = cmim("14.1u", "14.1u")
         t_c1 = place(c1_cell, snap(centre - (c1["bottom"][0] + c1["bottom"][2]) / 2),
@@ -871,11 +902,11 @@ def stage_one():
         c1_bottom, c1_plate = placed_box(t_c1, c1["bottom"]), placed_box(t_c1, c1["plate"])
 
         # E1, emitters down on TopMetal1 either side of the capacitor, joined below it
-        join = (span("XQ1A", "emitter_area")[0], snap(c1_bottom[1] - PLATE_SPACE - 10.0),
+        join = (span("XQ1A", "emitter_area")[0], snap(c1_bottom[1] - PLATE_SPACE - 2.0),
                 span("XQ1B", "emitter_area")[2], snap(c1_bottom[1] - PLATE_SPACE))
         box(cell, "Metal5", *join)
-        e1_a = (span("XQ1A", "emitter_top")[0], join[1], snap(c1_plate[0] - TOP_SPACE - 0.05), span("XQ1A", "emitter_top")[3])
-        e1_b = (snap(c1_plate[2] + TOP_SPACE + 0.05), join[1], span("XQ1B", "emitter_top")[2], span("XQ1B", "emitter_top")[3])
+        e1_a = (span("XQ1A", "emitter_top")[0], join[1], span("XQ1A", "emitter_top")[0] + DROP, span("XQ1A", "emitter_top")[3])
+        e1_b = (span("XQ1B", "emitter_top")[2] - DROP, join[1], span("XQ1B", "emitter_top")[2], span("XQ1B", "emitter_top")[3])
         box(cell, "TopMetal1", *e1_b)
         join_cuts = {}
         for name, strap in (("XQ1A", e1_a), ("XQ1B", e1_b)):
@@ -917,7 +948,7 @@ def stage_one():
         feed2, feed2_ends = resistor("rppd", "1u", "7.6u")
         frame = feed2.dbbox()
         low_end = pya.DPoint(*feed2_ends["b"]).y
-        t_rb2 = place(feed2, snap(c3_bottom[2] + 1.5 - frame.left), snap(ROW_Y - 6.0 + low_end), mirror)
+        t_rb2 = place(feed2, snap(c3_bottom[2] + 1.5 - frame.left), snap(ROW_Y - 4.5 + low_end), mirror)
         rb2_b, rb2_a = t_rb2 * pya.DPoint(*feed2_ends["b"]), t_rb2 * pya.DPoint(*feed2_ends["a"])
         drop(cell, rb2_a.x, rb2_a.y, "Metal2", "Metal4")
         stub("VB2", rb2_a.x, rb2_a.y)
@@ -942,7 +973,7 @@ def stage_one():
         for name, trans in (("XQ2A", t_a2), ("XQ2B", t_b2)):
             q2[name] = {key: placed_box(trans, q[key]) for key in ("base_area", "emitter_area", "emitter_top",
                                                                    "collector_area", "band")}
-        b2_band = (c3_bottom[0], ROW_Y - BAND_LOW, q2["XQ2B"]["base_area"][2], q2["XQ2A"]["base_area"][3])
+        b2_band = (c3_bottom[0], snap(ROW_Y - 6.5), snap(q2["XQ2B"]["base_area"][0] + INNER), q2["XQ2A"]["base_area"][3])
         box(cell, "Metal5", *b2_band)
         label("B2", "Metal5", snap(centre2), snap(ROW_Y - BAND_LOW + 1.0))
 
@@ -952,9 +983,10 @@ def stage_one():
         c4l_bottom, c4l_plate = placed_box(t_c4l, c4["bottom"]), placed_box(t_c4l, c4["plate"])
         t_c4h = place(c4_cell, snap(c4l_bottom[2] + 4.0 - c4["bottom"][0]), snap(c4_top - c4["bottom"][3]))
         c4h_bottom, c4h_plate = placed_box(t_c4h, c4["bottom"]), placed_box(t_c4h, c4["plate"])
-        for name in ("XQ2A", "XQ2B"):
+        for name, outer in (("XQ2A", 0), ("XQ2B", 2)):
             top = q2[name]["emitter_top"]
-            box(cell, "TopMetal1", top[0], c4l_plate[3] - 2.0, top[2], top[3])
+            x_out, reach_x = top[outer], top[outer] + (X_DROP if outer == 0 else -X_DROP)
+            box(cell, "TopMetal1", min(x_out, reach_x), c4l_plate[3] - 2.0, max(x_out, reach_x), top[3])
         bridge = (c4l_plate[2] - 2.0, c4l_plate[1], c4h_plate[0] + 2.0, c4l_plate[3])
         box(cell, "TopMetal1", *bridge)
 
@@ -979,10 +1011,10 @@ def stage_one():
 
         # ==== S1OUT, the L1 feed and its bypass ====
         s1_x = snap(vcc[2] + 2.0)
-        s1_strap = (s1_x, None, snap(s1_x + 5.0), q2["XQ2A"]["band"][3])
+        s1_strap = (s1_x, None, snap(s1_x + 3.5), q2["XQ2A"]["band"][3])
         s1_band = (q2["XQ2A"]["band"][0], q2["XQ2A"]["band"][1], snap(s1_strap[2] + 4.5), q2["XQ2A"]["band"][3])
         box(cell, "TopMetal1", *s1_band)
-        vcc1_x = snap(s1_strap[2] + TOP_SPACE + 0.5)
+        vcc1_x = snap(s1_strap[2] + TOP_SPACE + 2.0)
         vcc1_strap = [vcc1_x, None, snap(vcc1_x + 4.0), snap(s1_band[1] - TOP_SPACE - 0.1)]
 
         # XRF1 turned so its heads stand upright, VCC1 left, VF1 right
@@ -1021,7 +1053,9 @@ def stage_one():
         load_heads = sorted(shapes_of(load_cell, "Metal1"), key=lambda b: b.bottom)
         t_rl1 = place(load_cell, snap(s1_strap[2] + 1.0 + 3.43), snap(s1_band[1] + 0.5), pya.DTrans.R90)
         rl1_heads = sorted([placed_box(t_rl1, (h.left, h.bottom, h.right, h.top)) for h in load_heads], key=lambda b: b[0])
-        load_current = 1.0
+        # XRL1 and XRLX stand across L1 and Lx and take the part of the swing
+        # that their inductor's 35 to 38 ohm at 28 GHz leaves them.
+        load_current = design("S1OUT", 0.2)
         grown_b, counts_b = end_tower(cell, rl1_heads[0], "left", True, "S1OUT", "XRL1 2", load_current)
         reach = (s1_strap[0], grown_b[1], grown_b[2], grown_b[3])
         box(cell, "Metal5", *reach)
@@ -1075,7 +1109,8 @@ def stage_one():
         # ==== pins on the bottom edge ====
         pin("E1B", (snap(ce1_plate[2] - 8.0), bottom, ce1_plate[2], ce1_plate[1] + 2.0))
         pin("E1", (e1_a[0], bottom, e1_a[2], e1_a[3]))
-        pin("RFIN", (c1_plate[0], bottom, c1_plate[2], c1_plate[1] + 2.0))
+        pin("E1", (e1_b[0], bottom, e1_b[2], join[3]))
+        pin("RFIN", (snap(centre - DROP / 2), bottom, snap(centre + DROP / 2), c1_plate[1] + 2.0))
         pin("C1", (c1_x - 2.5, bottom, c1_x + 2.5, c3_plate[1] + 2.0))
         pin("X", (x_x - 2.0, bottom, x_x + 2.0, c4l_plate[1] + 2.0))
         pin("S1OUT", (s1_strap[0], bottom, s1_strap[2], s1_strap[3]))
@@ -1487,9 +1522,9 @@ pins = {}
 for net, layer, area in CLUSTER["pins"]:
     x1, y1, x2, y2 = placed_box(cluster_trans, area)
     box(top, layer, x1, edge.bottom, x2, y1 + 0.1)
-    pins[net] = (layer, (x1, edge.bottom, x2, y2))
-pins["GND"] = ("TopMetal1", (rail_x[1] - RAIL, rail_y["GND"][0], rail_x[1], rail_y["GND"][1]))
-pins["VCC"] = ("TopMetal1", (rail_x[0], rail_y["VCC"][0], rail_x[0] + RAIL, rail_y["VCC"][1]))
+    pins.setdefault(net, []).append((layer, (x1, edge.bottom, x2, y2)))
+pins["GND"] = [("TopMetal1", (rail_x[1] - RAIL, rail_y["GND"][0], rail_x[1], rail_y["GND"][1]))]
+pins["VCC"] = [("TopMetal1", (rail_x[0], rail_y["VCC"][0], rail_x[0] + RAIL, rail_y["VCC"][1]))]
 for net in PORTS:
     if net in pins:
         continue
@@ -1502,9 +1537,9 @@ for net in PORTS:
     if shared:
         sys.exit(f"error: core.py: port {net} cannot reach the left edge past {shared[0]} on its track")
     box(top, "Metal3", rail_x[0], ty - width / 2, start + PAD, ty + width / 2)
-    pins[net] = ("Metal3", (rail_x[0], ty - width / 2, rail_x[0] + 2.0, ty + width / 2))
+    pins[net] = [("Metal3", (rail_x[0], ty - width / 2, rail_x[0] + 2.0, ty + width / 2))]
 
-for net, (layer, area) in pins.items():
+for net, (layer, area) in ((net, shapes[0]) for net, shapes in pins.items()):
     number, _ = LAYER[layer]
     x = area[0] if area[0] <= rail_x[0] + 0.01 else (area[0] + area[2]) / 2
     y = (area[1] + area[3]) / 2 if area[0] <= rail_x[0] + 0.01 or area[2] >= rail_x[1] - 0.01 else area[1] + 1.0
@@ -1558,24 +1593,25 @@ def series_table():
     bar = sheet("Metal1", STRAP + 0.24, half_span)
 
     # RFIN, star at XC1's top plate
-    rows.append(("input", "RFIN", "port RFIN", sheet("TopMetal1", g["c1_plate"][1] - g["bottom"], g["c1_plate"][2] - g["c1_plate"][0])))
+    rows.append(("input", "RFIN", "port RFIN", sheet("TopMetal1", g["c1_plate"][1] - g["bottom"], DROP)))
 
-    # B1, star at XC1's bottom plate; a line fed at one end and drawn along its
-    # length counts a third of its squares
+    # B1, star at XC1's bottom plate. It meets each base stack at the half's
+    # inner end, and a strap fed at one end and drawn along its length counts
+    # a third of its squares.
+    along = sheet("Metal5", half_span, SIDE) / 3
     for name in ("XQ1A", "XQ1B"):
-        base = g["q1"][name]["base_area"]
-        gap = max(g["c1_bottom"][0] - base[2], base[0] - g["c1_bottom"][2])
-        ohm = sheet("Metal5", gap, band_high) + sheet("Metal5", half_span / 3, band_high) + through(q["base"]) + bar
-        rows.append(("Q1 base", "B1", f"{name} b", ohm))
+        rows.append(("Q1 base", "B1", f"{name} b", along + through(q["base"]) + bar))
 
-    # E1, star at the join under XC1 on Q1A's strap
+    # E1, star at the join under XC1, where both straps go on to the edge
     join_mid = (g["join"][1] + g["join"][3]) / 2
     e1_a, e1_b = g["e1_a"], g["e1_b"]
-    rows.append(("Q1 emitter", "E1", "XQ1A e", through(q["emitter"]) + sheet("TopMetal1", ROW_Y - join_mid, e1_a[2] - e1_a[0])))
-    rows.append(("Q1 emitter", "E1", "XQ1B e", through(q["emitter"]) + sheet("TopMetal1", ROW_Y - join_mid, e1_b[2] - e1_b[0])
-                 + CUT_OHM["TopVia1"] * (1 / g["join_cuts"]["XQ1B"] + 1 / g["join_cuts"]["XQ1A"])
-                 + sheet("Metal5", (e1_b[0] + e1_b[2] - e1_a[0] - e1_a[2]) / 2, g["join"][3] - g["join"][1])))
-    rows.append(("Q1 emitter", "E1", "port E1", sheet("TopMetal1", join_mid - g["bottom"], e1_a[2] - e1_a[0])))
+    top = q["emitter_top"]
+    spread = sheet("TopMetal1", half_span / 3, top[3] - top[1])
+    rows.append(("Q1 emitter", "E1", "XQ1A e", through(q["emitter"]) + spread
+                 + sheet("TopMetal1", ROW_Y - join_mid, e1_a[2] - e1_a[0])))
+    rows.append(("Q1 emitter", "E1", "XQ1B e", through(q["emitter"]) + spread
+                 + sheet("TopMetal1", ROW_Y - join_mid, e1_b[2] - e1_b[0])))
+    rows.append(("Q1 emitter", "E1", "port E1", sheet("TopMetal1", join_mid - g["bottom"], e1_a[2] - e1_a[0] + e1_b[2] - e1_b[0])))
 
     # C1, star at XC3's top plate
     band = g["c1_band"]
@@ -1587,16 +1623,18 @@ def series_table():
     rows.append(("Q1 collector", "C1", "XRLX 2", sheet("TopMetal1", g["c3_plate"][1] - g["bottom"], strap) + through(g["lx"]["C1"])))
     rows.append(("Q1 collector", "C1", "port C1", sheet("TopMetal1", g["c3_plate"][1] - g["bottom"], strap)))
 
-    # B2, star at XC3's bottom plate
+    # B2, star at XC3's bottom plate; its band runs under Q2A to Q2B's inner end
+    b2 = g["b2_band"]
     for name in ("XQ2A", "XQ2B"):
         base = g["q2"][name]["base_area"]
-        rows.append(("Q2 base", "B2", f"{name} b", sheet("Metal5", (base[0] + base[2]) / 2 - g["c3_bottom"][2], band_high)
-                     + through(q["base"]) + bar))
+        run = (base[0] + base[2]) / 2 if name == "XQ2A" else b2[2]
+        rows.append(("Q2 base", "B2", f"{name} b", sheet("Metal5", run - g["c3_bottom"][2], b2[3] - b2[1])
+                     + (along if name == "XQ2B" else 0.0) + through(q["base"]) + bar))
 
     # X, star at XC4L's top plate
     for name in ("XQ2A", "XQ2B"):
         rows.append(("X bypass", "X", f"{name} e", through(q["emitter"])
-                     + sheet("TopMetal1", ROW_Y - g["c4l_plate"][3], half_span)))
+                     + sheet("TopMetal1", ROW_Y - g["c4l_plate"][3], X_DROP) + spread))
     plate_high = g["c4l_plate"][3] - g["c4l_plate"][1]
     rows.append(("X bypass", "X", "XC4L PLUS", 0.0))
     rows.append(("X bypass", "X", "XC4H PLUS", sheet("TopMetal1", g["c4h_plate"][0] - g["q2"]["XQ2B"]["emitter_top"][2], plate_high)))
@@ -1663,7 +1701,7 @@ shift = pya.DTrans(-outline.left, -outline.bottom)
 top.transform(shift)
 size = (snap(outline.width()), snap(outline.height()))
 box(top, "prBoundary", 0.0, 0.0, *size)
-pins = {net: (layer, pya.DBox(*area).transformed(shift)) for net, (layer, area) in pins.items()}
+pins = {net: [(layer, pya.DBox(*area).transformed(shift)) for layer, area in shapes] for net, shapes in pins.items()}
 
 DIRECTION = {"RFIN": "INPUT", "EN": "INPUT", "IREF": "INPUT", "TRIM0": "INPUT", "TRIM1": "INPUT", "TRIM2": "INPUT",
              "TRIM3": "INPUT", "VB3": "OUTPUT", "VB4": "OUTPUT", "TAP2": "OUTPUT"}
@@ -1674,15 +1712,16 @@ number = lambda value: f"{value:.3f}"
 lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", "MACRO core", "  CLASS BLOCK ;",
          "  ORIGIN 0 0 ;", "  FOREIGN core 0 0 ;", f"  SIZE {number(size[0])} BY {number(size[1])} ;", "  SYMMETRY X Y ;"]
 for net in PORTS:
-    layer, area = pins[net]
     lines += [f"  PIN {net}", f"    DIRECTION {DIRECTION.get(net, 'INOUT')} ;", f"    USE {USE.get(net, 'SIGNAL')} ;",
-              "    PORT", f"      LAYER {layer} ;",
-              f"        RECT {number(area.left)} {number(area.bottom)} {number(area.right)} {number(area.top)} ;",
-              "    END", f"  END {net}"]
+              "    PORT"]
+    for layer, area in pins[net]:
+        lines += [f"      LAYER {layer} ;",
+                  f"        RECT {number(area.left)} {number(area.bottom)} {number(area.right)} {number(area.top)} ;"]
+    lines += ["    END", f"  END {net}"]
 lines.append("  OBS")
 for layer in ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]:
     free = pya.Region()
-    for net, (pin_layer, area) in pins.items():
+    for pin_layer, area in (shape for shapes in pins.values() for shape in shapes):
         if pin_layer == layer:
             free.insert(area.enlarged(SPACE_OF[layer], SPACE_OF[layer]).to_itype(layout.dbu))
     cover = pya.Region(pya.DBox(0, 0, *size).to_itype(layout.dbu)) - free
