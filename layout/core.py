@@ -499,9 +499,10 @@ LEG_WIDE = 0.8        # stubs of the stage-two reference leg
 LEG_COUNTS = {}
 BAND = 2.5            # TopMetal1 band over a collector row
 NECK = 0.9            # emitter strap above Metal2
+EXIT = 4.5            # emitter exit past a half's outer end
 SIDE = 1.3            # height of a stepped strap
 STEP = 0.5            # its step away from the emitter on each level
-DROP = 6.0            # width of an emitter's TopMetal1 drop
+DROP = EXIT          # width of an emitter's TopMetal1 drop
 INNER = 4.0           # reach of a base band under a half's inner end
 X_DROP = 4.0          # width of Q2's emitter drops into XC4L
 
@@ -520,9 +521,9 @@ def hbt_half():
         info = {"fingers": 8, "collector_bar": collector.height()}
 
         # base, Metal1 widened away from the emitter
-        # Base and collector straps step away from the emitter by half a strap
-        # on every level up, which keeps the base and collector coupling to
-        # the emitter near that of a single stub.
+        # Base and collector straps start past their bars and step away from
+        # the emitter by half a strap on every level up, which keeps their
+        # coupling to the emitter near that of a single stub.
         def stepped(edge, away, metal_top):
             areas = []
             for level, metal in enumerate(LEVELS[1:LEVELS.index(metal_top) + 1]):
@@ -532,7 +533,7 @@ def hbt_half():
 
         # base
         bar_left, bar_right = base.left, base.right
-        base_levels = stepped(snap(emitter.bottom - clear), -1, "Metal5")
+        base_levels = stepped(snap(base.bottom - 0.04), -1, "Metal5")
         first = base_levels[0][1]
         lower = (base.left, first[1], base.right, base.top)
         box(cell, "Metal1", *lower)
@@ -541,19 +542,27 @@ def hbt_half():
             info["base"][VIA_OF[metal]] = array(cell, metal, area, above)
         info["base_area"] = base_levels[-1][1]
 
-        # emitter, narrower above Metal2 and on to TopMetal1
+        # The emitter, narrower above Metal2, leaves past the outer end and
+        # only there goes on to TopMetal1, because TopMetal1 over the bars
+        # would couple it to base and collector along their whole length.
         emitter_area = (emitter.left, emitter.bottom, emitter.right, emitter.top)
         middle = snap((emitter.bottom + emitter.top) / 2)
         upper = (emitter.left, snap(middle - NECK / 2), emitter.right, snap(middle + NECK / 2))
         info["emitter"] = {"Via2": array(cell, "Metal2", emitter_area, upper)}
         info["emitter"].update(tower(cell, "Metal3", "Metal5", upper))
-        top = (emitter.left, snap(emitter.bottom - 0.515), emitter.right, snap(emitter.top + 0.43))
-        info["emitter"]["TopVia1"] = array(cell, "Metal5", upper, top)
+        edge = snap(emitter.left - LINE_SPACE - 0.06)
+        top = (snap(edge - EXIT), snap(emitter.bottom - 1.2), edge, snap(emitter.top + 0.43))
+        box(cell, "Metal2", edge, emitter.bottom, emitter.left, emitter.top)
+        for metal in ("Metal3", "Metal4", "Metal5"):
+            box(cell, metal, edge, upper[1], emitter.left, upper[3])
+        for metal in ("Metal2", "Metal3", "Metal4"):
+            array(cell, metal, top)
+        info["emitter"]["TopVia1"] = array(cell, "Metal5", top)
         info["emitter_area"], info["emitter_top"] = emitter_area, top
 
         # collector, Metal5 on up into a TopMetal1 band
         bar_left, bar_right = collector.left, collector.right
-        collector_levels = stepped(snap(emitter.top + clear), 1, "Metal5")
+        collector_levels = stepped(snap(collector.top + 0.04), 1, "Metal5")
         first = collector_levels[0][1]
         lower = (collector.left, collector.bottom, collector.right, first[3])
         box(cell, "Metal1", *lower)
@@ -866,7 +875,7 @@ def stage_one():
         half, q = hbt_half()
         small, r = hbt_replica(2, "E1R", "VB1")
         frame, small_frame = half.dbbox(), small.dbbox()
-        t_a = place(half, snap(x_q - frame.left), ROW_Y)
+        t_a = place(half, snap(x_q + 3.0 - frame.left), ROW_Y)
         x_r = snap(frame.transformed(t_a).right + GAP - small_frame.left)
         t_r = place(small, x_r, ROW_Y)
         centre = snap(x_r + (small_frame.left + small_frame.right) / 2)
@@ -902,8 +911,8 @@ def stage_one():
         c1_bottom, c1_plate = placed_box(t_c1, c1["bottom"]), placed_box(t_c1, c1["plate"])
 
         # E1, emitters down on TopMetal1 either side of the capacitor, joined below it
-        join = (span("XQ1A", "emitter_area")[0], snap(c1_bottom[1] - PLATE_SPACE - 2.0),
-                span("XQ1B", "emitter_area")[2], snap(c1_bottom[1] - PLATE_SPACE))
+        join = (span("XQ1A", "emitter_top")[0], snap(c1_bottom[1] - PLATE_SPACE - 2.0),
+                span("XQ1B", "emitter_top")[2], snap(c1_bottom[1] - PLATE_SPACE))
         box(cell, "Metal5", *join)
         e1_a = (span("XQ1A", "emitter_top")[0], join[1], span("XQ1A", "emitter_top")[0] + DROP, span("XQ1A", "emitter_top")[3])
         e1_b = (span("XQ1B", "emitter_top")[2] - DROP, join[1], span("XQ1B", "emitter_top")[2], span("XQ1B", "emitter_top")[3])
@@ -918,7 +927,8 @@ def stage_one():
         # clamp under the E1 join, its drain up into the B1 band
         clamp, hold = strapped_mos("200u", "0.45u", 40)
         clamp_drain = hold["d_area"]
-        t_clamp = place(clamp, snap(x_q + 2.0), snap(join[1] - 1.2 - clamp_drain[3]))
+        link_right = snap(c1_bottom[2] + 0.6 + 1.0 + 1.2)
+        t_clamp = place(clamp, snap(link_right - clamp_drain[2]), snap(join[1] - 1.2 - clamp_drain[3]))
         clamp_drain = placed_box(t_clamp, clamp_drain)
         link = (snap(clamp_drain[2] - 1.0), clamp_drain[1], clamp_drain[2], snap(ROW_Y - BAND_LOW + 3.0))
         box(cell, "Metal4", *link)
@@ -926,8 +936,11 @@ def stage_one():
         carry("B1", "XMCLAMP d", "Via4", count, INPUT)
         carries("B1", "XMCLAMP d", hold["d"], INPUT)
         gate = t_clamp * pya.DPoint(*hold["g"])
-        drop(cell, gate.x, gate.y, "Metal2", "Metal4")
-        stub("ENC", gate.x, gate.y)
+        enc_x = snap(x_q + 1.0)
+        drop(cell, gate.x, gate.y, "Metal2", "Metal3")
+        box(cell, "Metal3", enc_x - PAD_LONG / 2, gate.y - PAD / 2, gate.x, gate.y + PAD / 2)
+        drop(cell, enc_x, gate.y, "Metal3", "Metal4")
+        stub("ENC", enc_x, gate.y)
         clamp_source = placed_box(t_clamp, hold["s_area"])
         ground_x = snap(x_q + 0.1)
         source_y = snap((clamp_source[1] + clamp_source[3]) / 2)
@@ -939,7 +952,7 @@ def stage_one():
 
         # ==== reuse capacitor C3 and Q2's base feed ====
         c3_cell, c3 = cmim("14.1u", "14.1u")
-        x_c3 = snap(span("XQ1B", "band")[2] + 4.0)
+        x_c3 = snap(half.dbbox().transformed(t_b).right + 2.0)
         t_c3 = place(c3_cell, snap(x_c3 - c3["bottom"][0]), snap(ROW_Y - BAND_LOW - c3["bottom"][1]))
         c3_bottom, c3_plate = placed_box(t_c3, c3["bottom"]), placed_box(t_c3, c3["plate"])
         c1_band = (span("XQ1A", "band")[0], span("XQ1A", "band")[1], c3_plate[0] + 2.0, span("XQ1A", "band")[3])
@@ -955,7 +968,7 @@ def stage_one():
         drop(cell, rb2_b.x, rb2_b.y, "Metal2", "Metal5")
 
         # ==== Q2, the VB2 diode between mirrored halves, and the X bypass ====
-        x_q2 = snap(c3_plate[2] + TOP_SPACE + 0.05 + 4.0 + TOP_SPACE + 3.0)
+        x_q2 = snap(c3_plate[2] + 8.5)
         diode, diode_ends = npn(1)
         diode_frame = diode.dbbox()
         t_a2 = place(half, snap(x_q2 - half.dbbox().left), ROW_Y)
@@ -979,7 +992,7 @@ def stage_one():
 
         c4_cell, c4 = cmim("51.6u", "51.6u")
         c4_top = snap(ROW_Y - BAND_LOW - PLATE_SPACE)
-        t_c4l = place(c4_cell, snap(q2["XQ2A"]["base_area"][0] - 2.0 - c4["bottom"][0]), snap(c4_top - c4["bottom"][3]))
+        t_c4l = place(c4_cell, snap(q2["XQ2A"]["emitter_top"][0] - 1.0 - c4["bottom"][0]), snap(c4_top - c4["bottom"][3]))
         c4l_bottom, c4l_plate = placed_box(t_c4l, c4["bottom"]), placed_box(t_c4l, c4["plate"])
         t_c4h = place(c4_cell, snap(c4l_bottom[2] + 4.0 - c4["bottom"][0]), snap(c4_top - c4["bottom"][3]))
         c4h_bottom, c4h_plate = placed_box(t_c4h, c4["bottom"]), placed_box(t_c4h, c4["plate"])
@@ -1605,8 +1618,9 @@ def series_table():
     # E1, star at the join under XC1, where both straps go on to the edge
     join_mid = (g["join"][1] + g["join"][3]) / 2
     e1_a, e1_b = g["e1_a"], g["e1_b"]
-    top = q["emitter_top"]
-    spread = sheet("TopMetal1", half_span / 3, top[3] - top[1])
+    # the emitter runs along its stacked straps to the exit at the outer end
+    spread = 1 / (1 / sheet("Metal2", half_span, q["emitter_area"][3] - q["emitter_area"][1])
+                  + 3 / sheet("Metal3", half_span, NECK)) / 3
     rows.append(("Q1 emitter", "E1", "XQ1A e", through(q["emitter"]) + spread
                  + sheet("TopMetal1", ROW_Y - join_mid, e1_a[2] - e1_a[0])))
     rows.append(("Q1 emitter", "E1", "XQ1B e", through(q["emitter"]) + spread
