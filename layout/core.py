@@ -438,10 +438,6 @@ TOP_SPACE = RULE["TM1_b"]
 PLATE_SPACE = WIDE_SPACE
 
 
-def area_box(cell, name, area):
-    box(cell, name, *area)
-
-
 def array(cell, lower, area, upper_area=None):
     """Cuts from a metal to the next over an area, both metals drawn; returns the count."""
     upper = LEVELS[LEVELS.index(lower) + 1]
@@ -466,8 +462,8 @@ def array(cell, lower, area, upper_area=None):
         for row in range(rows):
             square(cell, VIA_OF[lower], snap(xc + (column - (columns - 1) / 2) * step),
                    snap(yc + (row - (rows - 1) / 2) * step), size)
-    area_box(cell, lower, area)
-    area_box(cell, upper, upper_area)
+    box(cell, lower, *area)
+    box(cell, upper, *upper_area)
     return columns * rows
 
 
@@ -518,9 +514,10 @@ def hbt_half():
         base, collector = bars[0], bars[-1]
         emitter = sorted(shapes_of(device, "Metal2"), key=lambda b: b.left)[0]
         clear = snap(LINE_SPACE + 0.035)
-        info = {"fingers": 8, "collector_bar": collector.height()}
+        info = {"fingers": 8, "collector_bar": collector.height(), "base_bar": base.height()}
+        finger = min(shapes_of(device, "Metal1"), key=lambda b: b.width())
+        info["emitter_cuts"] = len([c for c in shapes_of(device, "Via1") if finger.contains(c.center())])
 
-        # base, Metal1 widened away from the emitter
         # Base and collector straps start past their bars and step away from
         # the emitter by half a strap on every level up, which keeps their
         # coupling to the emitter near that of a single stub.
@@ -581,7 +578,7 @@ def hbt_half():
     return wrap(("hbt_half",), body)
 
 
-def hbt_replica(nx, low_net, high_net):
+def hbt_replica(nx):
     """Small npn with its emitter and collector strapped for the leg current;
     stubs leave on Metal4 to the left (emitter), middle (collector), right (base)."""
     def body():
@@ -662,9 +659,8 @@ def cmim(w, l):
     return wrap(("cmim", w, l), body)
 
 
-def end_tower(cell, bar, outward, to_top, net, terminal, current):
-    """A resistor head's Metal1 bar widened outward and strapped up; returns the
-    Metal5 area, or the TopMetal1 area when asked."""
+def end_tower(cell, bar, outward, net, terminal, current):
+    """A resistor head's Metal1 bar widened outward and strapped up to Metal5."""
     x1, y1, x2, y2 = bar
     if outward == "left":
         grown = (snap(x1 - 0.5), y1, x2, y2)
@@ -676,7 +672,6 @@ def end_tower(cell, bar, outward, to_top, net, terminal, current):
         grown = (x1, y1, x2, snap(y2 + 0.5))
     counts = {"Via1": array(cell, "Metal1", grown)}
     counts.update(tower(cell, "Metal2", "Metal5", grown))
-    long_side = max(x2 - x1, y2 - y1)
     for cut, count in counts.items():
         carry(net, terminal, cut, count, current)
     return grown, counts
@@ -728,7 +723,7 @@ def npn_leg(nx):
 # TopMetal1 straps through the bottom edge, where its pin is.
 BUS = (-5.0, -0.5)
 ROW_Y = -16.0
-BAND_LOW = 8.0        # bands of B1 and B2 reach this far below the HBT rows
+BAND_LOW = 8.0        # B1 and XC3 reach this far below the HBT rows
 CLUSTER = {"labels": [], "pins": [], "gnd": None, "vcc": None}
 STAGE1_NETS = ["VB1", "B1R", "E1R", "ENA", "ENB", "ENC", "E1H", "VB2", "TAP1", "X", "VCC", "GND"]
 TERMINAL = {"top": "PLUS", "bot": "MINUS", "a": "1", "b": "2"}
@@ -873,7 +868,7 @@ def stage_one():
 
         # ==== Q1, its replica between mirrored halves, and the input capacitor ====
         half, q = hbt_half()
-        small, r = hbt_replica(2, "E1R", "VB1")
+        small, r = hbt_replica(2)
         frame, small_frame = half.dbbox(), small.dbbox()
         t_a = place(half, snap(x_q + 3.0 - frame.left), ROW_Y)
         x_r = snap(frame.transformed(t_a).right + GAP - small_frame.left)
@@ -897,7 +892,6 @@ def stage_one():
         span = lambda name, key: q1[name][key]
         left, right = span("XQ1A", "base_area")[0], span("XQ1B", "base_area")[2]
 
-        # B1 band, both bases and the capacitor's bottom plate
         # B1 joins the halves at their inner ends only, clear of the emitter drops
         b1_band = (snap(span("XQ1A", "base_area")[2] - INNER), ROW_Y - BAND_LOW,
                    snap(span("XQ1B", "base_area")[0] + INNER), span("XQ1A", "base_area")[3])
@@ -920,9 +914,6 @@ def stage_one():
         join_cuts = {}
         for name, strap in (("XQ1A", e1_a), ("XQ1B", e1_b)):
             join_cuts[name] = array(cell, "Metal5", (strap[0], join[1], strap[2], join[3]), (strap[0], join[1], strap[2], join[3]))
-
-        # RFIN, the capacitor's top plate on down to the edge
-        # (pins are drawn once the cluster's bottom is known)
 
         # clamp under the E1 join, its drain up into the B1 band
         clamp, hold = strapped_mos("200u", "0.45u", 40)
@@ -986,6 +977,26 @@ def stage_one():
         for name, trans in (("XQ2A", t_a2), ("XQ2B", t_b2)):
             q2[name] = {key: placed_box(trans, q[key]) for key in ("base_area", "emitter_area", "emitter_top",
                                                                    "collector_area", "band")}
+        # HBT halves, the PCell's own bars and contacts included. With Via1 all
+        # along a bar, a stretch of it carries at most half a finger's current,
+        # and the emitter's run to its exit shares out over its stacked straps.
+        upper_share = NECK / (q["emitter_area"][3] - q["emitter_area"][1] + 3 * NECK)
+        for name, (collector_net, base_net, emitter_net) in (("XQ1A", ("C1", "B1", "E1")), ("XQ1B", ("C1", "B1", "E1")),
+                                                             ("XQ2A", ("S1OUT", "B2", "X")), ("XQ2B", ("S1OUT", "B2", "X"))):
+            fingers = q["fingers"]
+            for net, role in ((collector_net, "c"), (base_net, "b"), (emitter_net, "e")):
+                current = design(net, 0.5)
+                counts = q[{"c": "collector", "b": "base", "e": "emitter"}[role]]
+                carries(net, f"{name} {role}", counts, current)
+            current = design(collector_net, 0.5)
+            carry(collector_net, f"{name} c", "Metal1", q["collector_bar"], current / fingers / 2)
+            carry(collector_net, f"{name} c", "Cont", q["collector_contacts"], current / fingers)
+            current = design(emitter_net, 0.5)
+            carry(emitter_net, f"{name} e", "Via1", q["emitter_cuts"], current / fingers)
+            carry(emitter_net, f"{name} e", "Metal2", q["emitter_area"][3] - q["emitter_area"][1], current * (1 - 3 * upper_share))
+            carry(emitter_net, f"{name} e", "Metal3", NECK, current * upper_share)
+            carry(base_net, f"{name} b", "Metal1", q["base_bar"], design(base_net, 0.5) / fingers / 2)
+
         b2_band = (c3_bottom[0], snap(ROW_Y - 6.5), snap(q2["XQ2B"]["base_area"][0] + INNER), q2["XQ2A"]["base_area"][3])
         box(cell, "Metal5", *b2_band)
         label("B2", "Metal5", snap(centre2), snap(ROW_Y - BAND_LOW + 1.0))
@@ -1038,7 +1049,7 @@ def stage_one():
         head_a = min(turned, key=lambda b: b.left)
         t_rf1 = place(feed_cell, snap(vcc1_strap[2] + 1.5 - head_a.left), snap(ROW_Y + 2.2), pya.DTrans.R270)
         rf1_heads = sorted([placed_box(t_rf1, (h.left, h.bottom, h.right, h.top)) for h in heads], key=lambda b: b[0])
-        grown, counts = end_tower(cell, rf1_heads[0], "left", True, "VCC1", "XRF1 1", design("VCC1"))
+        grown, counts = end_tower(cell, rf1_heads[0], "left", "VCC1", "XRF1 1", design("VCC1"))
         reach = (vcc1_strap[0], grown[1], grown[2], grown[3])
         box(cell, "Metal5", *reach)
         tv = array(cell, "Metal5", reach, (vcc1_strap[0], grown[1], vcc1_strap[2], vcc1_strap[3]))
@@ -1050,7 +1061,7 @@ def stage_one():
         cf1_cell, cf1 = cmim("51.6u", "51.6u")
         t_cf1 = place(cf1_cell, snap(vcc1_strap[2] + 4.0 + 0.72 - cf1["bottom"][0] + 5.0), snap(c4_top - cf1["bottom"][3]))
         cf1_bottom, cf1_plate = placed_box(t_cf1, cf1["bottom"]), placed_box(t_cf1, cf1["plate"])
-        grown, counts = end_tower(cell, rf1_heads[1], "right", True, "VF1", "XRF1 2", design("VF1"))
+        grown, counts = end_tower(cell, rf1_heads[1], "right", "VF1", "XRF1 2", design("VF1"))
         vf1_box = (snap(max(grown[2] + 1.5, cf1_plate[0])), cf1_plate[3] - 2.0, snap(max(grown[2] + 1.5, cf1_plate[0]) + 6.0),
                    snap(s1_band[3]))
         reach = (grown[0], grown[1], vf1_box[2], grown[3])
@@ -1069,13 +1080,13 @@ def stage_one():
         # XRL1 and XRLX stand across L1 and Lx and take the part of the swing
         # that their inductor's 35 to 38 ohm at 28 GHz leaves them.
         load_current = design("S1OUT", 0.2)
-        grown_b, counts_b = end_tower(cell, rl1_heads[0], "left", True, "S1OUT", "XRL1 2", load_current)
+        grown_b, counts_b = end_tower(cell, rl1_heads[0], "left", "S1OUT", "XRL1 2", load_current)
         reach = (s1_strap[0], grown_b[1], grown_b[2], grown_b[3])
         box(cell, "Metal5", *reach)
         tv = array(cell, "Metal5", reach, (s1_strap[0], grown_b[1], s1_band[2], grown_b[3]))
         carry("S1OUT", "XRL1 2", "TopVia1", tv, load_current)
         rl1_counts_b = dict(counts_b, TopVia1=tv)
-        grown_a, counts_a = end_tower(cell, rl1_heads[1], "right", True, "VF1", "XRL1 1", load_current)
+        grown_a, counts_a = end_tower(cell, rl1_heads[1], "right", "VF1", "XRL1 1", load_current)
         reach = (grown_a[0], grown_a[1], vf1_box[2], grown_a[3])
         box(cell, "Metal5", *reach)
         tv = array(cell, "Metal5", reach, (vf1_box[0], grown_a[1], vf1_box[2], grown_a[3]))
@@ -1109,7 +1120,7 @@ def stage_one():
         lx_heads = sorted([placed_box(t_lx, (h.left, h.bottom, h.right, h.top)) for h in shunt_heads], key=lambda b: b[0])
         lx = {}
         for head, side, net, end, strap_x in ((lx_heads[0], "left", "C1", "XRLX 2", c1_x), (lx_heads[1], "right", "X", "XRLX 1", x_x)):
-            grown, counts = end_tower(cell, head, side, True, net, end, design(net, 0.3))
+            grown, counts = end_tower(cell, head, side, net, end, design(net, 0.3))
             reach = (min(grown[0], strap_x - 2.0), grown[1], max(grown[2], strap_x + 2.0), grown[3])
             box(cell, "Metal5", *reach)
             counts["TopVia1"] = array(cell, "Metal5", reach, (strap_x - 2.0, grown[1] - 0.5, strap_x + 2.0, grown[3] + 0.5))

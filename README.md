@@ -96,51 +96,131 @@ collects them.
 
 The core is drawn by one KLayout script, `layout/core.py`, which places the
 kit's PCells (library SG13_dev) for every device of `circuit/core.sp` and
-writes `build/gds/core.gds` with top cell `core`. Devices stand in two rows
-on either side of a routing channel. Each terminal is taken up to Metal4 and
-dropped straight into the channel, where every net has its own Metal3 track.
-The bias and logic devices are in the row above, the PMOS mirror, the
-switches and the RF devices in the row below, so the RF tracks are the
-shortest ones and lie next to their devices. The MIM capacitors are reached
-on Metal5 (bottom plate) and through a TopMetal1 tab (top plate).
+writes `build/gds/core.gds` with top cell `core`, its LEF view
+`build/gds/core.lef` and the wiring table `build/gds/core_wiring.tsv`.
+Devices stand in two rows on either side of a routing channel. The bias and
+logic devices are in the row above, the PMOS mirror and the switches in the
+row below, and each of their terminals is taken up to Metal4 and dropped
+into the channel, where every net has a Metal3 track. GND and VCC run on
+TopMetal1 rails over the channel, joined to their tracks past its left end.
 
 ![Drawn core](doc/core_layout.png)
 
-Matching follows the schematic's units. The DAC legs are split in halves
-about the centre of their row (XMREF, XMFIX and XMB3 mirrored about XMB0 and
-XMB1) with a shorted dummy at each end. The PMOS mirror units are
-interleaved in one row, symmetric about its centre, with dummies at both
-ends. Each replica stands beside its RF device in the same orientation
-(XQ1R by XQ1A and XQ1B, XMFOOTR by XMFOOT, XQD2 by XQS1, XQD4 by XQS2). The
-rhigh legs of the hold divider are drawn as PCells of series segments
-(10 x 27.29 um and 10 x 25.69 um).
+### 3.1 Stage one
 
-A device is added or resized with one line in the `DEVICE` table and one
-name in `ROWS`. The script refuses to write a layout in which two nets'
-stubs would touch, and names the two terminals.
+Stage one is drawn as one cluster at the right end of the row below, with
+every device on its current path and their replicas. Its RF nets never enter
+the channel. A GND bus on TopMetal1 runs along the cluster's top edge and
+meets the GND rail above it, and XC4H reaches the VCC rail on Metal5. The
+HBT rows hang below the bus with their capacitors under them, and each RF
+net leaves on a TopMetal1 strap through the bottom edge, where its pin is.
 
-The figures below come from `signoff run signoff/core.toml` in the clean
-clone of commit 87483f9 (started 2026-12-22 23:29 UTC, SIGNOFF PASS). DRC
-is the kit's KLayout deck, LVS is Magic and netgen, and the trim row runs
-`benches/trim.tcl core` on the extracted core with Le, Lx and L1 around it.
+Every bar of an npn13G2 Nx=8 half is strapped over its whole length with a
+via array on every level. Base and collector straps step away from the
+emitter by half a strap on each level, and the emitter goes on to TopMetal1
+only past the half's outer end, so the straps add little base and collector
+capacitance. XC1 stands under the replica of Q1 with its bottom plate
+joined to both base stacks at their inner ends, and Q1's emitters go down
+either side of it. Q2's emitters drop straight into XC4L's top plate, which
+is bridged to XC4H's. Every MIM plate is reached through arrays of Via4 or
+TopVia1, or directly on its own metal.
+
+The matching is drawn as follows.
+
+| Group | As drawn |
+|---|---|
+| Q1 | XQ1A, XQ1R and XQ1B in one row, XQ1B the mirror image of XQ1A about the replica |
+| Q2 | XQ2A, XQD2 and XQ2B in one row, XQ2B the mirror image of XQ2A about XQD2 |
+| footer | XMFOOTR beside XMFOOT, both mirrored with their sources on the GND bus |
+| DAC | XMREF, XMFIX and XMB3 split in halves about XMB0 and XMB1, a shorted dummy at each end |
+| PMOS mirror | units interleaved in one row, symmetric about its centre, dummies at both ends |
+
+The clamp XMCLAMP and the footer XMFOOT are one PCell each with the ng of
+the schematic. The rhigh legs of the hold divider are PCells of series
+segments (10 x 27.29 um and 10 x 25.69 um).
+
+### 3.2 Wiring resistance and current density
+
+The extraction is capacitance only, so the script estimates each RF
+connection's series resistance from its own geometry, at the typical cut
+resistances of the SG13G2 Process Specification (section 2.14, Contact & Via
+Resistances) and the sheet resistances of the kit's technology LEF. A strap
+fed at one end and drawn along its length counts a third of its squares.
+The table below gives the resistance in front of each terminal, taken from a
+star point on each net; `build/gds/core_wiring.tsv` holds the same figures
+for insertion into the extracted netlist.
+
+| Connection | Net | Terminal | Series (ohm) |
+|---|---|---|---|
+| input pin to XC1 | RFIN | port RFIN | 0.23 |
+| XC1 to each Q1 half | B1 | XQ1A b, XQ1B b | 0.86 each |
+| Q1 emitters | E1 | XQ1A e, XQ1B e | 0.78 each |
+| Q1 collectors to XC3 | C1 | XQ1A c, XQ1B c | 0.91, 0.65 |
+| XC3 to each Q2 half | B2 | XQ2A b, XQ2B b | 1.03, 2.15 |
+| Q2 emitters to XC4L | X | XQ2A e, XQ2B e | 0.73 each |
+| XC4L to XC4H | X | XC4H PLUS | 0.00 |
+| Q2 collectors to the S1OUT pin | S1OUT | XQ2A c, XQ2B c | 1.38, 1.14 |
+| L1 feed | VF1, VCC1 | XRF1 2, XRF1 1 | 0.78, 0.81 |
+| footer drain to XCE1 | E1B | XMFOOT d | 0.43 |
+| Q1's base path, RFIN pin to the base bars | B1 | | 0.67 |
+| X bypass, Q2 emitters to both C4 plates | X | | 0.36 |
+
+Each terminal's metal widths and cut counts, the PCells' own contacts and
+bars included, are sized from a table of its current against the Maximum
+Current Densities of the Process Specification (section 2.15). Those hold
+for 11 years at 105 C. The block runs to 125 C, and Black's equation with a
+current exponent of 2 and an activation energy of 0.9 eV halves the density
+that keeps the same life there, so every limit is taken at half its value.
+The stage-one path carries 4.1 mA at code 15, each HBT half 2.05 mA, and
+where the RF current compares with the DC (the collector and emitter
+paths, and the input) the rms sum of both is used. A slot contact counts
+as the row of square contacts that would fit along it. The npn13G2 Nx=8
+collector bar is strapped by a row of Via1 along its length, so it carries
+at most half a finger's current. The script refuses to write the layout
+when a width or count falls short of its table, and names the terminal.
+The worst ratio of each stage-one net and supply is listed below.
+
+| Net | Worst ratio | Where |
+|---|---|---|
+| RFIN | 0.03 | pin strap |
+| B1 | 0.37 | XMCLAMP drain link, Via4 |
+| E1 | 0.59 | Q1 emitter strap on its run to the exit, Metal2 |
+| E1B | 0.09 | XMFOOT drain, Via2 |
+| E1R | 0.71 | XMFOOTR drain stripe, Metal1 |
+| C1 | 0.91 | XRLX head contact |
+| X | 0.91 | XRLX head contact |
+| B2 | 0.09 | Q2 base bar |
+| S1OUT | 0.71 | Q2 collector bar between its Via1 |
+| VF1, VCC1 | 0.94 | XRF1 head contact |
+| VB1 | 0.85 | bias stubs, one cut |
+| VCC | 0.85 | bias stubs, one cut |
+| GND, IREF | 1.00 | XMIREFCL, one cut at 0.2 mA |
+
+The RF currents of XRLX and XRL1 are estimates from the share of the swing
+that their inductor leaves them, and the bias terminals outside the cluster
+are taken at 0.17 mA unless the table names them.
+
+### 3.3 Sign-off
+
+The figures below come from `signoff run signoff/core.toml` on the layout of
+this section (SIGNOFF PASS). DRC is the kit's KLayout deck, LVS is Magic and netgen, and the
+trim row runs `benches/trim.tcl core` on the extracted core with Le, Lx and
+L1 around it.
 
 | Check | Result |
 |---|---|
 | DRC | 0 errors |
 | LVS | match |
-| area | 166,910 um2 (717.3 x 232.7 um) |
-| extracted wiring capacitance | 1.93 pF in 823 capacitors |
+| LEF view | size, pins and cover pass |
+| area | 139,640 um2 (630.7 x 221.4 um) |
+| extracted wiring capacitance | 2.12 pF in 839 capacitors |
 | trim error, tt | 2.43 % at code 8 |
 | trim error, slow_cold | 2.94 % at code 8 |
-| trim error, fast_hot | 2.62 % at code 7 |
+| trim error, fast_hot | 2.62 % |
 | planted fault (DAC leg drain on D2) | caught by LVS |
 
 The whole circuit simulates the extracted core in `signoff/orivane.toml`,
-so every figure of section 2 is of the extracted core. The stubs on the
-stage-one current path (Q1 and Q2 collectors and emitters, the footer
-drain) are 1 um wide with two cuts a level, and the footer is tapped every
-fifth stripe, but current density has not been checked against the kit's
-limits.
+so every figure of section 2 is of the extracted core.
 
 ## 4. Behavioural model
 
