@@ -225,7 +225,8 @@ def resistor(kind, w, l, segments=1):
     def body():
         parameters = {"w": w, "l": l}
         if kind != "rsil":
-            parameters.update(b=0, NumberOfSegments=segments)
+            spacing = max(2.0, float(w.rstrip("u")) + 1.0)
+            parameters.update(b=0, NumberOfSegments=segments, SegmentSpacing=f"{spacing:g}u")
         device = pcell(kind, **parameters)
         cell = layout.create_cell(f"{kind}_{w}_{l}_{segments}".replace(".", "p"))
         cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
@@ -257,6 +258,17 @@ def resistor(kind, w, l, segments=1):
             ends["b"] = (aside, y)
         return cell, ends
     return wrap(("res", kind, w, l, segments), body)
+
+
+# Segments of about SEGMENT keep every resistor within the height of a MOS.
+SEGMENT = 12.0
+
+
+def folded(kind, w, l):
+    """Resistor of the schematic's length in equal series segments."""
+    total = float(l.rstrip("u"))
+    segments = max(1, round(total / SEGMENT))
+    return resistor(kind, w, f"{snap(total / segments):g}u", segments)
 
 
 def cap(w, l):
@@ -297,6 +309,131 @@ def tap(kind):
 
 NMOS, PMOS = "nmosHV", "pmosHV"
 
+
+# ==============================================================================
+# Trim DAC
+# ==============================================================================
+
+# Every leg is a whole number of unit fingers, w=1u l=2u, and the units
+# stand in pairs that share a grounded source between their two drains, so
+# the two fingers of a pair can belong to different legs.
+DAC_UNIT = (1.0, 2.0)
+DAC_LEGS = {
+    "XMREF": (50, "IREF"),
+    "XMFIX": (17, "PDAC"),
+    "XMB3":  (8,  "D3"),
+    "XMB2":  (4,  "D2"),
+    "XMB1":  (2,  "D1"),
+    "XMB0":  (1,  "D0"),
+}
+DAC_NETS = ("IREF", "PDAC", "D3", "D2", "D1", "D0")
+DAC_DUMMIES = 1
+DAC_SPACE = 0.5
+BUS = 0.5
+BUS_PITCH = 0.75
+DAC_TIE = 15.0
+DAC_TIE_Y = -2.2
+
+
+def dac_pattern():
+    """Leg of every finger from left to right, mirrored about the centre.
+
+    Each half spreads its units of every leg evenly. XMFIX and XMB0 have an
+    odd count, and their odd units share the centre pair.
+    """
+    half = []
+    for order, (leg, (count, _)) in enumerate(DAC_LEGS.items()):
+        half += [((unit + 0.5) / (count // 2), order, leg) for unit in range(count // 2)]
+    left = [leg for *_, leg in sorted(half)]
+    centre = [leg for leg, (count, _) in DAC_LEGS.items() if count % 2]
+    if len(centre) % 2:
+        sys.exit("error: core.py: the DAC has an odd number of odd legs")
+    return left + centre + left[::-1]
+
+
+def dac():
+    """The DAC legs in one row of unit pairs, drains gathered on Metal3 buses above."""
+    def body():
+        width, length = DAC_UNIT
+        device = pcell(NMOS, w=f"{2 * width:g}u", l=f"{length:g}u", ng=2)
+        cell = layout.create_cell("nmosHV_dac")
+        stripes = sorted(shapes_of(device, "Metal1"), key=lambda b: b.left)
+        gates = sorted(shapes_of(device, "GatPoly"), key=lambda b: b.left)
+        activ = max(b.right for b in shapes_of(device, "Activ"))
+        finger = stripes[0].top
+        pitch = snap(activ + DAC_SPACE)
+
+        legs = [None] * 2 * DAC_DUMMIES + dac_pattern() + [None] * 2 * DAC_DUMMIES
+        bar_bottom = snap(finger + CONTACT_TO_ACTIV - POLY_ENCLOSURE + 0.04)
+        contact_y = snap(finger + CONTACT_TO_ACTIV + 0.11 + CONTACT / 2)
+        bar = (contact_y - CONTACT / 2 - ENDCAP, contact_y + CONTACT / 2 + ENDCAP)
+        source_y = -0.75
+        bus_y = {net: snap(bar[1] + 0.6 + BUS / 2 + rank * BUS_PITCH) for rank, net in enumerate(DAC_NETS)}
+        drains = {net: [] for net in DAC_NETS}
+        active = []
+
+        for pair in range(len(legs) // 2):
+            x0 = pair * pitch
+            cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(x0, 0)))
+            xs = [snap(x0 + stripe.center().x) for stripe in stripes]
+            owners = legs[2 * pair:2 * pair + 2]
+
+            # gate bar
+            box(cell, "GatPoly", x0 + gates[0].left, bar_bottom, x0 + gates[-1].right,
+                contact_y + CONTACT / 2 + POLY_ENCLOSURE)
+            for gate in gates:
+                square(cell, "Cont", x0 + gate.center().x, contact_y, CONTACT)
+            via(cell, "Metal1", xs[1], contact_y, across=True)
+
+            # grounded source
+            via(cell, "Metal1", xs[1], PAD_LONG / 2)
+            box(cell, "Metal2", xs[1] - WIRE / 2, source_y, xs[1] + WIRE / 2, PAD_LONG / 2)
+
+            if owners == [None, None]:
+                box(cell, "Metal1", x0 + gates[0].left, bar[0], x0 + gates[-1].right, bar[1])
+                box(cell, "Metal2", xs[1] - WIRE / 2, source_y, xs[1] + WIRE / 2, contact_y)
+                for x in (xs[0], xs[2]):
+                    via(cell, "Metal1", x, finger - PAD_LONG / 2)
+                    box(cell, "Metal2", x - WIRE / 2, source_y, x + WIRE / 2, finger - PAD_LONG / 2)
+                continue
+
+            # gate to IREF, drains to their buses
+            active.append(x0)
+            top = bus_y[DAC_LEGS["XMREF"][1]]
+            box(cell, "Metal2", xs[1] - WIRE / 2, contact_y, xs[1] + WIRE / 2, top)
+            via(cell, "Metal2", xs[1], top)
+            drains[DAC_LEGS["XMREF"][1]].append(xs[1])
+            for x, leg in zip((xs[0], xs[2]), owners):
+                net = DAC_LEGS[leg][1]
+                via(cell, "Metal1", x, finger - PAD_LONG / 2)
+                box(cell, "Metal2", x - WIRE / 2, finger - PAD_LONG / 2, x + WIRE / 2, bus_y[net])
+                via(cell, "Metal2", x, bus_y[net])
+                drains[net].append(x)
+
+        box(cell, "Metal1", active[0] + gates[0].left, bar[0], active[-1] + gates[-1].right, bar[1])
+        right = (len(legs) // 2 - 1) * pitch + activ
+        box(cell, "Metal2", 0, source_y - BUS / 2, right, source_y + BUS / 2)
+
+        # substrate ties under the source bus, so no unit is far from one
+        tie, tie_ends = tap("ptap1")
+        tie_x, tie_y = tie_ends["t"]
+        count = int(right // DAC_TIE) + 1
+        for index in range(count + 1):
+            x = snap(index * right / count)
+            cell.insert(pya.DCellInstArray(tie.cell_index(), pya.DTrans(x - tie_x, DAC_TIE_Y - tie_y)))
+            box(cell, "Metal2", x - WIRE / 2, DAC_TIE_Y, x + WIRE / 2, source_y)
+
+        # buses, each reached at the left end of the row
+        ends = {}
+        for rank, net in enumerate(DAC_NETS):
+            x = snap(0.5 + rank * 1.0)
+            xs = drains[net] + [x]
+            box(cell, "Metal3", min(xs) - PAD / 2, bus_y[net] - BUS / 2, max(xs) + PAD / 2, bus_y[net] + BUS / 2)
+            ends[net] = (x, bus_y[net], "Metal3")
+        ends["GND"] = [(snap(right * share), source_y) for share in (0.05, 0.5, 0.95)]
+        return cell, ends
+    return wrap(("dac",), body)
+
 # ==============================================================================
 # Netlist as drawn
 # ==============================================================================
@@ -335,7 +472,7 @@ DEVICE = {
     "XMINV1N":  (lambda: mos(NMOS, "1u", "0.45u"),       {"d": "ENX", "g": "EN", "s": "GND"}),
     "XMINV1P":  (lambda: mos(PMOS, "2u", "0.45u"),       {"d": "ENX", "g": "EN", "s": "VCC"}),
     "XMDR":     (lambda: mos(PMOS, "8u", "2u"),          {"d": "NDR", "g": "NDR", "s": "VCC"}),
-    "XRDR":     (lambda: resistor("rppd", "1u", "69.5u"), {"a": "NDR", "b": "NDRS"}),
+    "XRDR":     (lambda: folded("rppd", "1u", "69.5u"),  {"a": "NDR", "b": "NDRS"}),
     "XMDRS":    (lambda: mos(NMOS, "4u", "0.45u"),       {"d": "NDRS", "g": "EN", "s": "GND"}),
     "XMDS":     (lambda: mos(PMOS, "8u", "2u"),          {"d": "IOKB", "g": "NDR", "s": "VCC"}),
     "XMDET":    (lambda: mos(NMOS, "20u", "2u", 4),      {"d": "IOKB", "g": "IREF", "s": "GND"}),
@@ -360,18 +497,8 @@ DEVICE = {
     "XMINV4N":  (lambda: mos(NMOS, "8u", "0.45u"),       {"d": "ENC", "g": "ENS", "s": "GND"}),
     "XMINV4P":  (lambda: mos(PMOS, "16u", "0.45u", 2),   {"d": "ENC", "g": "ENS", "s": "VCC"}),
 
-    # trim DAC, split in halves about its centre
-    "XMREF.1":  (lambda: mos(NMOS, "25u", "2u", 5),      {"d": "IREF", "g": "IREF", "s": "GND"}),
-    "XMREF.2":  (lambda: mos(NMOS, "25u", "2u", 5),      {"d": "IREF", "g": "IREF", "s": "GND"}),
-    "XMFIX.1":  (lambda: mos(NMOS, "8.5u", "2u"),        {"d": "PDAC", "g": "IREF", "s": "GND"}),
-    "XMFIX.2":  (lambda: mos(NMOS, "8.5u", "2u"),        {"d": "PDAC", "g": "IREF", "s": "GND"}),
-    "XMB3.1":   (lambda: mos(NMOS, "4u", "2u"),          {"d": "D3", "g": "IREF", "s": "GND"}),
-    "XMB3.2":   (lambda: mos(NMOS, "4u", "2u"),          {"d": "D3", "g": "IREF", "s": "GND"}),
-    "XMB2":     (lambda: mos(NMOS, "4u", "2u"),          {"d": "D2", "g": "IREF", "s": "GND"}),
-    "XMB1":     (lambda: mos(NMOS, "2u", "2u"),          {"d": "D1", "g": "IREF", "s": "GND"}),
-    "XMB0":     (lambda: mos(NMOS, "1u", "2u"),          {"d": "D0", "g": "IREF", "s": "GND"}),
-    "DMDAC.1":  (lambda: mos(NMOS, "4u", "2u"),          {"d": "GND", "g": "GND", "s": "GND"}),
-    "DMDAC.2":  (lambda: mos(NMOS, "4u", "2u"),          {"d": "GND", "g": "GND", "s": "GND"}),
+    # trim DAC, every leg in unit fingers (DAC_LEGS)
+    "DAC":      (dac,                                    {net: net for net in DAC_NETS + ("GND",)}),
     "XMIREFCL": (lambda: mos(NMOS, "10u", "0.45u"),      {"d": "IREF", "g": "ENX", "s": "GND"}),
     "XMS0":     (lambda: mos(NMOS, "4u", "0.45u"),       {"d": "PDAC", "g": "TRIM0", "s": "D0"}),
     "XMS1":     (lambda: mos(NMOS, "4u", "0.45u"),       {"d": "PDAC", "g": "TRIM1", "s": "D1"}),
@@ -391,48 +518,48 @@ DEVICE = {
     "XCVB1":    (lambda: cap("36.5u", "36.5u"),          {"top": "VB1", "bot": "GND"}),
     "XMVB1CL":  (lambda: mos(NMOS, "10u", "0.45u"),      {"d": "VB1", "g": "ENB", "s": "GND"}),
     "XQ3R":     (lambda: npn(1),                         {"c": "VB3", "b": "B3R", "e": "GND"}),
-    "XRB3R":    (lambda: resistor("rppd", "1u", "76u"),  {"a": "B3R", "b": "VB3"}),
+    "XRB3R":    (lambda: folded("rppd", "1u", "76u"),    {"a": "B3R", "b": "VB3"}),
     "XCVB3":    (lambda: cap("36.5u", "36.5u"),          {"top": "VB3", "bot": "GND"}),
     "XMVB3CL":  (lambda: mos(NMOS, "10u", "0.45u"),      {"d": "VB3", "g": "ENB", "s": "GND"}),
 
     # upper-base generators
     "XMUP2":    (lambda: mos(PMOS, "20u", "1u", 2),      {"d": "NUP2", "g": "ENB", "s": "VCC"}),
-    "XRUP2":    (lambda: resistor("rppd", "1u", "38u"),  {"a": "VB2", "b": "NUP2"}),
+    "XRUP2":    (lambda: folded("rppd", "1u", "38u"),    {"a": "VB2", "b": "NUP2"}),
     "XQD2":     (lambda: npn(1),                         {"c": "VB2", "b": "VB2", "e": "TAP1"}),
     "XCVB2L":   (lambda: cap("12.9u", "12.9u"),          {"top": "VB2", "bot": "GND"}),
     "XCVB2H":   (lambda: cap("12.9u", "12.9u"),          {"top": "VB2", "bot": "VCC"}),
     "XQS1":     (lambda: npn(1),                         {"c": "TAP1", "b": "TAP1", "e": "NE1"}),
-    "XRS1":     (lambda: resistor("rppd", "1u", "38u"),  {"a": "NS1", "b": "NE1"}),
+    "XRS1":     (lambda: folded("rppd", "1u", "38u"),    {"a": "NS1", "b": "NE1"}),
     "XMSK1":    (lambda: mos(NMOS, "4u", "1u"),          {"d": "NS1", "g": "ENS", "s": "GND"}),
     "XMUP4":    (lambda: mos(PMOS, "20u", "1u", 2),      {"d": "NUP4", "g": "ENB", "s": "VCC"}),
-    "XRUP4":    (lambda: resistor("rppd", "1u", "38u"),  {"a": "VB4", "b": "NUP4"}),
+    "XRUP4":    (lambda: folded("rppd", "1u", "38u"),    {"a": "VB4", "b": "NUP4"}),
     "XQD4":     (lambda: npn(1),                         {"c": "VB4", "b": "VB4", "e": "TAP2"}),
     "XQS2":     (lambda: npn(1),                         {"c": "TAP2", "b": "TAP2", "e": "NE2"}),
-    "XRS2":     (lambda: resistor("rppd", "1u", "38u"),  {"a": "NS2", "b": "NE2"}),
+    "XRS2":     (lambda: folded("rppd", "1u", "38u"),    {"a": "NS2", "b": "NE2"}),
     "XMSK2":    (lambda: mos(NMOS, "4u", "1u"),          {"d": "NS2", "g": "ENS", "s": "GND"}),
 
     # receive tap dividers
     "XMTOP1":   (lambda: mos(PMOS, "40u", "1u", 4),      {"d": "TTOP1", "g": "ENB", "s": "VCC"}),
-    "XRTT1":    (lambda: resistor("rppd", "1u", "28.8u"), {"a": "TAP1", "b": "TTOP1"}),
-    "XRTB1":    (lambda: resistor("rppd", "1u", "31.8u"), {"a": "TBOT1", "b": "TAP1"}),
+    "XRTT1":    (lambda: folded("rppd", "1u", "28.8u"),  {"a": "TAP1", "b": "TTOP1"}),
+    "XRTB1":    (lambda: folded("rppd", "1u", "31.8u"),  {"a": "TBOT1", "b": "TAP1"}),
     "XMBOT1":   (lambda: mos(NMOS, "20u", "1u", 2),      {"d": "TBOT1", "g": "ENS", "s": "GND"}),
     "XMTOP2":   (lambda: mos(PMOS, "40u", "1u", 4),      {"d": "TTOP2", "g": "ENB", "s": "VCC"}),
-    "XRTT2":    (lambda: resistor("rppd", "1u", "28.8u"), {"a": "TAP2", "b": "TTOP2"}),
-    "XRTB2":    (lambda: resistor("rppd", "1u", "31.8u"), {"a": "TBOT2", "b": "TAP2"}),
+    "XRTT2":    (lambda: folded("rppd", "1u", "28.8u"),  {"a": "TAP2", "b": "TTOP2"}),
+    "XRTB2":    (lambda: folded("rppd", "1u", "31.8u"),  {"a": "TBOT2", "b": "TAP2"}),
     "XMBOT2":   (lambda: mos(NMOS, "20u", "1u", 2),      {"d": "TBOT2", "g": "ENS", "s": "GND"}),
 
-    # hold divider, rhigh legs folded into series segments
-    "XRHT":     (lambda: resistor("rhigh", "0.5u", "27.29u", 10), {"a": "VCC", "b": "TAP1"}),
-    "XRHM":     (lambda: resistor("rhigh", "0.5u", "5.35u"),      {"a": "TAP2", "b": "TAP1"}),
-    "XRHB":     (lambda: resistor("rhigh", "0.5u", "12.31u", 10), {"a": "E1H", "b": "TAP2"}),
-    "XRHE":     (lambda: resistor("rhigh", "0.5u", "13.38u", 10), {"a": "GND", "b": "E1H"}),
+    # hold divider
+    "XRHT":     (lambda: folded("rhigh", "0.5u", "272.9u"), {"a": "VCC", "b": "TAP1"}),
+    "XRHM":     (lambda: folded("rhigh", "0.5u", "5.35u"), {"a": "TAP2", "b": "TAP1"}),
+    "XRHB":     (lambda: folded("rhigh", "0.5u", "123.1u"), {"a": "E1H", "b": "TAP2"}),
+    "XRHE":     (lambda: folded("rhigh", "0.5u", "133.8u"), {"a": "GND", "b": "E1H"}),
     "XCT1L":    (lambda: cap("25.8u", "25.8u"),          {"top": "TAP1", "bot": "GND"}),
     "XCT1H":    (lambda: cap("25.8u", "25.8u"),          {"top": "TAP1", "bot": "VCC"}),
     "XCT2L":    (lambda: cap("25.8u", "25.8u"),          {"top": "TAP2", "bot": "GND"}),
     "XCT2H":    (lambda: cap("25.8u", "25.8u"),          {"top": "TAP2", "bot": "VCC"}),
-    "XRHX":     (lambda: resistor("rppd", "2u", "19u"),  {"a": "X", "b": "TAP1"}),
-    "XRHV2":    (lambda: resistor("rhigh", "0.5u", "33.5u", 2), {"a": "TAP1", "b": "VB2"}),
-    "XRHV4":    (lambda: resistor("rhigh", "0.5u", "33.5u", 2), {"a": "TAP2", "b": "VB4"}),
+    "XRHX":     (lambda: folded("rppd", "2u", "19u"),    {"a": "X", "b": "TAP1"}),
+    "XRHV2":    (lambda: folded("rhigh", "0.5u", "67u"), {"a": "TAP1", "b": "VB2"}),
+    "XRHV4":    (lambda: folded("rhigh", "0.5u", "67u"), {"a": "TAP2", "b": "VB4"}),
 }
 
 # Terminals on the stage-one current path get wide stubs with rows of cuts.
@@ -446,52 +573,52 @@ WIDE_ENDS = {("XRF1", "a"), ("XRF1", "b"), ("XQ1A", "c"), ("XQ1A", "e"), ("XQ1B"
 
 # Rows run left to right with a gap between neighbours; "+N" widens the next
 # gap by N um. Rows above the channel hang their stubs down into it, rows
-# below reach up. Taps are placed by name: PT (substrate) and NT (NWell).
+# below reach up. A second tier stands behind the first, each device as
+# close as the first-tier devices under it allow, and its stubs pass over
+# them on Metal4. Taps are placed by name: PT (substrate) and NT (NWell).
 GAP = 1.6
+TIER_GAP = 3.0
 ROWS = [
-    # above the channel, NMOS first, then the bias HBTs and resistors
-    ("above", 0.0, [
-        "PT", "DMDAC.1", "XMREF.1", "PT", "XMFIX.1", "XMB3.1", "XMB1", "PT", "XMB0", "XMB2", "XMB3.2",
-        "XMFIX.2", "PT", "XMREF.2", "DMDAC.2", "PT", "+2", "XMS0", "XMS1", "XMS2", "XMS3", "XMIREFCL", "PT", "+2",
-        "XMDET", "XMDETHC", "XMDETH", "XMDRS", "PT", "XMINV1N", "XMIOK1N", "XMIOK2N", "XMIOK3N", "XMNA1", "XMNA2",
-        "XMINV2N", "XMINV3N", "XMINV4N", "PT", "+2",
-        "XMVB1CL", "XMVB3CL", "XMSK1", "XMSK2", "XMBOT1", "XMBOT2", "PT", "+4",
-        "XQ3R", "XQD2", "XQS1", "XQS2", "XQD4", "+3",
-        "XRB1R", "XRB3R", "XRDR", "XRUP2", "XRS1", "XRUP4", "XRS2", "XRTT1", "XRTB1", "XRTT2", "XRTB2", "+5", "XRHX",
-        "XRHM", "XRHV2", "XRHV4", "XRHT", "XRHB", "XRHE", "+3", "XCVB1", "XCVB3", "XCDET",
-        "XCT1L", "XCT1H", "XCT2L", "XCT2H", "XCVB2L", "XCVB2H",
+    # above the channel, the logic and switches over their PMOS, the DAC over the mirror
+    ("above", 0, [
+        "PT", "XMINV1N", "XMIOK1N", "XMIOK2N", "XMIOK3N", "XMNA1", "XMNA2", "XMINV2N", "XMINV3N", "XMINV4N",
+        "PT", "XMDRS", "XMDET", "XMDETHC", "XMDETH", "PT", "+2",
+        "XMVB1CL", "XMVB3CL", "XMSK1", "XMSK2", "XMBOT1", "XMBOT2", "PT", "+2",
+        "XMIREFCL", "XMS3", "XMS2", "XMS1", "XMS0", "PT", "DAC", "PT",
     ]),
-    # below the channel, the PMOS mirror and switches, then the RF devices
-    ("below", 0.0, [
+    # behind them, the bias HBTs, resistors and small capacitors
+    ("above", 1, [
+        "XQ3R", "XQD2", "XQS1", "XQS2", "XQD4", "+3",
+        "XRB3R", "XRDR", "XRUP2", "XRS1", "XRUP4", "XRS2", "XRTT1", "XRTB1", "XRTT2", "XRTB2", "XRHX",
+        "XRHM", "XRHV2", "XRHV4", "XRHT", "XRHB", "XRHE", "+3", "XCDET", "XCVB2L", "XCVB2H", "XRB1R",
+    ]),
+    # below the channel, the PMOS logic and switches, the mirror, then the RF devices
+    ("below", 0, [
+        "NT", "XMINV1P", "+1.2", "XMIOK1P", "XMIOK2P", "+1", "XMIOK3P", "XMNA3", "XMNA4", "NT",
+        "XMINV2P", "+1", "XMINV3P", "XMINV4P", "NT", "+2", "XMDR", "XMDS", "XMDETP", "NT", "+3",
+        "XMPOFF", "XMUP2", "XMUP4", "NT", "XMTOP1", "XMTOP2", "NT", "+3",
         "NT", "DMP.1", "XMP3A", "XMP1A", "XMP1B", "NT", "XMP0.1", "XMP1C", "XMP1D", "XMP3B", "NT",
-        "XMP3C", "XMP1E", "XMP1F", "XMP0.2", "NT", "XMP1G", "XMP1H", "XMP3D", "DMP.2", "NT", "+3",
-        "XMPOFF", "XMUP2", "XMUP4", "NT", "XMTOP1", "XMTOP2", "NT", "XMINV1P", "+1.2", "XMIOK1P", "XMIOK2P", "+1", "XMIOK3P",
-        "XMNA3", "XMNA4", "NT", "XMINV2P", "+1", "XMINV3P", "XMINV4P", "NT", "+2", "XMDR", "XMDS", "XMDETP", "NT", "+5",
+        "XMP3C", "XMP1E", "XMP1F", "XMP0.2", "NT", "XMP1G", "XMP1H", "XMP3D", "DMP.2", "NT", "+5",
         "XCE1", "PT", "XMFOOT", "XMFOOTR", "XMEX", "PT", "+3", "XC1", "XMCLAMP", "XRB1", "PT",
         "XQ1R", "XQ1A", "XQ1B", "XRLX", "XC3", "XRB2", "XQ2A", "XQ2B", "XRL1", "XC4L", "XC4H", "XRF1", "XCF1",
     ]),
+    # the bias capacitors under the PMOS
+    ("below", 1, ["XCVB1", "XCVB3", "XCT1L", "XCT1H", "XCT2L", "XCT2H"]),
 ]
 
-# Channel tracks from the bottom up: nets of the row below first, RF nets
-# nearest to it, nets of both rows in the middle, nets of the row above last.
-# GND has a track on each side, joined at both ends of the channel. The RF
-# nodes that feed back into each other (B1, C1, E1, B2, S1OUT) are kept
-# apart by empty tracks or by the AC-grounded X and VCC1.
+# Channel tracks from the bottom up: the RF nets in a fixed order next to
+# the row below, then every other net packed by its span. The RF nodes that
+# feed back into each other (B1, C1, E1, B2, S1OUT) are kept apart by empty
+# tracks or by the AC-grounded X and VCC1.
 SPACER = None
-TRACKS = [
+RF_TRACKS = [
     ("E1", 1.0), (SPACER, 2.0), ("B1", 0.6), (SPACER, 2.0), ("C1", 1.0), ("X", 1.0),
     ("B2", 0.6), ("VCC1", 1.0), ("VF1", 1.0), ("S1OUT", 1.0), (SPACER, 1.0), ("RFIN", 0.6), ("E1B", 1.0),
-    ("E1R", 0.4), ("VCC", 2.0), ("GND", 2.0),
-    ("ENA", 0.4), ("ENB", 0.4), ("PDAC", 0.4), ("VB1", 0.4), ("B1R", 0.4), ("VB2", 0.4), ("VB3", 0.4),
-    ("TAP1", 0.4), ("TAP2", 0.4), ("NUP2", 0.4), ("NUP4", 0.4), ("TTOP1", 0.4), ("TTOP2", 0.4),
-    ("EN", 0.4), ("ENX", 0.4), ("IOKB", 0.4), ("IOK", 0.4), ("ENS", 0.4), ("ENC", 0.4),
-    ("IOK1", 0.4), ("IOK2", 0.4), ("NDR", 0.4), ("NDRS", 0.4), ("DETH", 0.4), ("E1H", 0.4),
-    ("VB4", 0.4), ("NE1", 0.4), ("NE2", 0.4), ("NS1", 0.4), ("NS2", 0.4), ("TBOT1", 0.4),
-    ("TBOT2", 0.4), ("B3R", 0.4), ("D0", 0.4), ("D1", 0.4), ("D2", 0.4), ("D3", 0.4),
-    ("TRIM0", 0.4), ("TRIM1", 0.4), ("TRIM2", 0.4), ("TRIM3", 0.4), ("IREF", 0.4), ("NAND", 0.4),
-    ("GND.above", 2.0),
 ]
-SPLIT = {"GND": "GND.above"}
+TRACK_WIDTH = {"VCC": 2.0, "GND": 2.0, "VCC.above": 2.0, "GND.above": 2.0}
+
+# Supplies have a track on each side, joined past both ends of the channel.
+SPLIT = {"GND": "GND.above", "VCC": "VCC.above"}
 
 # labelled so that benches can probe them
 PORTS = ["RFIN", "E1", "E1B", "C1", "X", "S1OUT", "VF1", "VB3", "VB4", "TAP2", "EN", "TRIM0", "TRIM1",
@@ -499,35 +626,182 @@ PORTS = ["RFIN", "E1", "E1B", "C1", "X", "S1OUT", "VF1", "VB3", "VB4", "TAP2", "
 PROBES = ["VB1", "VB2", "TAP1", "E1R", "B1", "ENA", "ENB", "IOK", "PDAC", "B2"]
 
 # ==============================================================================
-# Drawing
+# Placement
 # ==============================================================================
 
 top = layout.create_cell("core")
 
-track_y, y = {}, 0.0
-for net, width in TRACKS:
-    y = snap(y + width / 2)
-    if net is not SPACER:
-        track_y[net] = (y, width)
-    y = snap(y + width / 2 + TRACK_PITCH - TRACK)
-channel_top = y
-
-ROW_GAP = 3.0
-placed = []     # (name, row, nets, trans, ends)
-groups = {"nmos": [], "pmos": []}
-row_bottom = {"above": channel_top + ROW_GAP, "below": -ROW_GAP}
 
 def track_of(net, row):
     return SPLIT[net] if row == "above" and net in SPLIT else net
 
 
-def stub_boxes(name, row, nets, trans, ends):
+def entry_of(entry, count):
+    """Name, cell, terminals and nets of one entry of a row."""
+    if entry in ("PT", "NT"):
+        cell, ends = tap("ptap1" if entry == "PT" else "ntap1")
+        return f"{entry}{count}", cell, ends, {"t": "GND" if entry == "PT" else "VCC"}
+    builder, nets = DEVICE[entry]
+    cell, ends = builder()
+    return entry, cell, ends, nets
+
+
+def points(ends, role):
+    return ends[role] if isinstance(ends[role], list) else [ends[role]]
+
+
+RF_NETS = {net for net, _ in RF_TRACKS if net is not SPACER}
+
+
+def columns(name, row, nets, trans, ends):
+    """Each stub's x extent, as (key, row, left, right)."""
+    found = []
+    for role, net in nets.items():
+        width = max(PAD_LONG, WIDE if (name, role) in WIDE_ENDS else 0)
+        for end in points(ends, role):
+            x = (trans * pya.DPoint(*end[:2])).x
+            found.append((track_of(net, row), row, x - width / 2, x + width / 2))
+    return found
+
+
+# A stub of the row below and one of the row above on the same column pass
+# each other only if the first net's track lies below the second's. These
+# orders are collected while placing and must stay free of cycles. The RF
+# tracks lie lowest of all.
+lower = {}      # key: keys whose tracks must lie below its own
+
+
+def reaches(start, goal):
+    seen, todo = set(), [start]
+    while todo:
+        key = todo.pop()
+        if key == goal:
+            return True
+        if key not in seen:
+            seen.add(key)
+            todo += lower.get(key, ())
+    return False
+
+
+def orders(mine, others):
+    """New (low, high) track orders, or None where a stub would meet another net's."""
+    found = set()
+    for key, row, left, right in mine:
+        for other_key, other_row, other_left, other_right in others:
+            if key == other_key or left - LINE_SPACE >= other_right or right + LINE_SPACE <= other_left:
+                continue
+            if row == other_row:
+                return None
+            low, high = (key, other_key) if row == "below" else (other_key, key)
+            if high in RF_NETS:
+                return None
+            if low not in RF_NETS:
+                found.add((low, high))
+    for low, high in found:
+        if reaches(low, high):
+            return None
+    return found
+
+
+# A device is nudged right until none of its stubs can meet another net's.
+# Coordinates are the rows' own until the channel is known: y = 0 is the
+# row's edge next to the channel.
+NUDGE = 0.25
+ROW_GAP = 3.0
+placed = []     # (name, row, nets, trans, ends, cell)
+taken = []      # stub columns placed so far
+outline = {("above", 0): [], ("below", 0): []}
+
+for row, tier, entries in ROWS:
+    x = 0.0
+    extra = 0.0
+    for count, entry in enumerate(entries):
+        if entry.startswith("+"):
+            extra += float(entry[1:])
+            continue
+        name, cell, ends, nets = entry_of(entry, count)
+        bbox = cell.dbbox()
+        dx = snap(x + extra - bbox.left)
+        extra = 0.0
+        while True:
+            left, right = dx + bbox.left - GAP, dx + bbox.right + GAP
+            under = [b for b in outline[(row, 0)] if b.right > left and b.left < right] if tier else []
+            if row == "above":
+                edge = max([b.top + TIER_GAP for b in under] + [0.0])
+                trans = pya.DTrans(dx, snap(edge - bbox.bottom))
+            else:
+                edge = min([b.bottom - TIER_GAP for b in under] + [0.0])
+                trans = pya.DTrans(dx, snap(edge - bbox.top))
+            mine = columns(name, row, nets, trans, ends)
+            found = orders(mine, taken)
+            if found is not None:
+                break
+            dx = snap(dx + NUDGE)
+        for low, high in found:
+            lower.setdefault(high, set()).add(low)
+        taken += mine
+        if tier == 0:
+            outline[(row, 0)].append(bbox.transformed(trans))
+        placed.append((name, row, nets, trans, ends, cell))
+        x = bbox.transformed(trans).right + GAP
+
+# ==============================================================================
+# Channel
+# ==============================================================================
+
+# Left-edge packing from the row below up: nets sorted by the left end of
+# their span fill a track where they fit, once every net that must lie
+# below them has a track.
+TRACK_SPACE = 1.0
+span = {}
+for key, _, left, right in taken:
+    low, high = span.get(key, (left, right))
+    span[key] = (min(low, left), max(high, right))
+
+# split tracks reach the joints at both ends
+whole = (min(left for left, _ in span.values()), max(right for _, right in span.values()))
+for net, other in SPLIT.items():
+    if net in span and other in span:
+        span[net] = span[other] = whole
+
+lanes = [(net, width) for net, width in RF_TRACKS if net is SPACER or net in span]
+done = set(RF_NETS)
+waiting = sorted((key for key in span if key not in RF_NETS), key=lambda k: span[k])
+while waiting:
+    keys, end = [], None
+    for key in waiting:
+        if (end is None or end + TRACK_SPACE + PAD < span[key][0]) and lower.get(key, set()) <= done:
+            keys.append(key)
+            end = span[key][1]
+    if not keys:
+        sys.exit("error: core.py: the track orders have a cycle")
+    done.update(keys)
+    waiting = [key for key in waiting if key not in keys]
+    lanes.append((keys, max(TRACK_WIDTH.get(key, TRACK) for key in keys)))
+
+track_y, y = {}, 0.0
+for keys, width in lanes:
+    y = snap(y + width / 2)
+    for key in ([keys] if isinstance(keys, str) else keys or []):
+        track_y[key] = (y, TRACK_WIDTH.get(key, width if key in RF_NETS else TRACK))
+    y = snap(y + width / 2 + TRACK_PITCH - TRACK)
+channel_top = y
+shared = sum(1 for keys, _ in lanes if isinstance(keys, list) and len(keys) > 1)
+print(f"channel: {len(track_y)} nets on {sum(1 for keys, _ in lanes if keys)} tracks ({shared} shared)")
+
+# rows moved to their sides of the channel
+shift = {"above": channel_top + ROW_GAP, "below": -ROW_GAP}
+placed = [(name, row, nets, pya.DTrans(trans.disp.x, snap(trans.disp.y + shift[row])), ends, cell)
+          for name, row, nets, trans, ends, cell in placed]
+
+
+def stub_boxes(name, row, nets, trans, ends, *_):
     """Each terminal's reach from its device to its track, as (net, label, box)."""
     found = []
     for role, net in nets.items():
         width = max(PAD_LONG, WIDE if (name, role) in WIDE_ENDS else 0)
         ty, _ = track_y[track_of(net, row)]
-        for end in (ends[role] if isinstance(ends[role], list) else [ends[role]]):
+        for end in points(ends, role):
             point = trans * pya.DPoint(*end[:2])
             found.append((net, f"{name}.{role}", pya.DBox(point.x - width / 2, min(point.y, ty) - PAD / 2,
                                                           point.x + width / 2, max(point.y, ty) + PAD / 2)))
@@ -539,50 +813,20 @@ def clashing(mine, others):
             for net, label, one in mine for other_net, other_label, other in others
             if net != other_net and one.enlarged(LINE_SPACE, 0).overlaps(other)]
 
+# ==============================================================================
+# Drawing
+# ==============================================================================
 
-# A device of the row below is nudged right until none of its stubs meets a
-# stub of the row above, which is placed first.
-NUDGE = 0.25
-above_stubs = []
-
-for row, start, entries in ROWS:
-    x = start
-    extra = 0.0
-    for count, entry in enumerate(entries):
-        if entry.startswith("+"):
-            extra += float(entry[1:])
-            continue
-        if entry in ("PT", "NT"):
-            cell, ends = tap("ptap1" if entry == "PT" else "ntap1")
-            nets = {"t": "GND" if entry == "PT" else "VCC"}
-            name = f"{entry}{count}"
-        else:
-            builder, nets = DEVICE[entry]
-            cell, ends = builder()
-            name = entry
-        bbox = cell.dbbox()
-        x += extra
-        extra = 0.0
-        dx = snap(x - bbox.left)
-        if row == "above":
-            dy = snap(row_bottom["above"] - bbox.bottom)
-        else:
-            dy = snap(row_bottom["below"] - bbox.top)
-        trans = pya.DTrans(dx, dy)
-        while row == "below" and clashing(stub_boxes(name, row, nets, trans, ends), above_stubs):
-            trans = pya.DTrans(snap(trans.disp.x + NUDGE), dy)
-        if row == "above":
-            above_stubs += stub_boxes(name, row, nets, trans, ends)
-        top.insert(pya.DCellInstArray(cell.cell_index(), trans))
-        placed.append((name, row, nets, trans, ends))
-        kind = None
-        if "nmosHV" in cell.name or name.startswith("PT"):
-            kind = "nmos"
-        if "pmosHV" in cell.name or name.startswith("NT"):
-            kind = "pmos"
-        if kind:
-            groups[kind].append(bbox.transformed(trans))
-        x = bbox.transformed(trans).right + GAP
+groups = {"nmos": [], "pmos": []}
+for name, row, nets, trans, ends, cell in placed:
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    kind = None
+    if "nmosHV" in cell.name or name.startswith("PT"):
+        kind = "nmos"
+    if "pmosHV" in cell.name or name.startswith("NT"):
+        kind = "pmos"
+    if kind:
+        groups[kind].append(cell.dbbox().transformed(trans))
 
 # One well and one thick-oxide region over each run of PMOS, one thick-oxide
 # region over each run of NMOS, so no spacing rule meets a device edge.
@@ -590,8 +834,10 @@ def runs(boxes, join=4.0):
     boxes = sorted(boxes, key=lambda b: b.left)
     merged = []
     for found in boxes:
-        if merged and found.left - merged[-1].right < join and abs(found.center().y - merged[-1].center().y) < 20:
-            merged[-1] = merged[-1] + found
+        for index, run in enumerate(merged):
+            if found.left - run.right < join and abs(found.center().y - run.center().y) < 20:
+                merged[index] = run + found
+                break
         else:
             merged.append(found.dup())
     return merged
@@ -609,12 +855,12 @@ for found in runs(groups["nmos"]):
 # One via per column: a stub that lands within a pitch of another on the same
 # track shares its via through a short Metal4 bridge.
 reach = {}
-for name, row, nets, trans, ends in placed:
+for name, row, nets, trans, ends, _ in placed:
     for role, net in nets.items():
         width = WIDE if (name, role) in WIDE_ENDS else None
         key = track_of(net, row)
         ty, track_width = track_y[key]
-        for end in (ends[role] if isinstance(ends[role], list) else [ends[role]]):
+        for end in points(ends, role):
             point = trans * pya.DPoint(*end[:2])
             x, y = snap(point.x), snap(point.y)
             first = end[2] if len(end) > 2 else "Metal2"
@@ -629,11 +875,12 @@ for name, row, nets, trans, ends in placed:
                 via(top, "Metal3", x, ty, across=True)
             reach.setdefault(key, []).append(x)
 
-# joints of split tracks, past both ends of the channel
-for net, other in SPLIT.items():
+# joints of split tracks, past both ends of the channel and apart
+outside = [x for xs in reach.values() for x in xs]
+joined = [(net, other) for net, other in SPLIT.items() if net in reach and other in reach]
+for rank, (net, other) in enumerate(joined):
     low, high = track_y[net][0], track_y[other][0]
-    xs = reach[net] + reach[other]
-    for x in (snap(min(xs) - 2.0), snap(max(xs) + 2.0)):
+    for x in (snap(min(outside) - 2.0 - 3.0 * rank), snap(max(outside) + 2.0 + 3.0 * rank)):
         via(top, "Metal3", x, low, across=True)
         via(top, "Metal3", x, high, across=True)
         box(top, "Metal4", x - 1.0, low, x + 1.0, high)
