@@ -225,7 +225,7 @@ def resistor(kind, w, l, segments=1):
     def body():
         parameters = {"w": w, "l": l}
         if kind != "rsil":
-            spacing = max(2.0, float(w.rstrip("u")) + 1.0)
+            spacing = float(w.rstrip("u")) + 1.0
             parameters.update(b=0, NumberOfSegments=segments, SegmentSpacing=f"{spacing:g}u")
         device = pcell(kind, **parameters)
         cell = layout.create_cell(f"{kind}_{w}_{l}_{segments}".replace(".", "p"))
@@ -584,13 +584,13 @@ ROWS = [
         "PT", "XMINV1N", "XMIOK1N", "XMIOK2N", "XMIOK3N", "XMNA1", "XMNA2", "XMINV2N", "XMINV3N", "XMINV4N",
         "PT", "XMDRS", "XMDET", "XMDETHC", "XMDETH", "PT", "+2",
         "XMVB1CL", "XMVB3CL", "XMSK1", "XMSK2", "XMBOT1", "XMBOT2", "PT", "+2",
-        "XMIREFCL", "XMS3", "XMS2", "XMS1", "XMS0", "PT", "DAC", "PT",
+        "XMIREFCL", "XMS3", "XMS2", "XMS1", "XMS0", "PT", "DAC", "PT", "+3",
+        "XQ3R", "XQD2", "XQS1", "XQS2", "XQD4",
     ]),
-    # behind them, the bias HBTs, resistors and small capacitors
+    # behind them, the resistors and the small capacitors
     ("above", 1, [
-        "XQ3R", "XQD2", "XQS1", "XQS2", "XQD4", "+3",
-        "XRB3R", "XRDR", "XRUP2", "XRS1", "XRUP4", "XRS2", "XRTT1", "XRTB1", "XRTT2", "XRTB2", "XRHX",
-        "XRHM", "XRHV2", "XRHV4", "XRHT", "XRHB", "XRHE", "+3", "XCDET", "XCVB2L", "XCVB2H", "XRB1R",
+        "XCDET", "XRDR", "XRUP2", "XRUP4", "XRS1", "XRS2", "XRTT1", "XRTB1", "XRTT2", "XRTB2",
+        "XRHV2", "XRHV4", "XRHM", "XRHT", "XRHB", "XRHE", "XRHX", "XRB3R", "+3", "XCVB2L", "XCVB2H", "XRB1R",
     ]),
     # below the channel, the PMOS logic and switches, the mirror, then the RF devices
     ("below", 0, [
@@ -818,8 +818,11 @@ def clashing(mine, others):
 # ==============================================================================
 
 groups = {"nmos": [], "pmos": []}
+# Each instance carries its device name as GDS property 1 for the picture.
+NAME_PROPERTY = 1
 for name, row, nets, trans, ends, cell in placed:
-    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    instance = top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    instance.set_property(NAME_PROPERTY, name)
     kind = None
     if "nmosHV" in cell.name or name.startswith("PT"):
         kind = "nmos"
