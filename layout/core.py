@@ -261,13 +261,14 @@ def resistor(kind, w, l, segments=1):
 
 
 # Segments of about SEGMENT keep every resistor within the height of a MOS.
+# The legs of a divider take one count, so their contact ends keep the ratio.
 SEGMENT = 12.0
 
 
-def folded(kind, w, l):
+def folded(kind, w, l, segments=None):
     """Resistor of the schematic's length in equal series segments."""
     total = float(l.rstrip("u"))
-    segments = max(1, round(total / SEGMENT))
+    segments = segments or max(1, round(total / SEGMENT))
     return resistor(kind, w, f"{snap(total / segments):g}u", segments)
 
 
@@ -540,11 +541,11 @@ DEVICE = {
 
     # receive tap dividers
     "XMTOP1":   (lambda: mos(PMOS, "40u", "1u", 4),      {"d": "TTOP1", "g": "ENB", "s": "VCC"}),
-    "XRTT1":    (lambda: folded("rppd", "1u", "28.8u"),  {"a": "TAP1", "b": "TTOP1"}),
+    "XRTT1":    (lambda: folded("rppd", "1u", "28.8u", 3), {"a": "TAP1", "b": "TTOP1"}),
     "XRTB1":    (lambda: folded("rppd", "1u", "31.8u"),  {"a": "TBOT1", "b": "TAP1"}),
     "XMBOT1":   (lambda: mos(NMOS, "20u", "1u", 2),      {"d": "TBOT1", "g": "ENS", "s": "GND"}),
     "XMTOP2":   (lambda: mos(PMOS, "40u", "1u", 4),      {"d": "TTOP2", "g": "ENB", "s": "VCC"}),
-    "XRTT2":    (lambda: folded("rppd", "1u", "28.8u"),  {"a": "TAP2", "b": "TTOP2"}),
+    "XRTT2":    (lambda: folded("rppd", "1u", "28.8u", 3), {"a": "TAP2", "b": "TTOP2"}),
     "XRTB2":    (lambda: folded("rppd", "1u", "31.8u"),  {"a": "TBOT2", "b": "TAP2"}),
     "XMBOT2":   (lambda: mos(NMOS, "20u", "1u", 2),      {"d": "TBOT2", "g": "ENS", "s": "GND"}),
 
