@@ -98,29 +98,67 @@ The core is drawn by one KLayout script, `layout/core.py`, which places the
 kit's PCells (library SG13_dev) for every device of `circuit/core.sp` and
 writes `build/gds/core.gds` with top cell `core`. Devices stand in two rows
 on either side of a routing channel. Each terminal is taken up to Metal4 and
-dropped straight into the channel, where every net has its own Metal3 track.
-The bias and logic devices are in the row above, the PMOS mirror, the
-switches and the RF devices in the row below, so the RF tracks are the
-shortest ones and lie next to their devices. The MIM capacitors are reached
-on Metal5 (bottom plate) and through a TopMetal1 tab (top plate).
+dropped straight into the channel, where it meets its net's Metal3 track.
+The row above holds the NMOS logic, the switches, the DAC and the bias HBTs
+next to the channel, with the resistors and the small capacitors in a
+second tier behind them. The row below holds the PMOS logic and switches and
+the PMOS mirror, with the bias capacitors in a second tier under the PMOS,
+and the RF devices at its right end. A second-tier device stands as close
+as the first-tier devices under it allow, and its stubs pass over them on
+Metal4. The MIM capacitors are reached on Metal5 (bottom plate) and through
+a TopMetal1 tab (top plate).
 
 ![Drawn core](doc/core_layout.png)
 
-Matching follows the schematic's units. The DAC legs are split in halves
-about the centre of their row (XMREF, XMFIX and XMB3 mirrored about XMB0 and
-XMB1) with a shorted dummy at each end. The PMOS mirror units are
-interleaved in one row, symmetric about its centre, with dummies at both
-ends. Each replica stands beside its RF device in the same orientation
-(XQ1R by XQ1A and XQ1B, XMFOOTR by XMFOOT, XQD2 by XQS1, XQD4 by XQS2). The
-rhigh legs of the hold divider are drawn as PCells of series segments
-(10 x 27.29 um and 10 x 25.69 um).
+The figure is generated from the GDS by `layout/picture.py` (`make
+picture`). Device names are written where they fit at this scale.
+
+The trim DAC is one row of unit fingers, w=1u l=2u, which makes every leg a
+whole number of fingers: XMREF 50, XMFIX 17, XMB3 8, XMB2 4, XMB1 2 and XMB0
+1. The fingers stand in pairs that share a grounded source between two
+drains, so the two fingers of a pair may belong to different legs. The row
+is mirrored about its centre, and each half spreads the units of every leg
+evenly along its length. XMFIX and XMB0 have an odd count, so their odd
+units share the centre pair, each half a finger pitch from the centre. A
+shorted dummy pair stands at each end, and substrate ties run under the
+source bus every 15 um. The drains are gathered on one Metal3 bus per leg
+above the row, and the gates on one Metal1 bar tied to IREF at every pair.
+LVS merges the parallel fingers of each leg, and the extracted netlist keeps
+each finger as a device of its own.
+
+The PMOS mirror units are interleaved in one row, symmetric about its
+centre, with dummies at both ends. Each replica stands beside its RF device
+in the same orientation (XQ1R by XQ1A and XQ1B, XMFOOTR by XMFOOT, XQD2 by
+XQS1, XQD4 by XQS2).
+
+Every bias resistor longer than about 18 um is drawn as a PCell of equal
+series segments of about 12 um, so no resistor is taller than a MOS of the
+row (for example XRB3R in 6 segments of 12.667 um and XRHT in 23 of
+11.865 um). The segments add up to the schematic's length, which LVS
+compares within 1 %. Each segment brings its own two contact ends, about
+70 ohm on a 1 um rppd and 320 ohm on a 0.5 um rhigh, so the extracted
+resistors simulate above their schematic values: the folded rppd by 1.4 to
+2.0 % (XRDR in 6 segments the most) and the rhigh legs of the hold divider
+by 0.7 to 0.8 %. Both legs of each tap divider have 3 segments, so their
+ratio holds.
+
+Tracks are packed by span. The RF nets keep a fixed order next to the row
+below, with empty tracks or the AC-grounded X and VCC1 between the nodes
+that feed back into each other (B1, C1, E1, B2, S1OUT). Every other net is
+sorted by the left end of its span and takes the lowest track that is free
+there, so nets whose spans do not overlap share a track. Where a stub of
+the row below and a stub of the row above stand on the same column, the
+first net's track must lie below the second's. Placement collects these
+orders and nudges a device to the right where a new order would close a
+cycle or where two stubs of one row would meet. VCC and GND each have a
+track on both sides of the channel, joined past both ends.
 
 A device is added or resized with one line in the `DEVICE` table and one
 name in `ROWS`. The script refuses to write a layout in which two nets'
 stubs would touch, and names the two terminals.
 
-The figures below come from `signoff run signoff/core.toml` in the clean
-clone of commit 87483f9 (started 2026-12-22 23:29 UTC, SIGNOFF PASS). DRC
+The figures below come from `signoff run signoff/core.toml` on commit
+b2c6b16 (SIGNOFF PASS). DRC
 is the kit's KLayout deck, LVS is Magic and netgen, and the trim row runs
 `benches/trim.tcl core` on the extracted core with Le, Lx and L1 around it.
 
@@ -128,12 +166,17 @@ is the kit's KLayout deck, LVS is Magic and netgen, and the trim row runs
 |---|---|
 | DRC | 0 errors |
 | LVS | match |
-| area | 166,910 um2 (717.3 x 232.7 um) |
-| extracted wiring capacitance | 1.93 pF in 823 capacitors |
-| trim error, tt | 2.43 % at code 8 |
-| trim error, slow_cold | 2.94 % at code 8 |
-| trim error, fast_hot | 2.62 % at code 7 |
+| area | 149,620 um2 (721.7 x 207.3 um) |
+| extracted wiring capacitance | 2.20 pF in 1441 capacitors |
+| trim error, tt | 2.94 % at code 8 |
+| trim error, slow_cold | 3.34 % at code 8 |
+| trim error, fast_hot | 2.83 % at code 7 |
 | planted fault (DAC leg drain on D2) | caught by LVS |
+
+The operating point fails at 11 of the 75 trim points (4 at tt, 2 at
+slow_cold, 5 at fast_hot), where the bench takes the current from its
+supply-ramp transient instead, and the trim row takes about 24 minutes on
+three cores.
 
 The whole circuit simulates the extracted core in `signoff/orivane.toml`,
 so every figure of section 2 is of the extracted core. The stubs on the
