@@ -100,7 +100,10 @@ save v(xdut.c1) v(xdut.e1) v(xdut.s1out) v(xdut.x) v(xdut.s2) v(xdut.xstage2.m3)
 +    v(xdut.xcore.vb1) v(xdut.xcore.e1r) v(xdut.vb3) v(xdut.xcore.vb2)
 +    v(xdut.xcore.tap1) v(xdut.vb4) v(xdut.tap2) v(xdut.e1b) v(xdut.xcore.b1)
 +    v(rxa)
-tran 2n $&t_stop 0 2n
+* The run starts from the unpowered state rather than an operating point.
+* At zero supply the kit's MOS and HBT models give ngspice a singular
+* matrix, which it leaves only by gmin stepping or its transient fallback.
+tran 2n $&t_stop 0 2n uic
 
 let q1  = v(xdut.c1) - v(xdut.e1)
 let q2  = v(xdut.s1out) - v(xdut.x)

@@ -12,7 +12,7 @@
 * input
 XC1      RFIN  B1    cap_cmim  w=14.1u l=14.1u            ; 300 fF, 19 ohm at 28 GHz, sets RFIN near 20 - j42 with Le
 XRB1     VB1   B1    GND rppd  w=1u    l=15.2u            ; 4 kohm base feed
-XMCLAMP  B1    ENC   GND GND   sg13_hv_nmos w=200u l=0.45u ng=40 ; holds the transmit swing below Q1 turn-on, off-capacitance part of the match
+XMCLAMP  B1    ENCG  GND GND   sg13_hv_nmos w=200u l=0.45u ng=40 ; holds the transmit swing below Q1 turn-on, off-capacitance part of the match
 
 * lower device, 16 units at 200 uA each for low noise
 XQ1A     C1    B1    E1  GND   npn13G2 Nx=8
@@ -24,8 +24,8 @@ XQ1B     C1    B1    E1  GND   npn13G2 Nx=8
 XMFOOT   E1B   ENA   GND GND   sg13_hv_nmos w=600u l=0.45u ng=60 ; 2.4 ohm, 8 mV at 3.2 mA
 XCE1     E1B   GND   cap_cmim  w=51.6u l=51.6u            ; 4 pF
 
-* In power-down E1B is tied to X, so Q1 has no collector-emitter voltage and
-* a burst has no emitter capacitance left to charge.
+* In power-down E1B is tied to E1H, a quarter of VCC from the hold divider,
+* so a burst finds the emitter capacitance already charged.
 XMEX     E1B   ENB   E1H GND   sg13_hv_nmos w=4u  l=0.45u
 
 * collector load and reuse coupling
@@ -88,16 +88,37 @@ XMNA4    ENB   IOK   VCC  VCC  sg13_hv_pmos w=4u  l=0.45u
 XMINV2N  ENA   ENB   GND GND   sg13_hv_nmos w=8u  l=0.45u
 XMINV2P  ENA   ENB   VCC VCC   sg13_hv_pmos w=16u l=0.45u       ; drives the 600 um footer gate
 
-* A lightly loaded copy of ENA switches the tap dividers and sinks, so their
-* bottom switches move within one gate delay of the top ones on ENB. The
-* main ENA is slowed by the footer gate.
+* A lightly loaded copy of ENA drives the clamp driver and the upper-base
+* ties. The main ENA is slowed by the footer gate.
 XMINV3N  ENS   ENB   GND GND   sg13_hv_nmos w=2u  l=0.45u
 XMINV3P  ENS   ENB   VCC VCC   sg13_hv_pmos w=4u  l=0.45u
 
 * The base clamp has a driver of its own, because its gate on ENB slowed
-* the top divider switches against the bottom ones at power-down.
+* the top divider switches against the bottom ones at power-down. The
+* resistor keeps the driver's channel noise off the clamp gate, which
+* otherwise reaches Q1's base through the clamp's gate-drain capacitance.
 XMINV4N  ENC   ENS   GND GND   sg13_hv_nmos w=8u  l=0.45u
 XMINV4P  ENC   ENS   VCC VCC   sg13_hv_pmos w=16u l=0.45u
+XRENC    ENC   ENCG  GND rppd  w=1u    l=7.6u             ; 2 kohm, about 0.6 ns with the clamp gate
+
+* sink enable, ENA delayed by about 2 ns both ways
+* On wake the sinks then wait for the sources to charge the upper-base caps
+* before they draw on the taps, and at power-down they keep draining the
+* taps while the upper bases empty.
+XRENK    ENA   ENK   GND rppd  w=1u    l=76u              ; 20 kohm
+XCENK    ENK   GND   cap_cmim  w=8.2u  l=8.2u             ; 100 fF
+
+* late enable
+* ENL rises once a copy of the mirror current has charged NLATE, so the
+* receive dividers come back while Q1 and Q3 start to conduct and not
+* before. NLATE is reset by ENB, so ENL falls at once at power-down.
+XMLATE   NLATE PDAC  VCC VCC   sg13_hv_pmos w=10u l=1u          ; 50 uA copy, ramps with the mirror
+XMLATER  NLATE ENB   GND GND   sg13_hv_nmos w=4u  l=0.45u       ; empties NLATE in about 0.3 ns
+XCLATE   NLATE GND   cap_cmim  w=8.2u  l=8.2u             ; 100 fF, about 6 ns after the mirror turns on
+XMINV5N  ENLB  NLATE GND GND   sg13_hv_nmos w=4u  l=0.45u       ; with XMINV5P, switches near VCC/2
+XMINV5P  ENLB  NLATE VCC VCC   sg13_hv_pmos w=8u  l=0.45u       ; drives the divider tops, as the NAND did
+XMINV6N  ENL   ENLB  GND GND   sg13_hv_nmos w=2u  l=0.45u       ; sized as XMINV3N
+XMINV6P  ENL   ENLB  VCC VCC   sg13_hv_pmos w=4u  l=0.45u       ; drives the divider bottoms, as ENS did
 
 * ==============================================================================
 * Trim DAC, IREF x (0.68 + 0.04 x code) / 2 into the PMOS mirror
@@ -151,7 +172,7 @@ XMVB1CL  VB1   ENB   GND GND   sg13_hv_nmos w=10u l=0.45u
 
 XQ3R     VB3   B3R   GND GND   npn13G2 Nx=1               ; 1/10 of Q3
 XRB3R    VB3   B3R   GND rppd  w=1u    l=76u              ; 20 kohm, 10 x RB3
-XCVB3    VB3   GND   cap_cmim  w=36.5u l=36.5u            ; 2 pF
+XCVB3    VB3   GND   cap_cmim  w=25.8u l=25.8u            ; 1 pF, so VB3 rises with VB1 on half its current
 XMVB3CL  VB3   ENB   GND GND   sg13_hv_nmos w=10u l=0.45u
 
 * ==============================================================================
@@ -162,22 +183,32 @@ XMVB3CL  VB3   ENB   GND GND   sg13_hv_nmos w=10u l=0.45u
 * through a resistor. A matching diode and resistor below the tap take the
 * same current back out, (VCC/2 - VBE)/R on both sides, so the tap carries
 * no net current at any supply or temperature. Both paths are switched off
-* in power-down, and the upper bases then rest at their taps.
+* in power-down, and the upper bases are then tied to X, which rests at
+* TAP1.
 XMUP2    NUP2  ENB   VCC VCC   sg13_hv_pmos w=20u l=1u ng=2
 XRUP2    NUP2  VB2   GND rppd  w=1u    l=38u              ; 10 kohm, about 40 uA
+
+* The tie empties VB2 into X as the lower-base clamps pull VB1 down, so Q2
+* turns off with Q1. VB2 left at its receive level would make Q2 a
+* follower that lifts X by about 0.2 V at 125 C.
+XMTIE2   VB2   ENS   X   VCC   sg13_hv_pmos w=12u l=0.45u       ; VB2 to X in about 0.5 ns
 XQD2     VB2   VB2   TAP1 GND  npn13G2 Nx=1               ; a fifth of Q2 density
 XCVB2L   VB2   GND   cap_cmim  w=12.9u l=12.9u            ; 250 fF
 XCVB2H   VB2   VCC   cap_cmim  w=12.9u l=12.9u            ; 250 fF
 XQS1     TAP1  TAP1  NE1 GND   npn13G2 Nx=1
 XRS1     NE1   NS1   GND rppd  w=1u    l=38u              ; 10 kohm
-XMSK1    NS1   ENS   GND GND   sg13_hv_nmos w=4u  l=1u
+XMSK1    NS1   ENK   GND GND   sg13_hv_nmos w=4u  l=1u
 
 XMUP4    NUP4  ENB   VCC VCC   sg13_hv_pmos w=20u l=1u ng=2
 XRUP4    NUP4  VB4   GND rppd  w=1u    l=38u              ; 10 kohm
+
+* VB4 is emptied into X as well, because M3 has only a few fF and its own
+* tap would take the charge of VB4's 0.9 pF as a lift of M3.
+XMTIE4   VB4   ENS   X   VCC   sg13_hv_pmos w=12u l=0.45u       ; as XMTIE2
 XQD4     VB4   VB4   TAP2 GND  npn13G2 Nx=1               ; a fifth of Q4 density
 XQS2     TAP2  TAP2  NE2 GND   npn13G2 Nx=1
 XRS2     NE2   NS2   GND rppd  w=1u    l=38u              ; 10 kohm
-XMSK2    NS2   ENS   GND GND   sg13_hv_nmos w=4u  l=1u
+XMSK2    NS2   ENK   GND GND   sg13_hv_nmos w=4u  l=1u
 
 * ==============================================================================
 * Tap dividers
@@ -185,17 +216,17 @@ XMSK2    NS2   ENS   GND GND   sg13_hv_nmos w=4u  l=1u
 
 * receive dividers, 16 kohm each, switched off in power-down
 * The two taps have dividers of their own, so that nothing but the hold
-* string joins them in power-down. The 4 kohm source keeps the source and
-* sink currents from moving the taps by more than a few tens of mV on wake.
-XMTOP1   TTOP1 ENB   VCC VCC   sg13_hv_pmos w=40u l=1u ng=4
+* string joins them in power-down. They come back on the late enable,
+* because taps raised before Q1 and Q3 conduct lift X and M3 with them.
+XMTOP1   TTOP1 ENLB  VCC VCC   sg13_hv_pmos w=40u l=1u ng=4
 XRTT1    TTOP1 TAP1  GND rppd  w=1u    l=28.8u            ; 7.6 kohm
 XRTB1    TAP1  TBOT1 GND rppd  w=1u    l=31.8u            ; 8.4 kohm, TAP1 at 0.525 VCC unloaded
-XMBOT1   TBOT1 ENS   GND GND   sg13_hv_nmos w=20u l=1u ng=2
+XMBOT1   TBOT1 ENL   GND GND   sg13_hv_nmos w=20u l=1u ng=2
 
-XMTOP2   TTOP2 ENB   VCC VCC   sg13_hv_pmos w=40u l=1u ng=4
+XMTOP2   TTOP2 ENLB  VCC VCC   sg13_hv_pmos w=40u l=1u ng=4
 XRTT2    TTOP2 TAP2  GND rppd  w=1u    l=28.8u            ; 7.6 kohm
 XRTB2    TAP2  TBOT2 GND rppd  w=1u    l=31.8u            ; 8.4 kohm, TAP2 at 0.525 VCC unloaded
-XMBOT2   TBOT2 ENS   GND GND   sg13_hv_nmos w=20u l=1u ng=2
+XMBOT2   TBOT2 ENL   GND GND   sg13_hv_nmos w=20u l=1u ng=2
 
 * hold divider, 1.6 Mohm, always on
 * Its ratios sit below the receive dividers', because at 125 C the leakage

@@ -44,9 +44,11 @@ sign-off figures.
    With 8 pF under the footer, the first nanoseconds of a burst drew the
    charge of that decap through Q1 from X. X fell to 0.75 V and Q2 reached
    2.89 V (headroom bench at tt, 125 C, 2.625 V). The decap was cut to
-   500 fF, C4 was raised to 8 pF, and in power-down E1B is tied to X, so Q1
-   has no collector-emitter voltage and nothing left to charge. The burst
-   then left Q2 at 1.46 V (scratch transient at fast_hot, 25 ns burst).
+   500 fF, C4 was raised to 8 pF, and in power-down E1B was tied to X, so
+   Q1 had no collector-emitter voltage and nothing left to charge. The burst
+   then left Q2 at 1.46 V (scratch transient at fast_hot, 25 ns burst). The
+   input rework of section 2 later moved the tie to E1H, a quarter of VCC
+   from the hold divider, where E1B now rests in power-down.
 
 1.6 Power-down taps lifted by leakage at 125 C
    Leakage of off PMOS devices into the taps lifted them by 50 to 60 mV at
@@ -86,7 +88,8 @@ sign-off figures.
    delay; X and M3 are held from their taps through 2.5 kohm, which
    carries no current in power-down; a lost IREF forces the power-down
    state through a detector, so its return is an ordinary wake; E1B is tied
-   to X in power-down. The worst VCE of the same runs fell to 1.49 V.
+   to X in power-down (to E1H since section 2). The worst VCE of the same
+   runs fell to 1.49 V.
 
 1.9 Trim drift from base current
    The stage-one reference leg also carried Q1's base current, whose share
@@ -378,3 +381,82 @@ emitter resistor of note 2.14 was added, and are quoted as seen.
    (tests/faults/rl2_on_input.patch). With LX and L2 retuned (note 2.15),
    the sign-off runs of commits 0ea4524 and 87483f9 caught it on the model
    row with 0.174 to 1.005 dB, two of the three corners above 0.5 dB.
+
+4. Lower-device-first wake
+--------------------------
+
+The failures below were met while reworking the enable sequence. Runs were
+made with ``signoff sim`` on the schematic netlists of core and stage2,
+with a scratch deck that wakes the stacks, holds receive for 400 ns and
+drops EN for 10 ns, at fast_hot (125 C, 2.625 V) unless stated.
+
+4.1 EN-low glitch lifts X and M3 past 1.5 V
+   With the upper-base sources and the receive dividers on ENB, a 10 ns
+   EN-low pulse put Q1 at 1.509 V and Q3 at 1.508 V. At EN falling, VB1's
+   clamp turns Q1 off within a nanosecond while VB2 stays at its receive
+   level, so Q2 acts as a follower and lifts X from 1.24 to 1.44 V. X then
+   feeds TAP1 through its 2.5 kohm leg, TAP1 rises by 0.12 V in 10 ns, and
+   on the return of EN the sources drive VB2 to 2.08 V before Q1 conducts.
+   The quiet wake alone gave Q1 1.419 V and Q3 1.457 V.
+
+4.2 Upper bases after the lower devices collapse X and M3
+   With the sources and the receive dividers switched from a late enable
+   (a 50 uA copy of the mirror charging 100 fF), Q1 conducted while VB2 was
+   still near its tap. X fell to 0.88 V and M3 to 0.70 V, and the quiet
+   wake gave Q2 1.724 V and Q4 1.915 V. With 25 fF the enable came about
+   3 ns earlier and still gave Q2 1.504 V and Q4 1.632 V. X carries 8 pF
+   and M3 only a few fF, so a few nanoseconds of Q1 or Q3 current without
+   their upper device pull them down by volts. The sources stay on ENB, and
+   only the receive dividers wait for the late enable, which took the quiet
+   wake to Q1 1.376 V and Q3 1.362 V.
+
+4.3 Ties of the upper bases at power-down
+   An NMOS tie from VB2 to X on ENB did not conduct in time, because its
+   source sits at X, and a PMOS tie on ENA closed 1.5 ns after the lift
+   (Q1 1.470 V and 1.464 V in the glitch). A 12 um PMOS tie on ENS, which
+   falls with the lower-base clamps, empties VB2 into the 8 pF of X and
+   left Q1 at 1.428 V, with Q3 at 1.482 V now the worst. The same tie from
+   VB4 to M3 in stage two put Q3 at 1.675 V, because VB4's 0.9 pF then
+   dumps into M3, which has only a few fF, so it was not kept. VB4 is tied
+   to X instead, which gave Q3 1.399 V and Q1 1.453 V, since X takes
+   VB4's charge as about 70 mV.
+
+4.4 Sinks drag the taps on wake
+   With the receive dividers waiting for the late enable, the tap sinks on
+   ENA drew on the taps while the sources were still charging VB2 and VB4,
+   and TAP2 fell by 70 mV, so Q4 reached 1.412 V in the quiet wake. Sinks
+   on the late enable instead let the sources lift the taps, and the
+   glitch gave Q1 1.537 V and Q3 1.616 V. The sinks now take ENA through
+   20 kohm and 100 fF, about 2 ns later on both edges, which left Q4 at
+   1.377 V in the quiet wake.
+
+4.5 VB3 decap delays Q3
+   With 2 pF on VB3 and half of VB1's current, Q3 conducted about 2 ns
+   after Q1 and the glitch gave Q3 1.536 V. The decap was cut to 1 pF,
+   which gave 1.484 V.
+
+4.6 Decoupling the clamp gate costs noise figure
+   The clamp driver's NMOS gave 3.1 % of the output noise at tt (.noise
+   per device at 28 GHz, source resistance excluded). A 0.5 or 1 pF cmim
+   from ENC to GND cut it to 0.1 % but raised the noise figure from 5.26
+   to 5.50 and 5.56 dB at tt, because the clamp's gate then sits at RF
+   ground and its own share grew from 3.9 to 10 %. A 2 kohm rppd in series
+   with the clamp gate instead left the driver at 0.04 % and brought the
+   noise figure to 5.06 dB.
+
+4.7 Footer gate pulls E1B below ground at power-down
+   The footer's gate charge takes E1B to -0.05 V as ENA falls, which adds
+   to Q1's VCE until the XMEX path slowly pulls E1B towards E1H. A 100 fF
+   cap from ENB to E1B did not help, because ENB rises while the footer is
+   still on and the footer absorbs the charge. It is left as it is.
+
+4.8 Headroom operating point
+   The headroom bench starts with every supply at zero, where the kit's MOS
+   and HBT models give ngspice a singular matrix (internal nodes of off
+   devices and HBT thermal nodes). Every corner then went through dynamic
+   gmin stepping, with a NaN from the self-heating limiter on the way. A
+   nodeset on IREF, a 1e12 ohm shunt at every node (rshunt), IREF ramped
+   with the supply, and supplies held at 2.625 V from the start all still
+   needed gmin stepping. The bench now starts its transient from the
+   unpowered state (uic), which is its stated initial condition, and the
+   log holds no stepping or fallback note.

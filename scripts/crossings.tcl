@@ -25,6 +25,11 @@ set sequence_corners {fast_hot slow_cold}
 set sequence_benches {
     sequence_vcc1_first sequence_vcc_first sequence_slow_ramp
     sequence_en_edge sequence_en_toggle
+    sequence_en_low_1ns sequence_en_low_3ns sequence_en_low_10ns
+    sequence_en_low_30ns sequence_en_low_100ns
+    sequence_en_high_1ns sequence_en_high_3ns sequence_en_high_10ns
+    sequence_en_high_30ns sequence_en_high_100ns
+    sequence_tone_en_rise sequence_tone_en_fall sequence_tone_en_glitch
 }
 set iref_benches {sequence_iref_low sequence_iref_high sequence_iref_ramp}
 
@@ -425,14 +430,27 @@ proc sequencing {rerun} {
     set ::misses {}
 
     set cases {
-        sequence_vcc1_first  "VCC1 powered 10 us before VCC"
-        sequence_vcc_first   "VCC powered 10 us before VCC1"
-        sequence_slow_ramp   "10 us supply ramp"
-        sequence_en_edge     "EN rising and falling in 10 ns"
-        sequence_en_toggle   "EN toggled every 100 ns"
-        sequence_iref_low    "IREF 180 uA, code chosen at 200 uA"
-        sequence_iref_high   "IREF 220 uA, code chosen at 200 uA"
-        sequence_iref_ramp   "IREF returning over 20 us with EN high"
+        sequence_vcc1_first     "VCC1 powered 10 us before VCC"
+        sequence_vcc_first      "VCC powered 10 us before VCC1"
+        sequence_slow_ramp      "10 us supply ramp"
+        sequence_en_edge        "EN rising and falling in 10 ns"
+        sequence_en_toggle      "EN toggled every 100 ns"
+        sequence_en_low_1ns     "EN low for 1 ns in receive"
+        sequence_en_low_3ns     "EN low for 3 ns in receive"
+        sequence_en_low_10ns    "EN low for 10 ns in receive"
+        sequence_en_low_30ns    "EN low for 30 ns in receive"
+        sequence_en_low_100ns   "EN low for 100 ns in receive"
+        sequence_en_high_1ns    "EN high for 1 ns from power-down"
+        sequence_en_high_3ns    "EN high for 3 ns from power-down"
+        sequence_en_high_10ns   "EN high for 10 ns from power-down"
+        sequence_en_high_30ns   "EN high for 30 ns from power-down"
+        sequence_en_high_100ns  "EN high for 100 ns from power-down"
+        sequence_tone_en_rise   "EN rising under a -25 dBm tone"
+        sequence_tone_en_fall   "EN falling under a -25 dBm tone"
+        sequence_tone_en_glitch "EN low for 10 ns under a -25 dBm tone"
+        sequence_iref_low       "IREF 180 uA, code chosen at 200 uA"
+        sequence_iref_high      "IREF 220 uA, code chosen at 200 uA"
+        sequence_iref_ramp      "IREF returning over 20 us with EN high"
     }
     set rows {}
     foreach {bench about} $cases {
@@ -464,6 +482,12 @@ proc sequencing {rerun} {
         "(ss, -40 C, 2.375 V, wcs). Supply ramps take 1 us unless the case says\n" \
         "otherwise, and EN rises with VCC in the supply cases. Every deck prints\n" \
         "the highest VCE of each npn13G2 that the headroom bench watches.\n\n" \
+        "The EN pulse cases hold the supplies up, wake the stacks at 100 ns and\n" \
+        "then drop EN for 1 to 100 ns after 400 ns of receive, or raise EN for 1\n" \
+        "to 100 ns from power-down, with 100 ps edges. The tone cases drive the\n" \
+        "antenna with a -25 dBm tone at 28 GHz from 50 ohm for the whole run. The\n" \
+        "cases that begin with a wake, other than the rising tone case, are read\n" \
+        "from EN falling on, since that wake is a case of its own.\n\n" \
         "The IREF cases hold the code that the trim bench chose at 200 uA on the\n" \
         "same corner. Their stage-one error is taken against the 3.2 mA target\n" \
         "over the last 200 ns of the run, from Q1's emitter current in Le and\n" \
