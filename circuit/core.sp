@@ -88,8 +88,8 @@ XMNA4    ENB   IOK   VCC  VCC  sg13_hv_pmos w=4u  l=0.45u
 XMINV2N  ENA   ENB   GND GND   sg13_hv_nmos w=8u  l=0.45u
 XMINV2P  ENA   ENB   VCC VCC   sg13_hv_pmos w=16u l=0.45u       ; drives the 600 um footer gate
 
-* A lightly loaded copy of ENA drives the clamp driver and the upper-base
-* ties. The main ENA is slowed by the footer gate.
+* A lightly loaded copy of ENA drives the clamp driver and the VB2 tie. The
+* main ENA is slowed by the footer gate.
 XMINV3N  ENS   ENB   GND GND   sg13_hv_nmos w=2u  l=0.45u
 XMINV3P  ENS   ENB   VCC VCC   sg13_hv_pmos w=4u  l=0.45u
 
@@ -102,9 +102,10 @@ XMINV4P  ENC   ENS   VCC VCC   sg13_hv_pmos w=16u l=0.45u
 XRENC    ENC   ENCG  GND rppd  w=1u    l=7.6u             ; 2 kohm, about 0.6 ns with the clamp gate
 
 * sink enable, ENA delayed by about 2 ns both ways
-* On wake the sinks then wait for the sources to charge the upper-base caps
-* before they draw on the taps, and at power-down they keep draining the
-* taps while the upper bases empty.
+* On wake the sinks then wait for the sources to start charging the
+* upper-base caps before they draw on the taps, and at power-down they
+* drain the taps while the upper bases empty. A longer delay drains the
+* held taps for microseconds and lifts Q2 in a burst that follows.
 XRENK    ENA   ENK   GND rppd  w=1u    l=76u              ; 20 kohm
 XCENK    ENK   GND   cap_cmim  w=8.2u  l=8.2u             ; 100 fF
 
@@ -183,8 +184,8 @@ XMVB3CL  VB3   ENB   GND GND   sg13_hv_nmos w=10u l=0.45u
 * through a resistor. A matching diode and resistor below the tap take the
 * same current back out, (VCC/2 - VBE)/R on both sides, so the tap carries
 * no net current at any supply or temperature. Both paths are switched off
-* in power-down, and the upper bases are then tied to X, which rests at
-* TAP1.
+* in power-down, and the upper bases then rest at their taps, VB2 through
+* X.
 XMUP2    NUP2  ENB   VCC VCC   sg13_hv_pmos w=20u l=1u ng=2
 XRUP2    NUP2  VB2   GND rppd  w=1u    l=38u              ; 10 kohm, about 40 uA
 
@@ -201,10 +202,6 @@ XMSK1    NS1   ENK   GND GND   sg13_hv_nmos w=4u  l=1u
 
 XMUP4    NUP4  ENB   VCC VCC   sg13_hv_pmos w=20u l=1u ng=2
 XRUP4    NUP4  VB4   GND rppd  w=1u    l=38u              ; 10 kohm
-
-* VB4 is emptied into X as well, because M3 has only a few fF and its own
-* tap would take the charge of VB4's 0.9 pF as a lift of M3.
-XMTIE4   VB4   ENS   X   VCC   sg13_hv_pmos w=12u l=0.45u       ; as XMTIE2
 XQD4     VB4   VB4   TAP2 GND  npn13G2 Nx=1               ; a fifth of Q4 density
 XQS2     TAP2  TAP2  NE2 GND   npn13G2 Nx=1
 XRS2     NE2   NS2   GND rppd  w=1u    l=38u              ; 10 kohm

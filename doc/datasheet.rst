@@ -211,10 +211,10 @@ devices once the detector sees IREF. The upper-base sources come back with
 the lower-base rails, and the receive tap dividers only once a copy of the
 mirror current has charged a 100 fF node, which is about when Q1 and Q3
 start to conduct, so that the taps do not lift X and M3 ahead of the lower
-devices. At EN falling both upper bases are emptied into X as the
-lower-base clamps act, so that Q2 and Q4 cannot follow their bases and
-lift the mid nodes after Q1 and Q3 turn off. The output tone is within 1 dB of its settled level 27.3 ns
-(fast_hot) to 31.5 ns (slow_cold) after EN in an 80 ns run, against the
+devices. At EN falling VB2 is emptied into X as the lower-base clamps act,
+so that Q2 cannot follow its base and lift X after Q1 turns off. The
+output tone is within 1 dB of its settled level 27.3 ns (fast_hot) to
+31.5 ns (slow_cold) after EN in an 80 ns run, against the
 50 ns limit, and the tone gain after the wake is 16.31 to 19.60 dB. After a
 1 us supply ramp the bias settles within 0.1 us (the clean-clone sign-off run of commit 87483f9, orivane run started 2026-12-22 23:33 UTC).
 

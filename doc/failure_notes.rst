@@ -417,18 +417,31 @@ drops EN for 10 ns, at fast_hot (125 C, 2.625 V) unless stated.
    falls with the lower-base clamps, empties VB2 into the 8 pF of X and
    left Q1 at 1.428 V, with Q3 at 1.482 V now the worst. The same tie from
    VB4 to M3 in stage two put Q3 at 1.675 V, because VB4's 0.9 pF then
-   dumps into M3, which has only a few fF, so it was not kept. VB4 is tied
-   to X instead, which gave Q3 1.399 V and Q1 1.453 V, since X takes
-   VB4's charge as about 70 mV.
+   dumps into M3, which has only a few fF, so it was not kept. A tie from
+   VB4 to X gave Q3 1.399 V and Q1 1.453 V in the glitch, but the headroom
+   bench at fast_hot, -40 C and 2.625 V then stopped with "timestep too
+   small" in Q4 at 6.2 us, as IREF returned, and Q1 reached 1.486 V when
+   IREF was removed with EN high, because the tie then dumps VB4's 0.9 pF
+   into an X that has already risen. It was taken out, and the headroom
+   run without it reached 6.5 us with Q1 at 1.408 V.
 
 4.4 Sinks drag the taps on wake
    With the receive dividers waiting for the late enable, the tap sinks on
    ENA drew on the taps while the sources were still charging VB2 and VB4,
    and TAP2 fell by 70 mV, so Q4 reached 1.412 V in the quiet wake. Sinks
    on the late enable instead let the sources lift the taps, and the
-   glitch gave Q1 1.537 V and Q3 1.616 V. The sinks now take ENA through
-   20 kohm and 100 fF, about 2 ns later on both edges, which left Q4 at
-   1.377 V in the quiet wake.
+   glitch gave Q1 1.537 V and Q3 1.616 V. With the sinks on ENA through
+   20 kohm and 100 fF, about 2 ns later on both edges, Q4 fell to 1.377 V
+   in the quiet wake, but the headroom bench's first wake at fast_hot,
+   -40 C and 2.625 V still gave 1.457 V, because TAP2 is held at 1.205 V
+   there. 40 kohm and 200 fF (about 8 ns) gave 1.422 V there, but the
+   longer drain at power-down left X 74 mV low 2 us later, and the
+   headroom bench at slow_cold, 125 C and 2.625 V put Q2 at 1.509 V at the
+   start of the burst. Stopping the sinks at once at power-down (an NMOS
+   on ENB across the 200 fF) brought that to 1.471 V but let the 10 ns
+   glitch take Q3 to 1.559 V, since the sinks no longer drain the tap that
+   M3 lifts. The 2 ns delay was kept: 1.483 V in that burst and 1.488 V in
+   the glitch.
 
 4.5 VB3 decap delays Q3
    With 2 pF on VB3 and half of VB1's current, Q3 conducted about 2 ns
