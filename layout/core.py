@@ -863,7 +863,7 @@ BUS = (-5.0, -0.5)
 ROW_Y = -16.0
 BAND_LOW = 8.0        # B1 and XC3 reach this far below the HBT rows
 CLUSTER = {"labels": [], "pins": [], "gnd": None, "vcc": None}
-STAGE1_NETS = ["VB1", "B1R", "E1R", "ENA", "ENB", "ENC", "E1H", "VB2", "TAP1", "X", "VCC", "GND"]
+STAGE1_NETS = ["VB1", "B1R", "E1R", "ENA", "ENB", "ENCG", "E1H", "VB2", "TAP1", "X", "VCC", "GND"]
 TERMINAL = {"top": "PLUS", "bot": "MINUS", "a": "1", "b": "2"}
 
 
@@ -1069,7 +1069,7 @@ def stage_one():
         drop(cell, gate.x, gate.y, "Metal2", "Metal3")
         box(cell, "Metal3", enc_x - PAD_LONG / 2, gate.y - PAD / 2, gate.x, gate.y + PAD / 2)
         drop(cell, enc_x, gate.y, "Metal3", "Metal4")
-        stub("ENC", enc_x, gate.y)
+        stub("ENCG", enc_x, gate.y)
         clamp_source = placed_box(t_clamp, hold["s_area"])
         ground_x = snap(x_q + 0.1)
         source_y = snap((clamp_source[1] + clamp_source[3]) / 2)
@@ -1336,6 +1336,19 @@ DEVICE = {
     "XMINV3P":  (lambda: mos(PMOS, "4u", "0.45u"),       {"d": "ENS", "g": "ENB", "s": "VCC"}),
     "XMINV4N":  (lambda: mos(NMOS, "8u", "0.45u"),       {"d": "ENC", "g": "ENS", "s": "GND"}),
     "XMINV4P":  (lambda: mos(PMOS, "16u", "0.45u", 2),   {"d": "ENC", "g": "ENS", "s": "VCC"}),
+    "XRENC":    (lambda: resistor("rppd", "1u", "7.6u"), {"a": "ENC", "b": "ENCG"}),
+    "XRENK":    (lambda: folded("rppd", "1u", "76u"),    {"a": "ENA", "b": "ENK"}),
+    "XCENK":    (lambda: cap("8.2u", "8.2u"),            {"top": "ENK", "bot": "GND"}),
+
+    # late enable
+    "XMLATE":   (lambda: mos(PMOS, "10u", "1u"),         {"d": "NLATE", "g": "PDAC", "s": "VCC"}),
+    "XMLATER":  (lambda: mos(NMOS, "4u", "0.45u"),       {"d": "NLATE", "g": "ENB", "s": "GND"}),
+    "XCLATE":   (lambda: cap("8.2u", "8.2u"),            {"top": "NLATE", "bot": "GND"}),
+    "XMINV5N":  (lambda: mos(NMOS, "4u", "0.45u"),       {"d": "ENLB", "g": "NLATE", "s": "GND"}),
+    "XMINV5P":  (lambda: mos(PMOS, "8u", "0.45u"),       {"d": "ENLB", "g": "NLATE", "s": "VCC"}),
+    "XMINV6N":  (lambda: mos(NMOS, "2u", "0.45u"),       {"d": "ENL", "g": "ENLB", "s": "GND"}),
+    "XMINV6P":  (lambda: mos(PMOS, "4u", "0.45u"),       {"d": "ENL", "g": "ENLB", "s": "VCC"}),
+    "XMTIE2":   (lambda: mos(PMOS, "12u", "0.45u"),      {"d": "VB2", "g": "ENS", "s": "X"}),
 
     # trim DAC, every leg in unit fingers (DAC_LEGS)
     "DAC":      (dac,                                    {net: net for net in DAC_NETS + ("GND",)}),
@@ -1359,7 +1372,7 @@ DEVICE = {
     "XMVB1CL":  (lambda: mos(NMOS, "10u", "0.45u"),      {"d": "VB1", "g": "ENB", "s": "GND"}),
     "XQ3R":     (lambda: npn_leg(1),                     {"c": "VB3", "b": "B3R", "e": "GND"}),
     "XRB3R":    (lambda: folded("rppd", "1u", "76u"),    {"a": "B3R", "b": "VB3"}),
-    "XCVB3":    (lambda: cap("36.5u", "36.5u"),          {"top": "VB3", "bot": "GND"}),
+    "XCVB3":    (lambda: cap("25.8u", "25.8u"),          {"top": "VB3", "bot": "GND"}),
     "XMVB3CL":  (lambda: mos(NMOS, "10u", "0.45u"),      {"d": "VB3", "g": "ENB", "s": "GND"}),
 
     # upper-base generators
@@ -1367,23 +1380,23 @@ DEVICE = {
     "XRUP2":    (lambda: folded("rppd", "1u", "38u"),    {"a": "VB2", "b": "NUP2"}),
     "XQS1":     (lambda: npn(1),                         {"c": "TAP1", "b": "TAP1", "e": "NE1"}),
     "XRS1":     (lambda: folded("rppd", "1u", "38u"),    {"a": "NS1", "b": "NE1"}),
-    "XMSK1":    (lambda: mos(NMOS, "4u", "1u"),          {"d": "NS1", "g": "ENS", "s": "GND"}),
+    "XMSK1":    (lambda: mos(NMOS, "4u", "1u"),          {"d": "NS1", "g": "ENK", "s": "GND"}),
     "XMUP4":    (lambda: mos(PMOS, "20u", "1u", 2),      {"d": "NUP4", "g": "ENB", "s": "VCC"}),
     "XRUP4":    (lambda: folded("rppd", "1u", "38u"),    {"a": "VB4", "b": "NUP4"}),
     "XQD4":     (lambda: npn(1),                         {"c": "VB4", "b": "VB4", "e": "TAP2"}),
     "XQS2":     (lambda: npn(1),                         {"c": "TAP2", "b": "TAP2", "e": "NE2"}),
     "XRS2":     (lambda: folded("rppd", "1u", "38u"),    {"a": "NS2", "b": "NE2"}),
-    "XMSK2":    (lambda: mos(NMOS, "4u", "1u"),          {"d": "NS2", "g": "ENS", "s": "GND"}),
+    "XMSK2":    (lambda: mos(NMOS, "4u", "1u"),          {"d": "NS2", "g": "ENK", "s": "GND"}),
 
     # receive tap dividers
-    "XMTOP1":   (lambda: mos(PMOS, "40u", "1u", 4),      {"d": "TTOP1", "g": "ENB", "s": "VCC"}),
+    "XMTOP1":   (lambda: mos(PMOS, "40u", "1u", 4),      {"d": "TTOP1", "g": "ENLB", "s": "VCC"}),
     "XRTT1":    (lambda: folded("rppd", "1u", "28.8u", 3), {"a": "TAP1", "b": "TTOP1"}),
     "XRTB1":    (lambda: folded("rppd", "1u", "31.8u"),  {"a": "TBOT1", "b": "TAP1"}),
-    "XMBOT1":   (lambda: mos(NMOS, "20u", "1u", 2),      {"d": "TBOT1", "g": "ENS", "s": "GND"}),
-    "XMTOP2":   (lambda: mos(PMOS, "40u", "1u", 4),      {"d": "TTOP2", "g": "ENB", "s": "VCC"}),
+    "XMBOT1":   (lambda: mos(NMOS, "20u", "1u", 2),      {"d": "TBOT1", "g": "ENL", "s": "GND"}),
+    "XMTOP2":   (lambda: mos(PMOS, "40u", "1u", 4),      {"d": "TTOP2", "g": "ENLB", "s": "VCC"}),
     "XRTT2":    (lambda: folded("rppd", "1u", "28.8u", 3), {"a": "TAP2", "b": "TTOP2"}),
     "XRTB2":    (lambda: folded("rppd", "1u", "31.8u"),  {"a": "TBOT2", "b": "TAP2"}),
-    "XMBOT2":   (lambda: mos(NMOS, "20u", "1u", 2),      {"d": "TBOT2", "g": "ENS", "s": "GND"}),
+    "XMBOT2":   (lambda: mos(NMOS, "20u", "1u", 2),      {"d": "TBOT2", "g": "ENL", "s": "GND"}),
 
     # hold divider
     "XRHT":     (lambda: folded("rhigh", "0.5u", "272.9u"), {"a": "VCC", "b": "TAP1"}),
@@ -1418,20 +1431,20 @@ ROWS = [
     # above the channel, the logic and switches over their PMOS, the DAC over the mirror
     ("above", 0, [
         "PT", "XMINV1N", "XMIOK1N", "XMIOK2N", "XMIOK3N", "XMNA1", "XMNA2", "XMINV2N", "XMINV3N", "XMINV4N",
-        "PT", "XMDRS", "XMDET", "XMDETHC", "XMDETH", "PT", "+2",
+        "PT", "XMLATER", "XMINV5N", "XMINV6N", "PT", "XMDRS", "XMDET", "XMDETHC", "XMDETH", "PT", "+2",
         "XMVB1CL", "XMVB3CL", "XMSK1", "XMSK2", "XMBOT1", "XMBOT2", "PT", "+2",
         "XMIREFCL", "XMS3", "XMS2", "XMS1", "XMS0", "PT", "DAC", "PT", "+3",
         "XQ3R", "XQS1", "XQS2", "XQD4",
     ]),
     # behind them, the resistors and the small capacitors
     ("above", 1, [
-        "XCDET", "XRDR", "XRUP2", "XRUP4", "XRS1", "XRS2", "XRTT1", "XRTB1", "XRTT2", "XRTB2",
+        "XCDET", "XCLATE", "XCENK", "XRENC", "XRENK", "XRDR", "XRUP2", "XRUP4", "XRS1", "XRS2", "XRTT1", "XRTB1", "XRTT2", "XRTB2",
         "XRHV2", "XRHV4", "XRHM", "XRHT", "XRHB", "XRHE", "XRHX", "XRB3R",
     ]),
     # below the channel, the PMOS logic and switches, the mirror, then the stage-one cluster
     ("below", 0, [
         "NT", "XMINV1P", "+1.2", "XMIOK1P", "XMIOK2P", "+1", "XMIOK3P", "XMNA3", "XMNA4", "NT",
-        "XMINV2P", "+1", "XMINV3P", "XMINV4P", "NT", "+2", "XMDR", "XMDS", "XMDETP", "NT", "+3",
+        "XMINV2P", "+1", "XMINV3P", "XMINV4P", "NT", "XMINV5P", "XMINV6P", "XMLATE", "XMTIE2", "NT", "+2", "XMDR", "XMDS", "XMDETP", "NT", "+3",
         "XMPOFF", "XMUP2", "XMUP4", "NT", "XMTOP1", "XMTOP2", "NT", "+3",
         "NT", "DMP.1", "XMP3A", "XMP1A", "XMP1B", "NT", "XMP0.1", "XMP1C", "XMP1D", "XMP3B", "NT",
         "XMP3C", "XMP1E", "XMP1F", "XMP0.2", "NT", "XMP1G", "XMP1H", "XMP3D", "DMP.2", "NT", "+5",
