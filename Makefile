@@ -31,12 +31,14 @@ measure-test:
 gds:
 	$(PYTHON) layout/core.py
 
-# Magic's netlist with its MOS fingers joined, which the configurations
+# Magic's netlist with its MOS fingers joined and its floating resistor
+# bodies folded into the nets around them, which the configurations
 # simulate. Fingers on the signal nets stay as drawn, which keeps sp and
 # noise equal to the raw netlist's.
 layout: gds
 	signoff extract layout/extract.toml core
 	tclsh scripts/merge_fingers.tcl build/extracted/core.spice build/extracted/core_merged.spice $(SIGNAL_NETS)
+	tclsh scripts/floating_nets.tcl build/extracted/core_merged.spice build/extracted/core_sim.spice
 
 picture: layout
 	$(PYTHON) layout/picture.py
@@ -64,7 +66,7 @@ sequencing:
 # RF connections' series resistance put into the extracted core
 wiring: layout
 	tclsh scripts/series_netlist.tcl circuit/core.sp build/gds/core_wiring.tsv \
-		build/extracted/core_merged.spice build/extracted/core_series.spice
+		build/extracted/core_sim.spice build/extracted/core_series.spice
 	signoff sim -j 3 --out build/wiring $(CONFIG) sp noise --corner tt,fast_hot \
 		-D core_netlist=build/extracted/core_series.spice
 

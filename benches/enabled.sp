@@ -13,6 +13,10 @@
 +        v(xdut.xcore.enc)=0          v(xdut.xcore.ndr)={vdd-1.1} v(xdut.xcore.ndrs)=0
 +        v(xdut.xcore.deth)=0.05
 
+* late enable, sink delay and clamp gate
+.nodeset v(xdut.xcore.nlate)={vdd}    v(xdut.xcore.enlb)=0      v(xdut.xcore.enl)={vdd}
++        v(xdut.xcore.enk)={vdd}      v(xdut.xcore.encg)=0
+
 * bias rails and stacks
 .nodeset v(xdut.xcore.vb1)=0.8        v(xdut.vb3)=0.78          v(xdut.xcore.pdac)={vdd-1.1}
 +        v(xdut.e1)=0.01              v(xdut.e1b)=0.01          v(xdut.xcore.e1r)=0.01
