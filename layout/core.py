@@ -1137,7 +1137,7 @@ def stage_one():
 
         b2_band = (c3_bottom[0], snap(ROW_Y - 6.5), snap(q2["XQ2B"]["base_area"][0] + INNER), q2["XQ2A"]["base_area"][3])
         box(cell, "Metal5", *b2_band)
-        label("B2", "Metal5", snap(centre2), snap(ROW_Y - BAND_LOW + 1.0))
+        label("B2", "Metal5", snap(centre2), snap((b2_band[1] + b2_band[3]) / 2))
 
         c4_cell, c4 = cmim("51.6u", "51.6u")
         c4_top = snap(ROW_Y - BAND_LOW - PLATE_SPACE)
