@@ -35,6 +35,7 @@ LAYER = {
     "TopMetal1": (126, 0), "PolyRes": (128, 0), "prBoundary": (189, 4),
 }
 LABEL_PURPOSE = 25
+NAME_PROPERTY = 1      # device name on each instance, for the picture
 
 # ==============================================================================
 # Rule values
@@ -55,7 +56,7 @@ PAD = snap(max(VIA_CUT.values()) + 2 * ENDCAP + 0.01)
 PAD_LONG = snap(max(RULE["Mn_d"], RULE["M1_d"]) / PAD + 0.02)
 WIRE = PAD
 TRACK = 0.4
-TRACK_PITCH = 1.0
+TRACK_PITCH = 0.7
 
 CONTACT = RULE["Cnt_a"]
 POLY_ENCLOSURE = RULE["Cnt_d"]
@@ -876,9 +877,11 @@ def stage_one():
             box(cell, "Metal4", x - width / 2, y, x + width / 2, 0.0)
             ends.setdefault(net, []).append((snap(x), 0.0, "Metal4"))
 
-        def place(child, x, y, mirror=None):
+        def place(child, x, y, mirror=None, name=None):
             trans = pya.DTrans(mirror, pya.DVector(x, y)) if mirror else pya.DTrans(x, y)
-            instance(cell, child, trans)
+            placed = cell.insert(pya.DCellInstArray(child.cell_index(), trans))
+            if name:
+                placed.set_property(NAME_PROPERTY, name)
             return trans
 
         def pin(net, area):
@@ -918,8 +921,8 @@ def stage_one():
         dy = snap(BUS[0] + 4.0 + foot["s_top"][1])
         x_copy = snap(x + 11.0)
         x_foot = snap(x_copy + 10.5)
-        t_copy = place(replica, x_copy, dy, mirror)
-        t_foot = place(footer, x_foot, dy, mirror)
+        t_copy = place(replica, x_copy, dy, mirror, name="XMFOOTR")
+        t_foot = place(footer, x_foot, dy, mirror, name="XMFOOT")
         place(tap_cell, snap(x_copy - 4.2), snap(dy - 2.0))
         drop(cell, x_copy - 3.7, dy - 1.5, "Metal2", "Metal4")
         stub("GND", x_copy - 3.7, dy - 1.5)
@@ -950,7 +953,7 @@ def stage_one():
         foot_drain = placed_box(t_foot, foot["d_area"])
         drain_y = snap((foot_drain[1] + foot_drain[3]) / 2)
         x_switch = snap(foot_drain[2] + 3.0)
-        t_switch = place(switch, x_switch, snap(drain_y - switch_ends["d"][1]))
+        t_switch = place(switch, x_switch, snap(drain_y - switch_ends["d"][1]), name="XMEX")
         near = t_switch * pya.DPoint(*switch_ends["d"])
         box(cell, "Metal2", foot_drain[2] - 0.5, drain_y - PAD / 2, near.x + PAD / 2, drain_y + PAD / 2)
         for role, net in (("g", "ENB"), ("s", "E1H")):
@@ -969,7 +972,7 @@ def stage_one():
         drain_top = placed_box(t_foot, foot["d_top"])
         drain_m5 = min(placed_box(t_foot, foot["d_reach"])[1], drain_top[1])
         t_ce1 = place(plate_cell, snap(x_foot - 1.0 - plate["bottom"][0]),
-                      snap(drain_m5 - 3.0 - plate["bottom"][3]))
+                      snap(drain_m5 - 3.0 - plate["bottom"][3]), name="XCE1")
         ce1_bottom = placed_box(t_ce1, plate["bottom"])
         ce1_plate = placed_box(t_ce1, plate["plate"])
         box(cell, "TopMetal1", drain_top[0], ce1_plate[3] - 2.0, drain_top[2], drain_top[3])
@@ -996,7 +999,7 @@ def stage_one():
         base_feed, base_ends = resistor("rppd", "1u", "15.2u")
         frame = base_feed.dbbox()
         low_end = pya.DPoint(*base_ends["b"]).y
-        t_rb1 = place(base_feed, snap(x - frame.left), snap(ROW_Y - 6.0 + low_end), mirror)
+        t_rb1 = place(base_feed, snap(x - frame.left), snap(ROW_Y - 6.0 + low_end), mirror, name="XRB1")
         rb1_b = t_rb1 * pya.DPoint(*base_ends["b"])
         rb1_a = t_rb1 * pya.DPoint(*base_ends["a"])
         drop(cell, rb1_a.x, rb1_a.y, "Metal2", "Metal4")
@@ -1008,12 +1011,12 @@ def stage_one():
         half, q = hbt_half()
         small, r = hbt_replica(2)
         frame, small_frame = half.dbbox(), small.dbbox()
-        t_a = place(half, snap(x_q + 3.0 - frame.left), ROW_Y)
+        t_a = place(half, snap(x_q + 3.0 - frame.left), ROW_Y, name="XQ1A")
         x_r = snap(frame.transformed(t_a).right + GAP - small_frame.left)
-        t_r = place(small, x_r, ROW_Y)
+        t_r = place(small, x_r, ROW_Y, name="XQ1R")
         centre = snap(x_r + (small_frame.left + small_frame.right) / 2)
         t_b = pya.DTrans(pya.DTrans.M90, pya.DVector(snap(2 * centre - t_a.disp.x), ROW_Y))
-        instance(cell, half, t_b)
+        cell.insert(pya.DCellInstArray(half.cell_index(), t_b)).set_property(NAME_PROPERTY, "XQ1B")
 
         for net, key, role in (("E1R", "e", "e"), ("VB1", "c", "c"), ("B1R", "b", "b")):
             px, py, width = r["ends"][role]
@@ -1039,7 +1042,7 @@ def stage_one():
         label("B1", "Metal5", snap(centre), snap(ROW_Y - BAND_LOW + 1.0))
         c1_cell, c1 = cmim("14.1u", "14.1u")
         t_c1 = place(c1_cell, snap(centre - (c1["bottom"][0] + c1["bottom"][2]) / 2),
-                     snap(ROW_Y - BAND_LOW + 4.0 - c1["bottom"][3]))
+                     snap(ROW_Y - BAND_LOW + 4.0 - c1["bottom"][3]), name="XC1")
         c1_bottom, c1_plate = placed_box(t_c1, c1["bottom"]), placed_box(t_c1, c1["plate"])
 
         # E1, emitters down on TopMetal1 either side of the capacitor, joined below it
@@ -1057,7 +1060,7 @@ def stage_one():
         clamp, hold = strapped_mos("200u", "0.45u", 40)
         clamp_drain = hold["d_area"]
         link_right = snap(c1_bottom[2] + 0.6 + 1.0 + 1.2)
-        t_clamp = place(clamp, snap(link_right - clamp_drain[2]), snap(join[1] - 1.2 - clamp_drain[3]))
+        t_clamp = place(clamp, snap(link_right - clamp_drain[2]), snap(join[1] - 1.2 - clamp_drain[3]), name="XMCLAMP")
         clamp_drain = placed_box(t_clamp, clamp_drain)
         link = (snap(clamp_drain[2] - 1.0), clamp_drain[1], clamp_drain[2], snap(ROW_Y - BAND_LOW + 3.0))
         box(cell, "Metal4", *link)
@@ -1082,7 +1085,7 @@ def stage_one():
         # ==== reuse capacitor C3 and Q2's base feed ====
         c3_cell, c3 = cmim("14.1u", "14.1u")
         x_c3 = snap(half.dbbox().transformed(t_b).right + 2.0)
-        t_c3 = place(c3_cell, snap(x_c3 - c3["bottom"][0]), snap(ROW_Y - BAND_LOW - c3["bottom"][1]))
+        t_c3 = place(c3_cell, snap(x_c3 - c3["bottom"][0]), snap(ROW_Y - BAND_LOW - c3["bottom"][1]), name="XC3")
         c3_bottom, c3_plate = placed_box(t_c3, c3["bottom"]), placed_box(t_c3, c3["plate"])
         c1_band = (span("XQ1A", "band")[0], span("XQ1A", "band")[1], c3_plate[0] + 2.0, span("XQ1A", "band")[3])
         box(cell, "TopMetal1", *c1_band)
@@ -1090,7 +1093,7 @@ def stage_one():
         feed2, feed2_ends = resistor("rppd", "1u", "7.6u")
         frame = feed2.dbbox()
         low_end = pya.DPoint(*feed2_ends["b"]).y
-        t_rb2 = place(feed2, snap(c3_bottom[2] + 1.5 - frame.left), snap(ROW_Y - 4.5 + low_end), mirror)
+        t_rb2 = place(feed2, snap(c3_bottom[2] + 1.5 - frame.left), snap(ROW_Y - 4.5 + low_end), mirror, name="XRB2")
         rb2_b, rb2_a = t_rb2 * pya.DPoint(*feed2_ends["b"]), t_rb2 * pya.DPoint(*feed2_ends["a"])
         drop(cell, rb2_a.x, rb2_a.y, "Metal2", "Metal4")
         stub("VB2", rb2_a.x, rb2_a.y)
@@ -1100,12 +1103,12 @@ def stage_one():
         x_q2 = snap(c3_plate[2] + 8.5)
         diode, diode_ends = npn(1)
         diode_frame = diode.dbbox()
-        t_a2 = place(half, snap(x_q2 - half.dbbox().left), ROW_Y)
+        t_a2 = place(half, snap(x_q2 - half.dbbox().left), ROW_Y, name="XQ2A")
         x_d = snap(half.dbbox().transformed(t_a2).right + GAP - diode_frame.left)
-        t_d = place(diode, x_d, ROW_Y)
+        t_d = place(diode, x_d, ROW_Y, name="XQD2")
         centre2 = snap(x_d + (diode_frame.left + diode_frame.right) / 2)
         t_b2 = pya.DTrans(pya.DTrans.M90, pya.DVector(snap(2 * centre2 - t_a2.disp.x), ROW_Y))
-        instance(cell, half, t_b2)
+        cell.insert(pya.DCellInstArray(half.cell_index(), t_b2)).set_property(NAME_PROPERTY, "XQ2B")
         for role, net in (("c", "VB2"), ("b", "VB2"), ("e", "TAP1")):
             end = diode_ends[role]
             point = t_d * pya.DPoint(*end[:2])
@@ -1141,9 +1144,9 @@ def stage_one():
 
         c4_cell, c4 = cmim("51.6u", "51.6u")
         c4_top = snap(ROW_Y - BAND_LOW - PLATE_SPACE)
-        t_c4l = place(c4_cell, snap(q2["XQ2A"]["emitter_top"][0] - 1.0 - c4["bottom"][0]), snap(c4_top - c4["bottom"][3]))
+        t_c4l = place(c4_cell, snap(q2["XQ2A"]["emitter_top"][0] - 1.0 - c4["bottom"][0]), snap(c4_top - c4["bottom"][3]), name="XC4L")
         c4l_bottom, c4l_plate = placed_box(t_c4l, c4["bottom"]), placed_box(t_c4l, c4["plate"])
-        t_c4h = place(c4_cell, snap(c4l_bottom[2] + 4.0 - c4["bottom"][0]), snap(c4_top - c4["bottom"][3]))
+        t_c4h = place(c4_cell, snap(c4l_bottom[2] + 4.0 - c4["bottom"][0]), snap(c4_top - c4["bottom"][3]), name="XC4H")
         c4h_bottom, c4h_plate = placed_box(t_c4h, c4["bottom"]), placed_box(t_c4h, c4["plate"])
         for name, outer in (("XQ2A", 0), ("XQ2B", 2)):
             top = q2[name]["emitter_top"]
@@ -1185,7 +1188,7 @@ def stage_one():
         turn = pya.DTrans.R270
         turned = [h.transformed(turn) for h in heads]
         head_a = min(turned, key=lambda b: b.left)
-        t_rf1 = place(feed_cell, snap(vcc1_strap[2] + 1.5 - head_a.left), snap(ROW_Y + 2.2), pya.DTrans.R270)
+        t_rf1 = place(feed_cell, snap(vcc1_strap[2] + 1.5 - head_a.left), snap(ROW_Y + 2.2), pya.DTrans.R270, name="XRF1")
         rf1_heads = sorted([placed_box(t_rf1, (h.left, h.bottom, h.right, h.top)) for h in heads], key=lambda b: b[0])
         grown, counts = end_tower(cell, rf1_heads[0], "left", "VCC1", "XRF1 1", design("VCC1"))
         reach = (vcc1_strap[0], grown[1], grown[2], grown[3])
@@ -1197,7 +1200,7 @@ def stage_one():
         rf1_counts_a = dict(counts, TopVia1=tv)
 
         cf1_cell, cf1 = cmim("51.6u", "51.6u")
-        t_cf1 = place(cf1_cell, snap(vcc1_strap[2] + 4.0 + 0.72 - cf1["bottom"][0] + 5.0), snap(c4_top - cf1["bottom"][3]))
+        t_cf1 = place(cf1_cell, snap(vcc1_strap[2] + 4.0 + 0.72 - cf1["bottom"][0] + 5.0), snap(c4_top - cf1["bottom"][3]), name="XCF1")
         cf1_bottom, cf1_plate = placed_box(t_cf1, cf1["bottom"]), placed_box(t_cf1, cf1["plate"])
         grown, counts = end_tower(cell, rf1_heads[1], "right", "VF1", "XRF1 2", design("VF1"))
         vf1_box = (snap(max(grown[2] + 1.5, cf1_plate[0])), cf1_plate[3] - 2.0, snap(max(grown[2] + 1.5, cf1_plate[0]) + 6.0),
@@ -1213,7 +1216,7 @@ def stage_one():
         # XRL1 over XRF1, S1OUT left, VF1 right
         load_cell = pcell("rppd", w="4u", l="3u", b=0, NumberOfSegments=1)
         load_heads = sorted(shapes_of(load_cell, "Metal1"), key=lambda b: b.bottom)
-        t_rl1 = place(load_cell, snap(s1_strap[2] + 1.0 + 3.43), snap(s1_band[1] + 0.5), pya.DTrans.R90)
+        t_rl1 = place(load_cell, snap(s1_strap[2] + 1.0 + 3.43), snap(s1_band[1] + 0.5), pya.DTrans.R90, name="XRL1")
         rl1_heads = sorted([placed_box(t_rl1, (h.left, h.bottom, h.right, h.top)) for h in load_heads], key=lambda b: b[0])
         # XRL1 and XRLX stand across L1 and Lx and take the part of the swing
         # that their inductor's 35 to 38 ohm at 28 GHz leaves them.
@@ -1254,7 +1257,7 @@ def stage_one():
         shunt_heads = sorted(shapes_of(shunt, "Metal1"), key=lambda b: b.bottom)
         c1_x = snap(c3_plate[0] + 2.5)
         lowest = min(c4l_bottom[1], c1_bottom[1])
-        t_lx = place(shunt, snap(c1_x - 0.5 + 75.33), snap(c4l_bottom[1] - 5.0), pya.DTrans.R90)
+        t_lx = place(shunt, snap(c1_x - 0.5 + 75.33), snap(c4l_bottom[1] - 5.0), pya.DTrans.R90, name="XRLX")
         lx_heads = sorted([placed_box(t_lx, (h.left, h.bottom, h.right, h.top)) for h in shunt_heads], key=lambda b: b[0])
         lx = {}
         for head, side, net, end, strap_x in ((lx_heads[0], "left", "C1", "XRLX 2", c1_x), (lx_heads[1], "right", "X", "XRLX 1", x_x)):
@@ -1669,8 +1672,6 @@ def clashing(mine, others):
 # ==============================================================================
 
 groups = {"nmos": [], "pmos": []}
-# Each instance carries its device name as GDS property 1 for the picture.
-NAME_PROPERTY = 1
 for name, row, nets, trans, ends, cell in placed:
     instance = top.insert(pya.DCellInstArray(cell.cell_index(), trans))
     instance.set_property(NAME_PROPERTY, name)

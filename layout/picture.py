@@ -28,7 +28,8 @@ SHOWN = [
     ("Metal5",    (67, 0),  "#8a5ac8", 1),
     ("TopMetal1", (126, 0), "#606060", 1),
 ]
-LABELS = (30, 25)
+LABELS = (8, 10, 30, 50, 67, 126)     # metals whose pin labels are shown
+LABEL_PURPOSE = 25
 NOTE = (1000, 0)
 
 layout = pya.Layout()
@@ -61,12 +62,21 @@ def extent(string, x, y, halign):
 
 # Only names that fit on their device are written; the logic and mirror
 # units are too small at this scale.
+def named(cell, trans=pya.DCplxTrans()):
+    """(name, outline) of every named instance, one level into a cluster."""
+    for instance in cell.each_inst():
+        name = instance.property(NAME_PROPERTY)
+        inner = [found for found in named(instance.cell, trans * instance.dcplx_trans)] if cell == top else []
+        if inner:
+            yield from inner
+        elif name:
+            yield name, instance.dbbox().transformed(trans)
+
+
 taken = []
-for instance in top.each_inst():
-    name = instance.property(NAME_PROPERTY)
-    if not name or name[:2] in ("PT", "NT"):
+for name, outline in named(top):
+    if name[:2] in ("PT", "NT"):
         continue
-    outline = instance.dbbox()
     place = extent(name, outline.center().x, outline.center().y, pya.HAlign.HAlignCenter)
     if outline.width() >= place.width() and outline.height() >= place.height():
         text(name, outline.center().x, outline.center().y)
@@ -78,7 +88,8 @@ for instance in top.each_inst():
 
 # A pin name that would cover another is moved up or down on a leader.
 PORTS = "RFIN E1 E1B C1 X S1OUT VF1 VB3 VB4 TAP2 EN TRIM0 TRIM1 TRIM2 TRIM3 IREF VCC VCC1 GND".split()
-labels = [label.dtext for label in top.shapes(layout.layer(*LABELS)).each() if label.is_text()]
+labels = [label.dtext for number in LABELS for label in top.shapes(layout.layer(number, LABEL_PURPOSE)).each()
+          if label.is_text()]
 step = CHARACTER[1] / scale
 for label in sorted(labels, key=lambda label: label.trans.disp.x):
     if label.string not in PORTS:
