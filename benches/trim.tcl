@@ -117,8 +117,8 @@ Cload      RFOUT  0      20f
 Xcore      RFIN   E1     E1B    C1    X     S1OUT VF1   VB3   VB4   TAP2
 +          EN     TRIM0  TRIM1  TRIM2 TRIM3 IREF  VCC   VCC1  0     core
 XLE        E1     E1B    ind    l=20p
-XLX        X      C1     ind    l=215p
-XL1        VF1    S1OUT  ind    l=200p
+XLX        X      C1     ind    l=190p
+XL1        VF1    S1OUT  ind    l=170p
 
 * source resistance at the DC-blocked input
 Rsource    RFIN   0      50
