@@ -640,6 +640,7 @@ STEP = 0.5            # its step away from the emitter on each level
 DROP = EXIT          # width of an emitter's TopMetal1 drop
 INNER = 4.0           # reach of a base band under a half's inner end
 X_DROP = 4.0          # width of Q2's emitter drops into XC4L
+HEAD_GROW = 3.5       # RF resistor heads widened for their via arrays, under 1 ohm
 
 
 def hbt_half():
@@ -798,17 +799,17 @@ def cmim(w, l):
     return wrap(("cmim", w, l), body)
 
 
-def end_tower(cell, bar, outward, net, terminal, current):
+def end_tower(cell, bar, outward, net, terminal, current, grow=0.5):
     """A resistor head's Metal1 bar widened outward and strapped up to Metal5."""
     x1, y1, x2, y2 = bar
     if outward == "left":
-        grown = (snap(x1 - 0.5), y1, x2, y2)
+        grown = (snap(x1 - grow), y1, x2, y2)
     elif outward == "right":
-        grown = (x1, y1, snap(x2 + 0.5), y2)
+        grown = (x1, y1, snap(x2 + grow), y2)
     elif outward == "down":
-        grown = (x1, snap(y1 - 0.5), x2, y2)
+        grown = (x1, snap(y1 - grow), x2, y2)
     else:
-        grown = (x1, y1, x2, snap(y2 + 0.5))
+        grown = (x1, y1, x2, snap(y2 + grow))
     counts = {"Via1": array(cell, "Metal1", grown)}
     counts.update(tower(cell, "Metal2", "Metal5", grown))
     for cut, count in counts.items():
@@ -1138,8 +1139,14 @@ def stage_one():
             carry(emitter_net, f"{name} e", "Metal3", NECK, current * upper_share)
             carry(base_net, f"{name} b", "Metal1", q["base_bar"], design(base_net, 0.5) / fingers / 2)
 
-        b2_band = (c3_bottom[0], snap(ROW_Y - 6.5), snap(q2["XQ2B"]["base_area"][0] + INNER), q2["XQ2A"]["base_area"][3])
+        b2_band = (c3_bottom[0], snap(ROW_Y - BAND_LOW), q2["XQ2B"]["base_area"][2], q2["XQ2A"]["base_area"][3])
         box(cell, "Metal5", *b2_band)
+
+        # Q2B's base is reached under Q2A, so the band is doubled on Metal3 and
+        # Metal4 past RB2's drop, clear of the base stacks' own arrays
+        b2_lower = (snap(max(c3_bottom[2] + PLATE_SPACE, rb2_b.x + 0.8)), b2_band[1], b2_band[2],
+                    snap(q2["XQ2A"]["base_area"][1] - 0.6))
+        tower(cell, "Metal3", "Metal5", b2_lower)
         label("B2", "Metal5", snap(centre2), snap((b2_band[1] + b2_band[3]) / 2))
 
         c4_cell, c4 = cmim("51.6u", "51.6u")
@@ -1179,6 +1186,8 @@ def stage_one():
         s1_strap = (s1_x, None, snap(s1_x + 3.5), q2["XQ2A"]["band"][3])
         s1_band = (q2["XQ2A"]["band"][0], q2["XQ2A"]["band"][1], snap(s1_strap[2] + 4.5), q2["XQ2A"]["band"][3])
         box(cell, "TopMetal1", *s1_band)
+        s1_top = snap(BUS[0] - TOP_SPACE - 0.1)
+        box(cell, "TopMetal1", s1_band[0], s1_band[1], s1_strap[2], s1_top)
         vcc1_x = snap(s1_strap[2] + TOP_SPACE + 2.0)
         vcc1_strap = [vcc1_x, None, snap(vcc1_x + 4.0), snap(s1_band[1] - TOP_SPACE - 0.1)]
 
@@ -1221,13 +1230,13 @@ def stage_one():
         # XRL1 and XRLX stand across L1 and Lx and take the part of the swing
         # that their inductor's 35 to 38 ohm at 28 GHz leaves them.
         load_current = design("S1OUT", 0.2)
-        grown_b, counts_b = end_tower(cell, rl1_heads[0], "left", "S1OUT", "XRL1 2", load_current)
+        grown_b, counts_b = end_tower(cell, rl1_heads[0], "left", "S1OUT", "XRL1 2", load_current, HEAD_GROW)
         reach = (s1_strap[0], grown_b[1], grown_b[2], grown_b[3])
         box(cell, "Metal5", *reach)
         tv = array(cell, "Metal5", reach, (s1_strap[0], grown_b[1], s1_band[2], grown_b[3]))
         carry("S1OUT", "XRL1 2", "TopVia1", tv, load_current)
         rl1_counts_b = dict(counts_b, TopVia1=tv)
-        grown_a, counts_a = end_tower(cell, rl1_heads[1], "right", "VF1", "XRL1 1", load_current)
+        grown_a, counts_a = end_tower(cell, rl1_heads[1], "right", "VF1", "XRL1 1", load_current, HEAD_GROW)
         reach = (grown_a[0], grown_a[1], vf1_box[2], grown_a[3])
         box(cell, "Metal5", *reach)
         tv = array(cell, "Metal5", reach, (vf1_box[0], grown_a[1], vf1_box[2], grown_a[3]))
@@ -1261,7 +1270,7 @@ def stage_one():
         lx_heads = sorted([placed_box(t_lx, (h.left, h.bottom, h.right, h.top)) for h in shunt_heads], key=lambda b: b[0])
         lx = {}
         for head, side, net, end, strap_x in ((lx_heads[0], "left", "C1", "XRLX 2", c1_x), (lx_heads[1], "right", "X", "XRLX 1", x_x)):
-            grown, counts = end_tower(cell, head, side, net, end, design(net, 0.3))
+            grown, counts = end_tower(cell, head, side, net, end, design(net, 0.3), HEAD_GROW)
             reach = (min(grown[0], strap_x - 2.0), grown[1], max(grown[2], strap_x + 2.0), grown[3])
             box(cell, "Metal5", *reach)
             counts["TopVia1"] = array(cell, "Metal5", reach, (strap_x - 2.0, grown[1] - 0.5, strap_x + 2.0, grown[3] + 0.5))
@@ -1293,8 +1302,8 @@ def stage_one():
 
         CLUSTER["geometry"] = dict(q=q, r=r, foot=foot, copy=copy, q1=q1, q2=q2, join=join, join_cuts=join_cuts,
                                    e1_a=e1_a, e1_b=e1_b, c1_plate=c1_plate, c1_bottom=c1_bottom, b1_band=b1_band,
-                                   b2_band=b2_band, c3_plate=c3_plate, c3_bottom=c3_bottom, c1_band=c1_band,
-                                   s1_band=s1_band, s1_strap=s1_strap, c4l_plate=c4l_plate, c4h_plate=c4h_plate,
+                                   b2_band=b2_band, b2_lower=b2_lower, c3_plate=c3_plate, c3_bottom=c3_bottom, c1_band=c1_band,
+                                   s1_band=s1_band, s1_top=s1_top, s1_strap=s1_strap, c4l_plate=c4l_plate, c4h_plate=c4h_plate,
                                    bridge=bridge, bottom=bottom, lx=lx, rf1=(rf1_counts_a, rf1_counts_b),
                                    rl1=(rl1_counts_a, rl1_counts_b), ce1_plate=ce1_plate, drain_top=drain_top,
                                    vcc1_strap=vcc1_strap, vf1_box=vf1_box, x_x=x_x, c1_x=c1_x, cf1_plate=cf1_plate)
@@ -1919,13 +1928,15 @@ def series_table():
     rows.append(("Q1 collector", "C1", "XRLX 2", sheet("TopMetal1", g["c3_plate"][1] - g["bottom"], strap) + through(g["lx"]["C1"])))
     rows.append(("Q1 collector", "C1", "port C1", sheet("TopMetal1", g["c3_plate"][1] - g["bottom"], strap)))
 
-    # B2, star at XC3's bottom plate; its band runs under Q2A to Q2B's inner end
-    b2 = g["b2_band"]
+    # B2, star at XC3's bottom plate; its band runs under both halves, on
+    # Metal3 to Metal5 past the plate's edge
+    b2, lower = g["b2_band"], g["b2_lower"]
     for name in ("XQ2A", "XQ2B"):
         base = g["q2"][name]["base_area"]
-        run = (base[0] + base[2]) / 2 if name == "XQ2A" else b2[2]
-        rows.append(("Q2 base", "B2", f"{name} b", sheet("Metal5", run - g["c3_bottom"][2], b2[3] - b2[1])
-                     + (along if name == "XQ2B" else 0.0) + through(q["base"]) + bar))
+        run = (base[0] + base[2]) / 2 - lower[0]
+        band = 1 / (1 / sheet("Metal5", run, b2[3] - b2[1]) + 2 / sheet("Metal3", run, lower[3] - lower[1]))
+        rows.append(("Q2 base", "B2", f"{name} b", sheet("Metal5", lower[0] - g["c3_bottom"][2], b2[3] - b2[1])
+                     + band + through(q["base"]) + bar))
 
     # X, star at XC4L's top plate
     for name in ("XQ2A", "XQ2B"):
@@ -1942,7 +1953,7 @@ def series_table():
     for name in ("XQ2A", "XQ2B"):
         middle = (g["q2"][name]["band"][0] + g["q2"][name]["band"][2]) / 2
         rows.append(("stage-one output", "S1OUT", f"{name} c", through(q["collector"])
-                     + sheet("TopMetal1", strap[0] - middle, band[3] - band[1])))
+                     + sheet("TopMetal1", strap[0] - middle, g["s1_top"] - band[1])))
     rows.append(("stage-one output", "S1OUT", "XRL1 2", through(g["rl1"][1])))
     rows.append(("stage-one output", "S1OUT", "port S1OUT", sheet("TopMetal1", band[1] - g["bottom"], strap[2] - strap[0])))
 
