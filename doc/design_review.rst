@@ -586,3 +586,177 @@ enough to match the noise figure at 28 GHz, and the unilateral form within
 0.07 dB at 28 GHz on the stand-ins once M1 was fixed. On this design the
 unilateral model reads 0.17 dB above the transistors at tt (failure note
 3.3), which is the feedback it leaves out.
+
+8. Review of the first drawn core
+---------------------------------
+
+A review of the first drawn core, on copies of it, found that it passed
+only because its extraction is capacitance only and the simulated netlist
+was a merged copy, and that the vce row broke in two ordinary EN
+sequences. The core was redrawn as an RF layout and the wake was changed
+so that the lower devices lead (failure notes, sections 4 and 5). The
+figures in the fix column come from the runs they name, on commit
+de9ae28, and from ``make sequencing`` on commit 87a3d07, whose circuit is
+the same and whose layout differs only in the B2 and S1OUT straps and the
+RF resistor heads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - L1
+     - Every RF terminal was reached through one cut a level, and XC1, XC3
+       and XC4 through one Via4, TopVia1 and Via3 a plate: about 80 ohm
+       from RFIN to Q1's base and 40 ohm from Q2's emitters to the X
+       bypass. Added to a copy of the netlist, the input path alone gave
+       NF 13.5 dB, S11 -4.1 dB and S21 7.5 dB at tt.
+     - high
+     - RF connections are straps on Metal5 and TopMetal1 with via arrays
+       at every level, and the plates are reached through arrays. Q1's
+       base path is 0.67 ohm and the X bypass 0.36 ohm. With every
+       connection's estimate added, the noise figure at fast_hot is 7.08 dB against 6.86 dB without them, which is open in signoff/pending (failure note 5.7).
+     - ``make layout`` (its printout), ``make wiring``.
+   * - L2
+     - XRF1 carried 3.2 mA through one Via1 at each end, 8 times the kit's
+       Maximum Current Densities, and the collector bars, stubs and 1 um
+       tracks of the stage-one path 1.5 to 2.3 times.
+     - high
+     - Every terminal is sized from a table of its current against those
+       limits, halved for 125 C, and the script refuses a layout that
+       falls short. The worst ratio is 1.00 (a single Via2 at the IREF
+       clamp, 0.2 mA), and 0.94 on the stage-one path (XRF1's contacts).
+     - ``make layout``.
+   * - L3
+     - The simulated netlist merged the 40 clamp fingers into one ng=40
+       device, which simulated 0.17 dB better in noise figure and 0.28 dB
+       better in S21 than the 40 devices drawn.
+     - high
+     - Fingers on B1 and E1B stay as drawn. On the redrawn core the
+       simulated netlist and the unmerged extraction agree within
+       0.002 dB in S21 and S11 and 0.001 dB in noise figure at every
+       corner (README section 3.3).
+     - ``signoff sim`` of sp and noise on both netlists.
+   * - L4
+     - XQD2 stood 262 um from Q2, XQ1R at one side of Q1A, Q1A and Q1B
+       were translated, and the DAC legs were single devices of 1 to
+       8.5 um fingers.
+     - medium
+     - Q1A, XQ1R and Q1B stand in one row with the replica between
+       mirrored halves, XQD2 between Q2A and Q2B, and the DAC is a row of
+       unit fingers split about its centre with dummy pairs at both ends,
+       as README section 3.1 describes.
+     - ``signoff run`` of the core (LVS), trim row.
+   * - L5
+     - The core was 717 x 233 um with 57 channel tracks where at most 28
+       nets cross, tall upright resistors, X's track 314 um long, and a
+       picture without names, pins or scale.
+     - medium
+     - 660.9 x 149.2 um (98,604 um2, the 100,000 um2 target met): the RF
+       nets stay inside the stage-one cluster, resistors are folded,
+       tracks are packed at a 0.7 um pitch, and the picture names the
+       devices and pins with a scale bar.
+     - ``make layout``, ``make picture``.
+   * - L6
+     - A 10 ns EN-low pulse in receive at fast_hot put Q1 at 1.512 V,
+       because the upper-base sources and receive dividers came back
+       before Q1 and Q3 conducted; the quiet wake left 8 mV.
+     - high
+     - Receive dividers on a late enable timed by the mirror, VB2 tied to
+       X at power-down, tap sinks 2 ns behind ENA (failure notes 4.1 to
+       4.5). EN pulses of 1 to 100 ns both ways and EN edges with a
+       receive tone stay within 1.5 V at fast_hot and slow_cold, the
+       worst Q3 at 1.490 V (1 ns EN-low pulse, fast_hot). The quiet wake gives 1.409 V (Q1, fast_hot) against the
+       1.45 V target.
+     - ``make sequencing`` (doc/sequencing.rst).
+   * - L7
+     - The clamp driver's channel noise reached Q1 through the clamp's
+       gate (1.27 % of the output noise at tt).
+     - low
+     - A 2 kohm rppd in series with the clamp gate (failure note 4.6).
+     - ``noise``.
+   * - L8
+     - core.sp and failure note 1.5 said E1B is tied to X in power-down,
+       where it is tied to E1H. The headroom bench's operating point
+       converged only through ngspice's transient fallback.
+     - low
+     - Both texts corrected. The headroom bench starts its transient from
+       the unpowered state (failure note 4.8).
+     - ``headroom``.
+
+9. Review of the wake change
+----------------------------
+
+Before it was drawn, the wake change was given to a reviewer who had no
+part in the design, with only the specification, the plan and a
+description of the change with the power-down network's netlist. The
+reviewer built a stand-in deck (Q1, Q2, Q3 and Q4 with lumped loads and
+the power-down network as described) and worked EN sequences on it at
+fast_hot and slow_cold, so the figures in the failing cases are the
+stand-in's. The description left out XCE1 (4 pF on E1B) and the hold
+resistor on X, which the stand-in replaced by a guess. The design's own
+figures in the fix column come from ``make sequencing`` on commit
+87a3d07.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - Every footer turn-off kicks E1B through the footer's gate-drain
+       capacitance to -0.20 V (fast_hot) and -0.39 V (slow_cold), so Q1
+       reaches 1.62 and 1.59 V, on a stand-in with no capacitor on E1B.
+     - high
+     - No change. E1B carries XCE1 (4 pF), which the description left
+       out, and the reviewer found that 2 pF already takes the kick to
+       -0.07 V. The quiet power-downs in the sequencing cases leave Q1 at
+       1.409 V at most (EN edges, fast_hot).
+     - ``make sequencing``.
+   * - R2
+     - At power-down the base clamp acts about 1 ns before the VB2 tie
+       reaches Q2's base, so Q2 follows and leaves X 150 mV (fast_hot)
+       above its receive level.
+     - medium
+     - No change. In the design the clamp's gate is slowed by its 2 kohm
+       resistor, and the EN-low pulses leave Q1 at 1.448 V at most (1 ns EN-low pulse, fast_hot), the next
+       wake's peak with X lifted.
+     - ``make sequencing``.
+   * - R3
+     - After an EN-low pulse the upper-base sources lead Q1 and Q3 by
+       about 15 ns and the late enable leads Q1 by about 7 ns, so X and M3
+       climb 190 to 220 mV; the reviewer expected the core to pass 1.5 V.
+     - high
+     - Confirmed in part: the worst case is Q3 at 1.490 V (1 ns EN-low pulse, fast_hot), within the limit
+       and above the 1.45 V aim. Moving the sources later was tried
+       before and fails the other way (failure note 4.2), and half the
+       VB3 decap (0.5 pF) lowered the peak by only 8 mV (1.482 V,
+       scratch run of the 1 ns case at fast_hot), so it was not kept.
+     - ``make sequencing``.
+   * - R4
+     - Any EN-low pulse, even 1 ns, clears IOK, so each glitch becomes a
+       full power-down and wake with about 8 ns of detector latency.
+     - low
+     - No change. The wake row is measured from EN with the detector in
+       the path, and the sequencing cases run every pulse through the
+       full cycle.
+     - ``wake``, ``make sequencing``.
+
+The reviewer found no fault in EN-high pulses of 1 and 3 ns in
+power-down, in the quiet wake at slow_cold, or in Q2, Q4 and the replicas,
+which stayed at or below 1.37 V in every case. A -25 dBm receive tone
+moved the stand-in's peaks by 15 mV or less, which the reviewer called
+weak coverage.
+
+On the redrawn core the orivane sign-off run of commit de9ae28 misses two
+rows that the first drawn core met: vce by 0.4 mV (Q2 at 1.5004 V after
+the burst at slow_cold, 125 C and 2.625 V) and trim_mismatch (6.036 % at
+slow_cold, sample 7). Both are open in signoff/pending with those figures.

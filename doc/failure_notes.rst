@@ -473,3 +473,125 @@ drops EN for 10 ns, at fast_hot (125 C, 2.625 V) unless stated.
    needed gmin stepping. The bench now starts its transient from the
    unpowered state (uic), which is its stated initial condition, and the
    log holds no stepping or fallback note.
+
+5. RF layout of the core
+------------------------
+
+The failures below were met while redrawing the core with strapped RF
+connections. Runs were made with ``signoff sim`` of signoff/orivane.toml on
+the extracted core at the corner named, unless stated.
+
+5.1 One cut a level in the RF path
+   The first drawn core reached every RF terminal through one cut a level,
+   and its MIM plates through one Via4 or TopVia1. At the typical cut
+   resistances of the Process Specification that put about 80 ohm in front
+   of Q1's base and about 40 ohm between Q2's emitters and the X bypass,
+   which a capacitance-only extraction does not see. Every RF connection is
+   now a strap with a via array at each level, the plates are reached
+   through arrays, and the script prints each connection's estimate: 0.67
+   ohm on Q1's base path and 0.36 ohm on the X bypass (README section 3.2).
+
+5.2 Stubs above the kit's current density
+   The same core carried XRF1's 3.2 mA through one Via1 at each end and the
+   stage-one current through 1 um Metal3 tracks, up to 8 times the kit's
+   Maximum Current Densities. Every terminal is now sized from a table of
+   its current against those limits, halved for 125 C, and the script stops
+   and names the terminal that falls short. The worst ratio is 1.00, a
+   single Via2 at the IREF clamp, which carries the reference's 0.2 mA only
+   in power-down.
+
+5.3 A merged clamp simulates differently
+   The simulated netlist merged the 40 drawn fingers of XMCLAMP into one
+   ng=40 device, which the kit's PSP model simulates differently: at tt
+   the raw extraction of the first drawn core gave NF 5.72 dB, S21 band
+   minimum 17.92 dB and S11 -12.11 dB against 5.55, 18.20 and -11.60 dB
+   from the merged copy. Fingers on B1 and E1B are now left as drawn, which
+   brought the merged copy within 0.001 dB of the raw netlist at tt,
+   slow_cold and fast_hot on that core. Merging the footer as well moved
+   S11 by 0.02 dB, so E1B stays unmerged too. The wake transient then took
+   263 s at tt instead of 171 s.
+
+5.4 Floating resistor bodies slow the transient
+   Magic leaves the body of each folded resistor segment as a node of its
+   own, coupled to its neighbours by wiring capacitance and tied to nothing
+   else at DC. The 109 such nodes of the redrawn core made the wake
+   transient about 6 times slower (4 ns scratch run: 62 s against 11.5 s).
+   scripts/floating_nets.tcl now folds each of them into the capacitors
+   around it (Kron reduction), which keeps the series capacitance between
+   the nets it joined (227.8 fF in series form) and drops 0.07 fF of folds
+   below 1 aF.
+
+5.5 Operating point lost at fast_hot on the redrawn core
+   The sp and noise operating point of the redrawn core failed at fast_hot
+   with a NaN from the HBT self-heating limiter. The nodes of the new late
+   enable and the clamp gate resistor had no nodeset. benches/enabled.sp
+   now sets NLATE, ENLB, ENL, ENK and ENCG to their receive states, and
+   the operating point converges at every corner.
+
+5.6 Strap capacitance costs gain and noise figure
+   The straps add capacitance where the first drawn core had single cuts:
+   E1 rose from 12 to 46 fF, C1 from 20 to 35 fF and S1OUT from 15 to
+   39 fF, with 12.5 fF between E1 and B1 (3.7 fF before) and 11.7 fF
+   between C1 and E1. The band minimum S21 fell by 1.5 to 1.8 dB and the
+   noise figure at fast_hot rose to 6.84 dB. Removing single couplings from
+   a copy of the netlist (sp and noise at fast_hot) showed where it goes:
+   the 27 fF from B1 to GND is worth 0.37 dB of noise figure, E1 to B1
+   0.17 dB, and C1 and S1OUT 1.1 dB of S21 each. Of B1's capacitance,
+   16 fF to GND and 7.7 fF to the clamp's gate are the clamp's own drain
+   stripes (seen with the clamp's drain cut from B1 in a scratch
+   extraction), which the straps do not change. L1 was retuned from 200 to
+   170 pH and LX from 215 to 190 pH, which gave back 1.2 dB of S21 at every
+   corner and left the noise figure as it was (6.83 dB at fast_hot).
+   Bringing B2 and S1OUT under 1 ohm afterwards (B2's band on Metal3 to
+   Metal5 under both Q2 halves, S1OUT's band widened up to the GND bus)
+   added 12 fF to B2 and 10 fF to S1OUT, which cost another 0.5 dB of S21
+   and 0.03 dB of noise figure at fast_hot. L1 at 150 or 160 pH, with LX at
+   180 or 190 pH, gave none of it back.
+
+5.7 Noise figure with the wiring resistance at fast_hot
+   With the estimated series resistance added (``make wiring``) the noise
+   figure at fast_hot is 7.08 dB, 0.08 dB above the limit that the
+   capacitance-only netlist meets with 6.86 dB. On the layout before the
+   last change of note 5.6, which gave 7.06 dB, removing one group of the
+   resistances at a time put 0.08 dB on Q1's emitters, 0.03 dB on its base
+   and 0.01 dB on Q2's base. Three changes were tried at fast_hot on that
+   layout:
+
+   1. L1 and LX retuned over 170 to 200 pH and 190 to 215 pH: 6.83 to
+      6.84 dB without the resistances in every case.
+   2. XC1 from 250 to 400 fF: 6.83 to 6.88 dB, none better than 300 fF.
+   3. The emitter straps above Metal2 widened from 0.9 to 1.4 um, which
+      lowers Q1's emitter resistance from 0.78 to 0.62 ohm a half: 7.05 dB
+      with the resistances, and narrowed to 0.5 um: 7.10 dB.
+
+   None gains more than 0.01 dB, so the figure stays open in
+   signoff/pending with 7.08 dB. The sign-off row is judged on the
+   capacitance-only netlist, which is the extraction that the
+   specification's flow simulates.
+
+5.8 Band edge at the hot wcs-HBT crossing
+   The strap capacitance took the band minimum S21 at the crossing of wcs
+   HBT with bcs resistors and capacitors at 125 C from 10.50 to 8.60 dB
+   (sp bench of benches/crossings.toml on the layout before note 5.6's
+   retune). The retunes tried there, L1 and LX at 180 and 200, 170 and
+   200, and 170 and 190 pH, gave 9.33, 9.55 and 9.77 dB, each with the
+   noise figure at 7.96 to 7.98 dB. The last was kept, and ``make
+   crossings`` on the present layout gives 9.25 dB, open in
+   signoff/pending.
+
+5.9 Trim operating points with the unit-finger DAC
+   With the DAC drawn in unit fingers the trim bench's operating point
+   fails at some grid points with a NaN from the HBT self-heating limiter,
+   and the bench takes those points from its supply-ramp transient. Before
+   the floating nets were folded (note 5.4) that took about 24 minutes on
+   three cores for 11 fallbacks of 75 points, and one run reached
+   signoff's time limit. After the fold the core's trim row took 510 s
+   with 15 fallbacks of 75 points (``signoff run`` of the core).
+
+5.10 Area
+   The first drawn core was 717 x 233 um with 57 channel tracks where at
+   most 28 nets cross any point, upright resistors up to 76 um tall, and
+   X's track 314 um long. The tall resistors are folded into 12 um
+   segments, tracks are packed by span at a 0.7 um pitch, and the stage-one
+   nets stay inside the cluster, which gives 660.9 x 149.2 um (98,604
+   um2).

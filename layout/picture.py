@@ -97,7 +97,7 @@ for label in sorted(labels, key=lambda label: label.trans.disp.x):
     x, y = label.trans.disp.x, label.trans.disp.y
     dot = 2.5 / scale
     top.shapes(note).insert(pya.DBox(x - dot, y - dot, x + dot, y + dot))
-    for shift in (0, 1, -1, 2, -2, 3, -3, 4, -4, 5, -5, 6, -6):
+    for shift in [0] + [sign * count for count in range(1, 13) for sign in (1, -1)]:
         place = extent(label.string, x - 1.5 * dot, y + shift * step, pya.HAlign.HAlignRight)
         if not any(place.overlaps(other) for other in taken):
             break

@@ -85,6 +85,12 @@ over the corners that a row covers, and doc/results.rst gives the rows in full.
 
 <!-- results end -->
 
+The table above is generated from the runs of commit 87483f9, before the
+core was redrawn, and was not regenerated on the redrawn core. The redrawn
+core's figures are in section 3 and in doc/design_review.rst, sections 8
+and 9, and the rows it misses (vce by 0.4 mV, trim_mismatch at 6.036 %)
+stand in `signoff/pending` with their figures.
+
 The benches also print figures that no row judges (mu, the largest safe
 receive input and Q1's lowest base-emitter voltage), which doc/results.rst
 lists. The transmit slot, the corner crossings and the supply and enable
@@ -96,94 +102,223 @@ collects them.
 
 The core is drawn by one KLayout script, `layout/core.py`, which places the
 kit's PCells (library SG13_dev) for every device of `circuit/core.sp` and
-writes `build/gds/core.gds` with top cell `core`. Devices stand in two rows
-on either side of a routing channel. Each terminal is taken up to Metal4 and
-dropped straight into the channel, where it meets its net's Metal3 track.
-The row above holds the NMOS logic, the switches, the DAC and the bias HBTs
-next to the channel, with the resistors and the small capacitors in a
-second tier behind them. The row below holds the PMOS logic and switches and
-the PMOS mirror, with the bias capacitors in a second tier under the PMOS,
-and the RF devices at its right end. A second-tier device stands as close
-as the first-tier devices under it allow, and its stubs pass over them on
-Metal4. The MIM capacitors are reached on Metal5 (bottom plate) and through
-a TopMetal1 tab (top plate).
+writes `build/gds/core.gds` with top cell `core`, its LEF view
+`build/gds/core.lef` and the wiring table `build/gds/core_wiring.tsv`. Stage
+one and its replicas are one cluster at the right end of the block, with
+every RF connection drawn as a strap. The bias and logic devices stand in
+two rows on either side of a routing channel: NMOS logic, switches, DAC and
+bias HBTs above, with the resistors and small capacitors in a second tier
+behind them, and the PMOS logic, switches and mirror below, with the bias
+capacitors in a second tier under them. Each of their terminals is taken up
+to Metal4 and dropped into the channel onto its net's Metal3 track. GND and
+VCC run on TopMetal1 rails over the channel, and every pin sits on the
+block's edge: the bias and logic pins on the left, the RF and supply pins
+of stage one on the bottom.
 
 ![Drawn core](doc/core_layout.png)
 
 The figure is generated from the GDS by `layout/picture.py` (`make
 picture`). Device names are written where they fit at this scale.
 
-The trim DAC is one row of unit fingers, w=1u l=2u, which makes every leg a
-whole number of fingers: XMREF 50, XMFIX 17, XMB3 8, XMB2 4, XMB1 2 and XMB0
-1. The fingers stand in pairs that share a grounded source between two
-drains, so the two fingers of a pair may belong to different legs. The row
-is mirrored about its centre, and each half spreads the units of every leg
-evenly along its length. XMFIX and XMB0 have an odd count, so their odd
-units share the centre pair, each half a finger pitch from the centre. A
-shorted dummy pair stands at each end, and substrate ties run under the
-source bus every 15 um. The drains are gathered on one Metal3 bus per leg
-above the row, and the gates on one Metal1 bar tied to IREF at every pair.
-LVS merges the parallel fingers of each leg, and the extracted netlist keeps
-each finger as a device of its own.
+### 3.1 Stage one
 
-The PMOS mirror units are interleaved in one row, symmetric about its
-centre, with dummies at both ends. Each replica stands beside its RF device
-in the same orientation (XQ1R by XQ1A and XQ1B, XMFOOTR by XMFOOT, XQD2 by
-XQS1, XQD4 by XQS2).
+A GND bus on TopMetal1 runs along the cluster's top edge and meets the GND
+rail above it. The HBT rows hang below the bus with their capacitors under
+them, and each RF net leaves on a TopMetal1 strap through the bottom edge,
+where its pin is. Every bar of an npn13G2 Nx=8 half is strapped over its
+whole length with a via array on every level. Base and collector straps
+step away from the emitter by half a strap on each level, and the emitter
+goes on to TopMetal1 only past the half's outer end. XC1 stands under Q1
+with its bottom plate joined to both base stacks at their inner ends, and
+Q1's emitters go down on TopMetal1 either side of it. Q2's emitters drop
+straight into XC4L's top plate, which is bridged to XC4H's. Every MIM plate
+is reached through arrays of Via4 or TopVia1, or directly on its own metal.
+The base clamp XMCLAMP and the footer XMFOOT are one PCell each with the ng
+of the schematic, and their drains and sources are strapped over every
+finger.
 
-Every bias resistor longer than about 18 um is drawn as a PCell of equal
-series segments of about 12 um, so no resistor is taller than a MOS of the
-row (for example XRB3R in 6 segments of 12.667 um and XRHT in 23 of
-11.865 um). The segments add up to the schematic's length, which LVS
-compares within 1 %. Each segment brings its own two contact ends, about
-70 ohm on a 1 um rppd and 320 ohm on a 0.5 um rhigh, so the extracted
-resistors simulate above their schematic values: the folded rppd by 1.4 to
-2.0 % (XRDR in 6 segments the most) and the rhigh legs of the hold divider
-by 0.7 to 0.8 %. Both legs of each tap divider have 3 segments, so their
-ratio holds.
+The matching is drawn as follows.
 
-Tracks are packed by span. The RF nets keep a fixed order next to the row
-below, with empty tracks or the AC-grounded X and VCC1 between the nodes
-that feed back into each other (B1, C1, E1, B2, S1OUT). Every other net is
-sorted by the left end of its span and takes the lowest track that is free
-there, so nets whose spans do not overlap share a track. Where a stub of
-the row below and a stub of the row above stand on the same column, the
-first net's track must lie below the second's. Placement collects these
-orders and nudges a device to the right where a new order would close a
-cycle or where two stubs of one row would meet. VCC and GND each have a
-track on both sides of the channel, joined past both ends.
+| Group | As drawn |
+|---|---|
+| Q1 | XQ1A, XQ1R and XQ1B in one row, XQ1B the mirror image of XQ1A about the replica |
+| Q2 | XQ2A, XQD2 and XQ2B in one row, XQ2B the mirror image of XQ2A about XQD2 |
+| footer | XMFOOTR beside XMFOOT, both mirrored with their sources on the GND bus |
+| DAC | one row of w=1u l=2u unit fingers, mirrored about its centre, a shorted dummy pair at each end |
+| PMOS mirror | units interleaved in one row, symmetric about its centre, dummies at both ends |
+| bias HBTs | XQ3R, XQS1, XQS2 and XQD4 side by side in one row above the channel, in the same orientation |
 
-A device is added or resized with one line in the `DEVICE` table and one
-name in `ROWS`. The script refuses to write a layout in which two nets'
-stubs would touch, and names the two terminals.
+The DAC makes every leg a whole number of fingers: XMREF 50, XMFIX 17,
+XMB3 8, XMB2 4, XMB1 2 and XMB0 1. The fingers stand in pairs that share a
+grounded source between two drains, and each half of the row spreads the
+units of every leg evenly along its length. XMFIX and XMB0 have an odd
+count, so their odd units share the centre pair. The drains are gathered on
+one Metal3 bus per leg above the row, the gates on one Metal1 bar tied to
+IREF at every pair, and substrate ties run under the source bus every
+15 um.
+
+Every bias resistor longer than about 18 um is folded into equal series
+segments of about 12 um, so no resistor is taller than a MOS of its row
+(XRB3R in 6 segments, XRHT in 23). Each segment brings its own two contact
+ends, about 70 ohm on a 1 um rppd and 320 ohm on a 0.5 um rhigh, so the
+extracted resistors are 1.4 to 2.0 % (rppd) and 0.7 to 0.8 % (rhigh) above
+their schematic values. Both legs of each tap divider have 3 segments, so
+their ratio holds. Channel tracks are packed by span at a 0.7 um pitch, and
+nets whose spans do not overlap share a track.
+
+### 3.2 Wiring resistance and current density
+
+The extraction is capacitance only, so the script estimates each RF
+connection's series resistance from its own geometry, at the typical cut
+resistances of the SG13G2 Process Specification (section 2.14, Contact and
+Via Resistances) and the sheet resistances of the kit's technology LEF. A
+strap fed at one end and drawn along its length counts a third of its
+squares. The table below gives the resistance in front of each terminal,
+from a star point on each net, as `make layout` prints it.
+
+| Connection | Net | Terminal | Series (ohm) |
+|---|---|---|---|
+| input | RFIN | port RFIN | 0.23 |
+| Q1 base | B1 | XQ1A b | 0.86 |
+| Q1 base | B1 | XQ1B b | 0.86 |
+| Q1 emitter | E1 | XQ1A e | 0.78 |
+| Q1 emitter | E1 | XQ1B e | 0.78 |
+| Q1 emitter | E1 | port E1 | 0.11 |
+| Q1 collector | C1 | XQ1A c | 0.91 |
+| Q1 collector | C1 | XQ1B c | 0.65 |
+| Q1 collector | C1 | XRLX 2 | 0.96 |
+| Q1 collector | C1 | port C1 | 0.26 |
+| Q2 base | B2 | XQ2A b | 0.69 |
+| Q2 base | B2 | XQ2B b | 0.95 |
+| X bypass | X | XQ2A e | 0.73 |
+| X bypass | X | XQ2B e | 0.73 |
+| X bypass | X | XC4L PLUS | 0.00 |
+| X bypass | X | XC4H PLUS | 0.00 |
+| X bypass | X | XRLX 1 | 0.74 |
+| X bypass | X | port X | 0.04 |
+| stage-one output | S1OUT | XQ2A c | 0.86 |
+| stage-one output | S1OUT | XQ2B c | 0.76 |
+| stage-one output | S1OUT | XRL1 2 | 0.67 |
+| stage-one output | S1OUT | port S1OUT | 0.43 |
+| L1 feed | VF1 | XRF1 2 | 0.78 |
+| L1 feed | VF1 | XRL1 1 | 0.65 |
+| L1 feed | VF1 | port VF1 | 0.03 |
+| L1 feed | VCC1 | XRF1 1 | 0.81 |
+| footer | E1B | XMFOOT d | 0.43 |
+| footer | E1B | port E1B | 0.03 |
+| Q1 base path, RFIN to the base bars | B1 | | 0.67 |
+| X bypass, Q2 emitters to both C4 plates | X | | 0.36 |
+
+Each terminal's metal widths and cut counts, the PCells' own contacts and
+bars included, are sized from a table of its current against the Maximum
+Current Densities of the same document (section 2.15). Those hold for 11
+years at 105 C. The block runs to 125 C, and Black's equation with a
+current exponent of 2 and an activation energy of 0.9 eV halves the density
+that keeps the same life there, so every limit is taken at half its value.
+The stage-one path carries 4.1 mA at code 15, each HBT half 2.05 mA, and
+where the RF current compares with the DC (the collector and emitter paths
+and the input) the rms sum of both is used. A slot contact counts as the
+row of square contacts that would fit along it. The script refuses to
+write the layout when a width or count falls short of its table, and
+names the terminal. The worst ratio of each stage-one net and supply is
+given below. Every other net is a bias or logic net taken at 0.17 mA, and
+none is above 0.85.
+
+| Net | Worst ratio | Where |
+|---|---|---|
+| RFIN | 0.03 | input strap on TopMetal1, 4.5 um at 0.9 mA |
+| B1 | 0.37 | XMCLAMP drain link, 12 Via4 at 0.9 mA |
+| E1 | 0.59 | XQ1A emitter strap on Metal2, 1.555 um at 0.92 mA |
+| E1B | 0.09 | XMFOOT drain, 236 Via2 at 4.1 mA |
+| E1R | 0.71 | XMFOOTR drain stripe on Metal1 |
+| C1 | 0.91 | XRLX head contacts, 11 at 1.51 mA |
+| X | 0.91 | XRLX head contacts, 11 at 1.51 mA |
+| B2 | 0.09 | Q2 base bar |
+| S1OUT | 0.71 | Q2 collector bar on Metal1 between its Via1 |
+| VF1, VCC1 | 0.94 | XRF1 head contacts, 29 at 4.1 mA |
+| VB1, VB2, VB3, VCC | 0.85 | bias stubs, one Via2 at 0.17 mA |
+| GND, IREF | 1.00 | XMIREFCL, one Via2 at 0.2 mA (IREF clamped in power-down) |
+
+The RF currents of XRLX and XRL1 are estimates from the share of the swing
+that their inductor leaves them.
+
+`make wiring` inserts the resistances of `build/gds/core_wiring.tsv` into a
+copy of the simulated netlist and runs the sp and noise benches on it at tt
+and fast_hot. The figures below come from `make wiring` on commit
+de9ae28, beside the sign-off figures of the capacitance-only netlist from
+the orivane run of the same commit.
+
+| Netlist | Corner | S21 band minimum (dB) | S11 worst (dB) | NF at 28 GHz (dB) |
+|---|---|---|---|---|
+| capacitance only (sign-off) | tt | 17.11 | -12.72 | 5.92 |
+| with the wiring resistance | tt | 16.33 | -13.17 | 6.12 |
+| capacitance only (sign-off) | fast_hot | 14.86 | -13.90 | 6.86 |
+| with the wiring resistance | fast_hot | 14.09 | -14.30 | 7.08 |
+
+The wiring resistance costs about 0.8 dB of S21 and 0.2 dB of noise
+figure. At fast_hot it takes the noise figure 0.08 dB over the 7 dB limit,
+which the capacitance-only netlist meets. Q1's emitter straps carry most
+of it (failure note 5.7), and the row is open in `signoff/pending` with
+that figure.
+
+### 3.3 Simulated netlist
+
+The sign-off configurations simulate `build/extracted/core_sim.spice`,
+which `make layout` derives from Magic's extraction in two steps.
+`scripts/merge_fingers.tcl` merges parallel fingers of one device into a
+single device with the same total width, except on B1 and E1B, whose clamp
+and footer stay as the 40 and 60 devices that are drawn, because the kit's
+PSP model of one ng=40 device simulates differently from 40 devices.
+`scripts/floating_nets.tcl` folds each floating resistor-body node of the
+extraction into the capacitors around it, keeping the same series
+capacitance between the nets it joins. Both steps keep every device and
+capacitor of the drawn nets, and the sp and noise benches give the same
+figures on the raw extraction and on the simulated netlist:
+
+| Corner | Netlist | S21 band minimum (dB) | S11 worst (dB) | NF at 28 GHz (dB) |
+|---|---|---|---|---|
+| tt | simulated | 17.105 | -12.719 | 5.9189 |
+| tt | raw | 17.106 | -12.717 | 5.9184 |
+| slow_cold | simulated | 18.371 | -11.883 | 5.3295 |
+| slow_cold | raw | 18.372 | -11.883 | 5.3291 (floating nets folded) |
+| fast_hot | simulated | 14.859 | -13.898 | 6.8555 |
+| fast_hot | raw | 14.861 | -13.896 | 6.8548 |
+
+The raw figures are `signoff sim` of the sp and noise benches with
+`-D core_netlist=build/extracted/core.spice` on commit de9ae28. The raw
+netlist's noise operating point did not converge at slow_cold, even through
+ngspice's transient fallback, so that figure comes from the raw netlist with
+only its floating nets folded (`build/extracted/core_rawfold.spice`, made by
+`scripts/floating_nets.tcl` alone), which converged there. The unmerged
+netlists also failed once each elsewhere (the folded one in sp at fast_hot),
+which is the other reason the sign-off simulates the merged copy.
+
+### 3.4 Sign-off
 
 The figures below come from `signoff run signoff/core.toml` on commit
-b2c6b16 (SIGNOFF PASS). DRC
-is the kit's KLayout deck, LVS is Magic and netgen, and the trim row runs
-`benches/trim.tcl core` on the extracted core with Le, Lx and L1 around it.
+de9ae28 (SIGNOFF PASS, started 2026-12-23 09:37 UTC). DRC is the kit's
+KLayout deck, LVS is Magic and netgen, the lef check reads
+`build/gds/core.lef`, and the trim row runs `benches/trim.tcl core` on the
+extracted core with Le, Lx and L1 around it.
 
 | Check | Result |
 |---|---|
 | DRC | 0 errors |
 | LVS | match |
-| area | 149,620 um2 (721.7 x 207.3 um) |
-| extracted wiring capacitance | 2.20 pF in 1441 capacitors |
-| trim error, tt | 2.94 % at code 8 |
+| LEF view | size, pins and cover pass |
+| area | 98,604 um2 (660.9 x 149.2 um), design target 100,000 um2 |
+| extracted wiring capacitance | 3.10 pF in 1790 capacitors (2.87 pF in 1395 after folding) |
+| trim error, tt | 2.95 % at code 8 |
 | trim error, slow_cold | 3.34 % at code 8 |
 | trim error, fast_hot | 2.83 % at code 7 |
 | planted fault (DAC leg drain on D2) | caught by LVS |
 
-The operating point fails at 11 of the 75 trim points (4 at tt, 2 at
-slow_cold, 5 at fast_hot), where the bench takes the current from its
-supply-ramp transient instead, and the trim row takes about 24 minutes on
-three cores.
+The trim bench's operating point fails at 15 of its 75 points (10 at tt,
+1 at slow_cold, 4 at fast_hot), where it takes the current from its
+supply-ramp transient instead, and the row takes 510 s on its cores.
 
 The whole circuit simulates the extracted core in `signoff/orivane.toml`,
-so every figure of section 2 is of the extracted core. The stubs on the
-stage-one current path (Q1 and Q2 collectors and emitters, the footer
-drain) are 1 um wide with two cuts a level, and the footer is tapped every
-fifth stripe, but current density has not been checked against the kit's
-limits.
+so every figure of section 2 is of the extracted core.
 
 ## 4. Behavioural model
 
