@@ -24,8 +24,11 @@ XQ1B     C1    B1    E1  GND   npn13G2 Nx=8
 XMFOOT   E1B   ENA   GND GND   sg13_hv_nmos w=600u l=0.45u ng=60 ; 2.4 ohm, 8 mV at 3.2 mA
 XCE1     E1B   GND   cap_cmim  w=51.6u l=51.6u            ; 4 pF
 
-* In power-down E1B is tied to E1H, a quarter of VCC from the hold divider,
-* so a burst finds the emitter capacitance already charged.
+* In power-down E1B is tied to E1H, an eighth of VCC from the hold divider,
+* so a burst finds the emitter capacitance already charged. The charge comes
+* through the hold divider and sags TAP1, and X with it through XRHX, for
+* microseconds after power-down; at a quarter of VCC that sag put Q2 at
+* 1.500 V in a burst 2 us later (failure note 6.2).
 XMEX     E1B   ENB   E1H GND   sg13_hv_nmos w=4u  l=0.45u
 
 * collector load and reuse coupling
@@ -165,7 +168,12 @@ XMP3D    VB3   PDAC  VCC VCC   sg13_hv_pmos w=10u l=1u
 
 * Each replica runs at its RF device's current density, and its base
 * resistor is N times the RF base feed, so both base drops match.
-XQ1R     VB1   B1R   E1R GND   npn13G2 Nx=2               ; 1/8 of Q1, so Q1's base current is a small share of the leg
+* Q1's replica is two devices of Nx=1, 1/8 of Q1 together, so Q1's base
+* current is a small share of the leg. The kit draws its HBT mismatch per
+* device, and two replica devices cut the sample spread of Q1's current by
+* about a fifth and its drift over temperature with it (failure note 6.1).
+XQ1RA    VB1   B1R   E1R GND   npn13G2 Nx=1               ; half the replica
+XQ1RB    VB1   B1R   E1R GND   npn13G2 Nx=1               ; other half, beside it at Q1's centre
 XMFOOTR  E1R   ENA   GND GND   sg13_hv_nmos w=75u l=0.45u ng=8  ; footer replica, 1/8 of the footer
 XRB1R    VB1   B1R   GND rppd  w=1u    l=122u             ; 32 kohm, 8 x RB1
 XCVB1    VB1   GND   cap_cmim  w=36.5u l=36.5u            ; 2 pF, filters mirror noise
@@ -232,8 +240,8 @@ XMBOT2   TBOT2 ENL   GND GND   sg13_hv_nmos w=20u l=1u ng=2
 * couples into stage two.
 XRHT     VCC   TAP1  GND rhigh w=0.5u  l=272.9u           ; 816 kohm
 XRHM     TAP1  TAP2  GND rhigh w=0.5u  l=5.35u            ; 16 kohm, TAP1 at 0.49 VCC
-XRHB     TAP2  E1H   GND rhigh w=0.5u  l=123.1u           ; 368 kohm
-XRHE     E1H   GND   GND rhigh w=0.5u  l=133.8u           ; 400 kohm, E1H at 0.25 VCC
+XRHB     TAP2  E1H   GND rhigh w=0.5u  l=190u             ; 568 kohm, with XRHE 768 kohm as before
+XRHE     E1H   GND   GND rhigh w=0.5u  l=66.9u            ; 200 kohm, E1H at 0.125 VCC
 
 * tap decoupling, split so the taps follow a supply ramp
 XCT1L    TAP1  GND   cap_cmim  w=25.8u l=25.8u            ; 1 pF

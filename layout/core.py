@@ -1009,23 +1009,26 @@ def stage_one():
         x_q = snap(frame.transformed(t_rb1).right + 2.6)
 
         # ==== Q1, its replica between mirrored halves, and the input capacitor ====
+        # the replica's two devices side by side, their pair centred between the halves
         half, q = hbt_half()
-        small, r = hbt_replica(2)
+        small, r = hbt_replica(1)
         frame, small_frame = half.dbbox(), small.dbbox()
         t_a = place(half, snap(x_q + 3.0 - frame.left), ROW_Y, name="XQ1A")
         x_r = snap(frame.transformed(t_a).right + GAP - small_frame.left)
-        t_r = place(small, x_r, ROW_Y, name="XQ1R")
-        centre = snap(x_r + (small_frame.left + small_frame.right) / 2)
+        x_r2 = snap(x_r + small_frame.width() + GAP)
+        t_rs = [place(small, x, ROW_Y, name=name) for x, name in ((x_r, "XQ1RA"), (x_r2, "XQ1RB"))]
+        centre = snap((x_r + small_frame.left + x_r2 + small_frame.right) / 2)
         t_b = pya.DTrans(pya.DTrans.M90, pya.DVector(snap(2 * centre - t_a.disp.x), ROW_Y))
         cell.insert(pya.DCellInstArray(half.cell_index(), t_b)).set_property(NAME_PROPERTY, "XQ1B")
 
-        for net, key, role in (("E1R", "e", "e"), ("VB1", "c", "c"), ("B1R", "b", "b")):
-            px, py, width = r["ends"][role]
-            point = t_r * pya.DPoint(px, py)
-            stub(net, point.x, point.y, width)
-        carries("VB1", "XQ1R c", r["c"], LEG)
-        carries("E1R", "XQ1R e", r["e"], LEG)
-        carry("VB1", "XQ1R c", "Cont", r["collector_contacts"] * 2, LEG)
+        for t_r, name in zip(t_rs, ("XQ1RA", "XQ1RB")):
+            for net, key, role in (("E1R", "e", "e"), ("VB1", "c", "c"), ("B1R", "b", "b")):
+                px, py, width = r["ends"][role]
+                point = t_r * pya.DPoint(px, py)
+                stub(net, point.x, point.y, width)
+            carries("VB1", f"{name} c", r["c"], LEG / 2)
+            carries("E1R", f"{name} e", r["e"], LEG / 2)
+            carry("VB1", f"{name} c", "Cont", r["collector_contacts"] * 2, LEG / 2)
 
         q1 = {}
         for name, trans in (("XQ1A", t_a), ("XQ1B", t_b)):
@@ -1413,8 +1416,8 @@ DEVICE = {
     # hold divider
     "XRHT":     (lambda: folded("rhigh", "0.5u", "272.9u"), {"a": "VCC", "b": "TAP1"}),
     "XRHM":     (lambda: folded("rhigh", "0.5u", "5.35u"), {"a": "TAP2", "b": "TAP1"}),
-    "XRHB":     (lambda: folded("rhigh", "0.5u", "123.1u"), {"a": "E1H", "b": "TAP2"}),
-    "XRHE":     (lambda: folded("rhigh", "0.5u", "133.8u"), {"a": "GND", "b": "E1H"}),
+    "XRHB":     (lambda: folded("rhigh", "0.5u", "190u"), {"a": "E1H", "b": "TAP2"}),
+    "XRHE":     (lambda: folded("rhigh", "0.5u", "66.9u"), {"a": "GND", "b": "E1H"}),
     "XCT1L":    (lambda: cap("25.8u", "25.8u"),          {"top": "TAP1", "bot": "GND"}),
     "XCT1H":    (lambda: cap("25.8u", "25.8u"),          {"top": "TAP1", "bot": "VCC"}),
     "XCT2L":    (lambda: cap("25.8u", "25.8u"),          {"top": "TAP2", "bot": "GND"}),

@@ -15,7 +15,7 @@ tap held near VCC/2, and L1 and L2 are fed through bypassed drops of about
 0.26 V, so each stack has room for a receive signal at 2.625 V.
 
 In power-down an hv NMOS footer opens Q1's emitter path, Q1's emitter node
-is held at a quarter of VCC by the always-on hold divider, and a 200 um hv
+is held at an eighth of VCC by the always-on hold divider, and a 200 um hv
 NMOS clamp on a driver of its own grounds Q1's base. A +17 dBm transmit
 burst on the duplexer then leaves Q1 off and its emitter-base junction
 within the kit's 1.6 V. A detector compares a copy of IREF with an rppd
@@ -28,7 +28,7 @@ of its nominal value, with hysteresis.
  [duplexer]--RFIN--C1--+----Q1 base      Q1 --Lx--> X (C4 to VCC and GND)              |
   ant 335 pH           |    |            |   C3 couples Q1 collector to Q2 base        |
   lna 387 pH      clamp|    Le           Q2 on the same current --> S1OUT --L1--VF1----+--75 ohm--VCC1
-  pa  432 pH + 30 fF   |    footer (open in power-down, E1B held at VCC/4)             |
+  pa  432 pH + 30 fF   |    footer (open in power-down, E1B held at VCC/8)             |
                        |    bias: IREF -> hv MOS DAC -> PMOS mirror -> Q1R, Q3R        |
                        |    upper bases: tap + replica VBE, taps held near VCC/2       |
                        |    EN buffer gated by an IREF detector with hysteresis        |
