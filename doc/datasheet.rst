@@ -135,15 +135,18 @@ slow_cold and fast_hot corners.
 
 The shortest bench of each block was run once outside CI at the crossings
 that the specification's ranges allow (doc/crossings.rst, ``make
-crossings``, run started 2026-12-22 21:15 UTC on commit 0ea4524). One
-figure misses its limit: a noise figure of 7.42 dB at 28 GHz where wcs HBTs
-meet bcs resistors and capacitors at 125 C. It is open in signoff/pending
-after four recorded attempts (failure note 2.16); the duplexer alone has a
-3.85 dB noise figure at 125 C. At the same crossing the band minimum S21 is
-10.50 dB, at 29.5 GHz, after the retune of LX and L2 (failure note 2.15).
-Every S11 was -9.69 dB or better, the lowest mu 1.085, and the IREF
-detector released the stacks at 50.5 to 81.6 % of 200 uA and restored
-power-down at 36.7 to 65.0 %.
+crossings``, run started 2026-12-23 10:26 UTC on commit 5dbf8dc, the
+redrawn core before the changes of failure notes section 6). Three
+crossings miss a limit, and each is open in signoff/pending. Where wcs
+HBTs meet bcs resistors and capacitors at 125 C the noise figure at 28 GHz
+is 8.01 dB (failure note 2.16; the duplexer alone has a 3.85 dB noise
+figure at 125 C), the band minimum S21 9.25 dB and the tone gain after the
+wake 9.70 dB (failure note 5.8). At ff, 125 C and 2.375 V the noise figure
+is 7.28 dB. Every S11 was -10.64 dB or better and the lowest mu 1.085. The
+IREF detector released the stacks at 51.9 to 93.5 % of 200 uA and
+restored power-down at 36.7 to 73.9 %; the upper end, at fast_hot, -40 C
+and 2.625 V, lies above 90 % of a 180 uA reference and is open in
+signoff/pending.
 
 The supply, enable and reference sequences (doc/sequencing.rst, ``make
 sequencing``, run started at the same time on the same commit) keep every
@@ -159,7 +162,8 @@ The transmit slot was run on the headroom bench with a 2 us burst at
 starts from the settled power-down state and EN rises as it ends, so the
 wake from the transmit state is inside the run. The runs used the
 schematic netlists and were started 2026-12-22 21:38 UTC on commit
-0ea4524, the present circuit.
+0ea4524, before the wake change of failure notes section 4, the redraw
+and the lower E1B hold of failure note 6.2, and have not been rerun since.
 
 .. list-table::
    :header-rows: 1

@@ -374,8 +374,11 @@ stand-in's. The design's own figures in the fix column name their runs.
        process, supply and temperature, so at ff and 2.625 V it never trips
        with IREF at 180 uA.
      - high
-     - The nominal trip was set near 65 % instead. It spans 50 to 82 % of
-       200 uA, below the 90 % of a 180 uA reference.
+     - The nominal trip was set near 65 % instead. It spanned 50 to 82 % of
+       200 uA on the first drawn core, below the 90 % of a 180 uA
+       reference. On the redrawn core (make crossings on 5dbf8dc) it spans
+       51.9 to 93.5 %, above that bound at fast_hot, -40 C and 2.625 V,
+       which stands open in signoff/pending.
      - detector bench in doc/crossings.rst; IREF 180 uA case in
        doc/sequencing.rst.
    * - F4
@@ -646,8 +649,8 @@ RF resistor heads.
        were translated, and the DAC legs were single devices of 1 to
        8.5 um fingers.
      - medium
-     - Q1A, XQ1R and Q1B stand in one row with the replica between
-       mirrored halves, XQD2 between Q2A and Q2B, and the DAC is a row of
+     - Q1A, the replica and Q1B stand in one row with the replica's two
+       devices (XQ1RA and XQ1RB, failure note 6.1) between mirrored halves, XQD2 between Q2A and Q2B, and the DAC is a row of
        unit fingers split about its centre with dummy pairs at both ends,
        as README section 3.1 describes.
      - ``signoff run`` of the core (LVS), trim row.
@@ -656,7 +659,7 @@ RF resistor heads.
        nets cross, tall upright resistors, X's track 314 um long, and a
        picture without names, pins or scale.
      - medium
-     - 660.9 x 149.2 um (98,604 um2, the 100,000 um2 target met): the RF
+     - 667.4 x 149.2 um (99,567 um2, the 100,000 um2 target met): the RF
        nets stay inside the stage-one cluster, resistors are folded,
        tracks are packed at a 0.7 um pitch, and the picture names the
        devices and pins with a scale bar.
@@ -756,7 +759,10 @@ which stayed at or below 1.37 V in every case. A -25 dBm receive tone
 moved the stand-in's peaks by 15 mV or less, which the reviewer called
 weak coverage.
 
-On the redrawn core the orivane sign-off run of commit de9ae28 misses two
+On the redrawn core the orivane sign-off run of commit de9ae28 missed two
 rows that the first drawn core met: vce by 0.4 mV (Q2 at 1.5004 V after
 the burst at slow_cold, 125 C and 2.625 V) and trim_mismatch (6.036 % at
-slow_cold, sample 7). Both are open in signoff/pending with those figures.
+slow_cold, sample 7). Failure notes 6.1 and 6.2 give their causes and
+fixes, the replica split in two and E1B held at an eighth of VCC, and
+README section 2 gives both rows as the sign-off run of the fixed core
+printed them.

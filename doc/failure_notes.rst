@@ -48,7 +48,8 @@ sign-off figures.
    Q1 had no collector-emitter voltage and nothing left to charge. The burst
    then left Q2 at 1.46 V (scratch transient at fast_hot, 25 ns burst). The
    input rework of section 2 later moved the tie to E1H, a quarter of VCC
-   from the hold divider, where E1B now rests in power-down.
+   from the hold divider, and note 6.2 lowered E1H to an eighth of VCC,
+   where E1B now rests in power-down.
 
 1.6 Power-down taps lifted by leakage at 125 C
    Leakage of off PMOS devices into the taps lifted them by 50 to 60 mV at
@@ -595,3 +596,61 @@ the extracted core at the corner named, unless stated.
    segments, tracks are packed by span at a 0.7 um pitch, and the stage-one
    nets stay inside the cluster, which gives 660.9 x 149.2 um (98,604
    um2).
+
+6. Redrawn core, second pass
+----------------------------
+
+Two locked rows that the first drawn core met failed on the redrawn one
+(vce by 0.4 mV, trim_mismatch at 6.036 %), and the rl2_on_input fault
+stopped being caught in CI. Runs were made with ``signoff sim`` of
+signoff/orivane.toml on the extracted core unless stated; the mismatch
+splits are scratch decks of the trim fixture at code 8, tt, 2.5 V, 20
+seeds each.
+
+6.1 Trim residual over the mismatch set
+   The worst sample, slow_cold sample 7, was 9.2 % high untrimmed and
+   drifted by 5.9 % between -40 and 125 C at its held code, against 2.5 %
+   at the nominal slow_cold. Over the sign-off's samples the drift grew
+   with the untrimmed error (0.32 % a % at slow_cold), so the samples far
+   from nominal were the ones that a 4 % trim step could not centre. The
+   splits on the extracted core gave an untrimmed spread (sigma) of 7.7 %
+   with HBT mismatch alone, 1.2 % with MOS mismatch alone and 0.13 % with
+   resistor mismatch alone. The kit draws the npn13G2 mismatch as one area
+   factor a device, agauss(1, 0.1, 1) whatever Nx, so Q1 (two devices)
+   against its replica (one device of Nx=2) sets it. On the schematic with
+   HBT mismatch alone, doubling RB1 and RB1R cut the spread from 5.9 to
+   4.7 % but raised the drift's spread from 1.28 to 1.45 %, because the
+   base drop follows beta over temperature, so it was not kept. Splitting
+   the replica into two devices of Nx=1 gave 4.7 % and 1.00 %. The replica
+   is now XQ1RA and XQ1RB side by side at Q1's centre; the core grew from
+   660.9 to 667.4 um wide. ``signoff sim`` trim gave 5.44 % at slow_cold
+   (sample 15) and 4.54 % at tt and fast_hot.
+
+6.2 E1B's charge sags the held taps before a burst
+   At slow_cold, 125 C and 2.625 V, X fell from 1.273 V just after
+   power-down to 1.234 V when the burst began 2 us later, while the
+   power-down operating point holds X at TAP1, 1.286 V, through XRHX. E1B's
+   4 pF charges from near ground to E1H through the hold divider (about
+   300 kohm, 1.2 us), and the charge is drawn from TAP1 and X. Q2 then saw
+   1.5004 V in the burst. E1H was moved from a quarter to an eighth of VCC
+   (XRHB 568 kohm, XRHE 200 kohm, the divider's total and so its current
+   and both tap ratios unchanged), which halves the charge and settles it
+   in about 0.7 us. The headroom bench then gave Q2 1.447 V there (X
+   1.288 V at the burst), and the worst of the row became Q1 at 1.466 V
+   in the wakes at fast_hot, 125 C and 2.625 V (1.439 V before), because
+   E1B starts lower when the footer closes. Q1's base-emitter junction
+   now rests at about -0.3 V in power-down and reaches -0.85 V in the
+   burst (-1.13 V before). X still drifts by -9 mV/us at the end of the
+   burst at fast_hot, 125 C (+2 mV/us before); ``make transmit`` has not
+   been rerun on this change.
+
+6.3 A false operating point in power-down
+   In the copy with the rl2_on_input fault, the model bench's wake deck
+   stopped at its first time step, and CI counted the fault as not caught.
+   Its power-down operating point went through dynamic gmin stepping,
+   which the floating divider nodes make singular, and came back with the
+   clamp gate ENCG at -5.5e16 V. Both configurations now set ngspice's
+   rshunt to 1e12 ohm, a conductance at every node that is negligible
+   against the circuit (2.6 pA at 2.625 V), and the same operating point
+   then converges to ENCG at 2.5 V. The fault's copy then gives the model
+   row 0.552 dB and fails it.

@@ -19,8 +19,9 @@ is held at an eighth of VCC by the always-on hold divider, and a 200 um hv
 NMOS clamp on a driver of its own grounds Q1's base. A +17 dBm transmit
 burst on the duplexer then leaves Q1 off and its emitter-base junction
 within the kit's 1.6 V. A detector compares a copy of IREF with an rppd
-current and holds the stacks in power-down until IREF is above 50 to 82 %
-of its nominal value, with hysteresis.
+current and holds the stacks in power-down until IREF is above 52 to 94 %
+of its nominal value, with hysteresis (`make crossings` on 5dbf8dc; the
+upper end, at fast_hot, -40 C and 2.625 V, is open in `signoff/pending`).
 
 ```
  ANT 50 ohm                 +------------------------- core ---------------------------+
@@ -141,7 +142,7 @@ The matching is drawn as follows.
 
 | Group | As drawn |
 |---|---|
-| Q1 | XQ1A, XQ1R and XQ1B in one row, XQ1B the mirror image of XQ1A about the replica |
+| Q1 | XQ1A, the replica's two devices XQ1RA and XQ1RB, and XQ1B in one row, XQ1B the mirror image of XQ1A about the replica pair |
 | Q2 | XQ2A, XQD2 and XQ2B in one row, XQ2B the mirror image of XQ2A about XQD2 |
 | footer | XMFOOTR beside XMFOOT, both mirrored with their sources on the GND bus |
 | DAC | one row of w=1u l=2u unit fingers, mirrored about its centre, a shorted dummy pair at each end |
@@ -184,7 +185,7 @@ from a star point on each net, as `make layout` prints it.
 | Q1 emitter | E1 | XQ1A e | 0.78 |
 | Q1 emitter | E1 | XQ1B e | 0.78 |
 | Q1 emitter | E1 | port E1 | 0.11 |
-| Q1 collector | C1 | XQ1A c | 0.91 |
+| Q1 collector | C1 | XQ1A c | 0.97 |
 | Q1 collector | C1 | XQ1B c | 0.65 |
 | Q1 collector | C1 | XRLX 2 | 0.96 |
 | Q1 collector | C1 | port C1 | 0.26 |
@@ -296,7 +297,7 @@ which is the other reason the sign-off simulates the merged copy.
 ### 3.4 Sign-off
 
 The figures below come from `signoff run signoff/core.toml` on commit
-de9ae28 (SIGNOFF PASS, started 2026-12-23 09:37 UTC). DRC is the kit's
+f3d2587 (SIGNOFF PASS, started 2026-12-23 15:59 UTC). DRC is the kit's
 KLayout deck, LVS is Magic and netgen, the lef check reads
 `build/gds/core.lef`, and the trim row runs `benches/trim.tcl core` on the
 extracted core with Le, Lx and L1 around it.
@@ -306,16 +307,16 @@ extracted core with Le, Lx and L1 around it.
 | DRC | 0 errors |
 | LVS | match |
 | LEF view | size, pins and cover pass |
-| area | 98,604 um2 (660.9 x 149.2 um), design target 100,000 um2 |
-| extracted wiring capacitance | 3.10 pF in 1790 capacitors (2.87 pF in 1395 after folding) |
-| trim error, tt | 2.95 % at code 8 |
-| trim error, slow_cold | 3.34 % at code 8 |
-| trim error, fast_hot | 2.83 % at code 7 |
+| area | 99,567 um2 (667.4 x 149.2 um), design target 100,000 um2 |
+| extracted wiring capacitance | 3.13 pF in 1794 capacitors (2.91 pF in 1397 after folding) |
+| trim error, tt | 3.23 % at code 8 |
+| trim error, slow_cold | 3.28 % at code 8 |
+| trim error, fast_hot | 2.68 % at code 7 |
 | planted fault (DAC leg drain on D2) | caught by LVS |
 
-The trim bench's operating point fails at 15 of its 75 points (10 at tt,
-1 at slow_cold, 4 at fast_hot), where it takes the current from its
-supply-ramp transient instead, and the row takes 510 s on its cores.
+The trim bench's operating point fails at 9 of its 75 points (5 at tt,
+1 at slow_cold, 3 at fast_hot), where it takes the current from its
+supply-ramp transient instead, and the row takes 241 s on its cores.
 
 The whole circuit simulates the extracted core in `signoff/orivane.toml`,
 so every figure of section 2 is of the extracted core.
