@@ -55,7 +55,8 @@ signoff: layout model
 
 test: measure-test signoff
 
-# outside CI, three cores at most; doc/crossings.rst and doc/sequencing.rst
+# outside CI, three cores unless CROSSINGS_CORES says otherwise;
+# doc/crossings.rst and doc/sequencing.rst
 crossings:
 	tclsh scripts/crossings.tcl crossings
 

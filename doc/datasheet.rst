@@ -108,7 +108,7 @@ sees more than 1.5 V between collector and emitter.
      - EN low, +17 dBm at the antenna, any slot length
      - headroom, transmit
    * - Largest receive input with every VCE within 1.5 V
-     - -24.5 dBm at the antenna (fast_hot, -40 C, 2.625 V)
+     - -23.8 dBm at the antenna (fast_hot, -40 C, 2.625 V)
      - headroom
    * - Input 1 dB compression on the model
      - per corner in section 3 of the results below
@@ -207,8 +207,8 @@ highest VCE is 1.449 V.
 With EN low the footer under Q1 opens, Q1's base is clamped to GND, the
 stacks' mid nodes are held near half the supply by the always-on rhigh
 dividers and the reference leg is off. The power-down supply current at 125 C, bench reference excluded, is
-1.39 uA at slow_cold and 2.55 uA at fast_hot against the 5 uA limit
-(the clean-clone sign-off run of commit 87483f9, orivane run started 2026-12-22 23:33 UTC).
+1.38 uA at slow_cold and 2.53 uA at fast_hot against the 5 uA limit
+(the local sign-off run of commit 8a9776e, orivane run started 2026-12-23 16:03 UTC).
 
 EN high starts the wake. The bias rails rise first and release the RF
 devices once the detector sees IREF. The upper-base sources come back with
@@ -217,10 +217,10 @@ mirror current has charged a 100 fF node, which is about when Q1 and Q3
 start to conduct, so that the taps do not lift X and M3 ahead of the lower
 devices. At EN falling VB2 is emptied into X as the lower-base clamps act,
 so that Q2 cannot follow its base and lift X after Q1 turns off. The
-output tone is within 1 dB of its settled level 27.3 ns (fast_hot) to
-31.5 ns (slow_cold) after EN in an 80 ns run, against the
-50 ns limit, and the tone gain after the wake is 16.31 to 19.60 dB. After a
-1 us supply ramp the bias settles within 0.1 us (the clean-clone sign-off run of commit 87483f9, orivane run started 2026-12-22 23:33 UTC).
+output tone is within 1 dB of its settled level 31.2 ns (fast_hot) to
+35.7 ns (slow_cold) after EN in an 80 ns run, against the
+50 ns limit, and the tone gain after the wake is 15.19 to 18.72 dB. After a
+1 us supply ramp the bias settles within 0.1 us (the local sign-off run of commit 8a9776e, orivane run started 2026-12-23 16:03 UTC).
 
 .. image:: plots/wake.png
 
@@ -250,11 +250,11 @@ four readings finds the same code.
 
 The trim bench runs exactly this search on each corner and on each of the
 20 fixed-seed mismatch samples, then holds the code over -40, 27 and
-125 C and 2.375, 2.5 and 2.625 V. In the clean-clone sign-off run of
-commit 87483f9 (orivane run started 2026-12-22 23:33 UTC) the worst error
-after trim is 2.39 % at tt, 2.95 % at slow_cold and 2.66 % at fast_hot, and
-5.48 % over the mismatch samples (slow_cold, sample 20), against the 6 %
-limit. Untrimmed, at code 8, the samples spread from -9.30 to +18.99 % over
+125 C and 2.375, 2.5 and 2.625 V. In the local sign-off run of
+commit 8a9776e (orivane run started 2026-12-23 16:03 UTC) the worst error
+after trim is 3.20 % at tt, 3.29 % at slow_cold and 2.72 % at fast_hot, and
+5.09 % over the mismatch samples (fast_hot, sample 20), against the 6 %
+limit. Untrimmed, at code 8, the samples spread from -9.13 to +14.17 % over
 the three corners. The tables per corner and per
 sample are in doc/trim.rst.
 
@@ -300,16 +300,16 @@ model's input 1 dB compression point. The model has no reverse
 transmission, so that difference is the feedback it leaves out. Where the
 transistors compress by less than 0.3 dB before the ladder stops, v_sat is
 set to 0.3 dB at the stop and the compression point is given as a lower
-bound. That happens at fast_hot, where Q3 reaches 1.5 V before the
-transistors compress by 0.3 dB. Past the stop they clip harder than a tanh,
-so the model's figure there is an extrapolation beyond the largest safe
-input and not a bound; the bench prints the transistors' own 1 dB point
-past the stop beside it (failure note 3.6), and the table below gives
-both. The model is not meant to be driven above the largest safe input of
-section 3.
+bound. In the run below that happens at no corner: at fast_hot the ladder
+stops at -15 dBm, where Q3 reaches 1.5 V with the transistors 0.56 dB
+compressed, and v_sat is fitted there. The transistors do not reach 1 dB
+of compression before that stop, so the model's fast_hot figure is an
+extrapolation beyond the largest safe input of section 3, not a property
+of the transistors. The model is not meant to be driven above the largest
+safe input.
 
-The model's figures per corner in the clean-clone sign-off run of commit
-87483f9 (orivane run started 2026-12-22 23:33 UTC) are given below, with
+The model's figures per corner in the local sign-off run of commit
+8a9776e (orivane run started 2026-12-23 16:03 UTC) are given below, with
 the transistors' 1 dB point from the same ladder.
 
 .. list-table::
@@ -322,20 +322,20 @@ the transistors' 1 dB point from the same ladder.
      - Transistors' 1 dB point (dBm)
      - Model's 1 dB point (dBm)
    * - tt
-     - 0.159
-     - -17 dBm, Q3 at 1.558 V
-     - -18.13, before the stop
-     - -18.11
-   * - slow_cold
-     - 0.071
-     - none up to -10 dBm, 1.448 V at most
-     - -19.89
-     - -19.88
-   * - fast_hot
      - 0.116
-     - -17 dBm, Q3 at 1.504 V, 0.135 dB compressed
-     - -15.50, past the stop
-     - -12.16, held to 0.3 dB at the stop
+     - -17 dBm, Q3 at 1.507 V
+     - -17.19, before the stop
+     - -17.16
+   * - slow_cold
+     - 0.037
+     - none up to -10 dBm, 1.444 V at most
+     - -19.09
+     - -19.05
+   * - fast_hot
+     - 0.090
+     - -15 dBm, Q3 at 1.582 V, 0.56 dB compressed
+     - not reached before the stop
+     - -12.74, fitted at the stop
 
 The model row has a planted fault (tests/faults/rl2_on_input.patch): the
 150 ohm resistor across L2 lands on stage two's input, which feeds the

@@ -6,7 +6,15 @@ package require Tcl 8.6
 
 set root   [file dirname [file dirname [file normalize [info script]]]]
 set config benches/crossings.toml
+# cores for each signoff sim, three unless CROSSINGS_CORES names another count
 set cores  3
+if {[info exists ::env(CROSSINGS_CORES)]} {
+    if {![string is integer -strict $::env(CROSSINGS_CORES)] || $::env(CROSSINGS_CORES) < 1} {
+        puts stderr "error: crossings: CROSSINGS_CORES \"$::env(CROSSINGS_CORES)\" is not a count of cores"
+        exit 1
+    }
+    set cores $::env(CROSSINGS_CORES)
+}
 
 # ==============================================================================
 # Runs
