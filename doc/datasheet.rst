@@ -149,13 +149,16 @@ and 2.625 V, lies above 90 % of a 180 uA reference and is open in
 signoff/pending.
 
 The supply, enable and reference sequences (doc/sequencing.rst, ``make
-sequencing``, run started at the same time on the same commit) keep every
-VCE within 1.5 V except with VCC1 powered ahead of VCC, which section 3
-excludes. IREF returning from zero over 20 us with EN high reaches 1.492 V
-at most (Q3, fast_hot), and the stage-one current then lies within 2.1 %
-of its target. With IREF 10 % off its nominal 200 uA and the code held, the
-stage-one current moves by 7.4 to 11.6 %, as a mirror of IREF does; the
-specification sets the trim limit at 200 uA.
+sequencing``, run started 2026-12-23 17:31 UTC on commit 6deb444, the
+present circuit) keep every VCE within 1.5 V except with VCC1 powered
+ahead of VCC, which section 3 excludes. EN pulses of 1 to 100 ns, low in
+receive or high from power-down, and EN edges under a -25 dBm tone reach
+1.495 V at most (Q3, 1 ns low at fast_hot), and the quiet wake 1.414 V
+(Q1, fast_hot). IREF returning from zero over 20 us with EN high reaches
+1.446 V at most (Q1, fast_hot), and the stage-one current then lies within
+1.8 % of its target. With IREF 10 % off its nominal 200 uA and the code
+held, the stage-one current moves by 7.7 to 11.3 %, as a mirror of IREF
+does; the specification sets the trim limit at 200 uA.
 
 The transmit slot was run on the headroom bench with a 2 us burst at
 +17 dBm (doc/transmit.rst, ``make transmit``). The burst
