@@ -674,7 +674,8 @@ RF resistor heads.
        4.5). EN pulses of 1 to 100 ns both ways and EN edges with a
        receive tone stay within 1.5 V at fast_hot and slow_cold, the
        worst Q3 at 1.490 V (1 ns EN-low pulse, fast_hot). The quiet wake gives 1.409 V (Q1, fast_hot) against the
-       1.45 V target.
+       1.45 V target (87a3d07). After the lower E1B hold of failure note
+       6.2 (6deb444) they are 1.495 V and 1.414 V.
      - ``make sequencing`` (doc/sequencing.rst).
    * - L7
      - The clamp driver's channel noise reached Q1 through the clamp's
@@ -722,7 +723,7 @@ figures in the fix column come from ``make sequencing`` on commit
      - No change. E1B carries XCE1 (4 pF), which the description left
        out, and the reviewer found that 2 pF already takes the kick to
        -0.07 V. The quiet power-downs in the sequencing cases leave Q1 at
-       1.409 V at most (EN edges, fast_hot).
+       1.409 V at most (EN edges, fast_hot, 87a3d07; 1.414 V on 6deb444).
      - ``make sequencing``.
    * - R2
      - At power-down the base clamp acts about 1 ns before the VB2 tie
@@ -731,14 +732,14 @@ figures in the fix column come from ``make sequencing`` on commit
      - medium
      - No change. In the design the clamp's gate is slowed by its 2 kohm
        resistor, and the EN-low pulses leave Q1 at 1.448 V at most (1 ns EN-low pulse, fast_hot), the next
-       wake's peak with X lifted.
+       wake's peak with X lifted (87a3d07).
      - ``make sequencing``.
    * - R3
      - After an EN-low pulse the upper-base sources lead Q1 and Q3 by
        about 15 ns and the late enable leads Q1 by about 7 ns, so X and M3
        climb 190 to 220 mV; the reviewer expected the core to pass 1.5 V.
      - high
-     - Confirmed in part: the worst case is Q3 at 1.490 V (1 ns EN-low pulse, fast_hot), within the limit
+     - Confirmed in part: the worst case is Q3 at 1.490 V (1 ns EN-low pulse, fast_hot; 1.495 V on 6deb444), within the limit
        and above the 1.45 V aim. Moving the sources later was tried
        before and fails the other way (failure note 4.2), and half the
        VB3 decap (0.5 pF) lowered the peak by only 8 mV (1.482 V,
