@@ -623,8 +623,10 @@ seeds each.
    base drop follows beta over temperature, so it was not kept. Splitting
    the replica into two devices of Nx=1 gave 4.7 % and 1.00 %. The replica
    is now XQ1RA and XQ1RB side by side at Q1's centre; the core grew from
-   660.9 to 667.4 um wide. ``signoff sim`` trim gave 5.44 % at slow_cold
-   (sample 15) and 4.54 % at tt and fast_hot.
+   660.9 to 667.4 um wide. ``signoff sim`` trim on that layout gave 5.44 %
+   at slow_cold (sample 15) and 4.54 % at tt and fast_hot. Note 6.2 then
+   refolded two resistors, which reorders the mismatch draws, and the
+   sign-off run of commit 8a9776e gave 5.09 % (fast_hot, sample 20).
 
 6.2 E1B's charge sags the held taps before a burst
    At slow_cold, 125 C and 2.625 V, X fell from 1.273 V just after

@@ -298,7 +298,7 @@ which is the other reason the sign-off simulates the merged copy.
 ### 3.4 Sign-off
 
 The figures below come from `signoff run signoff/core.toml` on commit
-f3d2587 (SIGNOFF PASS, started 2026-12-23 15:59 UTC). DRC is the kit's
+8a9776e (SIGNOFF PASS, started 2026-12-23 15:58 UTC). DRC is the kit's
 KLayout deck, LVS is Magic and netgen, the lef check reads
 `build/gds/core.lef`, and the trim row runs `benches/trim.tcl core` on the
 extracted core with Le, Lx and L1 around it.
