@@ -21,6 +21,7 @@ if {[info exists ::env(CROSSINGS_CORES)]} {
 # ==============================================================================
 
 set transistor_corners {
+    tt_hot_low tt_hot_high ss_hot_low ss_hot_high
     ss_cold_low ff_hot_low
     hbt_wcs_rc_bcs_cold hbt_wcs_rc_bcs_hot
     hbt_bcs_rc_wcs_cold hbt_bcs_rc_wcs_hot
@@ -368,7 +369,8 @@ proc crossings {rerun} {
         "1. Corners\n" \
         "==========\n\n" \
         "The crossings pair ends of the specification's ranges that its three\n" \
-        "corners keep apart: the MOS process against the low supply, the HBT corner\n" \
+        "corners keep apart: typical and slow transistors at 125 C with both\n" \
+        "supplies, the MOS process against the low supply, the HBT corner\n" \
         "against the resistor and capacitor corners both ways, and the lumped\n" \
         "spirals of circuit/passives.sp against fast and slow transistors. They\n" \
         "are defined in benches/crossings.toml as listed below, where typ marks\n" \
