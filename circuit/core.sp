@@ -10,7 +10,7 @@
 * ==============================================================================
 
 * input
-XC1      RFIN  B1    cap_cmim  w=14.1u l=14.1u            ; 300 fF, 19 ohm at 28 GHz, sets RFIN near 20 - j42 with Le
+XC1      RFIN  B1    cap_cmim  w=16u   l=16u              ; 385 fF, 15 ohm at 28 GHz, so Q1 still sees an inductive source
 XRB1     VB1   B1    GND rppd  w=1u    l=15.2u            ; 4 kohm base feed
 XMCLAMP  B1    ENCG  GND GND   sg13_hv_nmos w=200u l=0.45u ng=40 ; holds the transmit swing below Q1 turn-on, off-capacitance part of the match
 

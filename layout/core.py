@@ -1044,7 +1044,7 @@ def stage_one():
         box(cell, "Metal5", rb1_b.x - PAD_LONG / 2, rb1_b.y - 0.4, left + 0.5, rb1_b.y + 0.4)
         box(cell, "Metal5", left, span("XQ1A", "base_area")[1], left + 1.0, rb1_b.y + 0.4)
         label("B1", "Metal5", snap(centre), snap(ROW_Y - BAND_LOW + 1.0))
-        c1_cell, c1 = cmim("14.1u", "14.1u")
+        c1_cell, c1 = cmim("16u", "16u")
         t_c1 = place(c1_cell, snap(centre - (c1["bottom"][0] + c1["bottom"][2]) / 2),
                      snap(ROW_Y - BAND_LOW + 4.0 - c1["bottom"][3]), name="XC1")
         c1_bottom, c1_plate = placed_box(t_c1, c1["bottom"]), placed_box(t_c1, c1["plate"])
