@@ -27,7 +27,8 @@ so each stack has room for a receive signal.
 
 The drawn core holds stage one, its bias and the power-down switches. The
 spirals, the interstage line and stage two are lumped models and a
-schematic outside it.
+schematic outside it. One spiral, 1 nH from RFIN to GND, lowers the source
+resistance that Q1 sees towards its noise optimum.
 
 .. code-block:: text
 
@@ -39,6 +40,7 @@ schematic outside it.
     pa  432 pH + 30 fF  +-- S1OUT --[line]-- Q3/Q4 (2 mA) --L2--VF2--120 ohm--VCC
                                                |
                                              RFOUT --> phase shifter
+    RFIN --Lin 1 nH-- GND
 
 2. Pins
 =======
@@ -81,9 +83,11 @@ The macro has the pins below. Logic inputs swing between GND and VCC.
 3. Operating conditions
 =======================
 
-The macro meets its rows over the conditions below. The supply order and
-the receive input are conditions of use, because outside them an npn13G2
-sees more than 1.5 V between collector and emitter.
+The macro meets its rows over the conditions below, except the noise
+figure at 28 GHz on slow transistors at 125 C, which is 7.32 dB at
+2.375 V and 7.28 dB at 2.625 V against the 7 dB limit (section 5). The
+supply order and the receive input are conditions of use, because outside
+them an npn13G2 sees more than 1.5 V between collector and emitter.
 
 .. list-table::
    :header-rows: 1
@@ -108,7 +112,7 @@ sees more than 1.5 V between collector and emitter.
      - EN low, +17 dBm at the antenna, any slot length
      - headroom, transmit
    * - Largest receive input with every VCE within 1.5 V
-     - -23.8 dBm at the antenna (fast_hot, -40 C, 2.625 V)
+     - -24.5 dBm at the antenna (fast_hot, -40 C, 2.625 V)
      - headroom
    * - Input 1 dB compression on the model
      - per corner in section 3 of the results below
@@ -134,23 +138,28 @@ slow_cold and fast_hot corners.
 =========================================
 
 The shortest bench of each block was run once outside CI at the crossings
-that the specification's ranges allow (doc/crossings.rst, ``make
-crossings``, run started 2026-12-23 10:26 UTC on commit 5dbf8dc, the
-redrawn core before the changes of failure notes section 6). Three
-crossings miss a limit, and each is open in signoff/pending. Where wcs
-HBTs meet bcs resistors and capacitors at 125 C the noise figure at 28 GHz
-is 8.01 dB (failure note 2.16; the duplexer alone has a 3.85 dB noise
-figure at 125 C), the band minimum S21 9.25 dB and the tone gain after the
-wake 9.70 dB (failure note 5.8). At ff, 125 C and 2.375 V the noise figure
-is 7.28 dB. Every S11 was -10.64 dB or better and the lowest mu 1.085. The
-IREF detector released the stacks at 51.9 to 93.5 % of 200 uA and
-restored power-down at 36.7 to 73.9 %; the upper end, at fast_hot, -40 C
-and 2.625 V, lies above 90 % of a 180 uA reference and is open in
-signoff/pending.
+that the specification's ranges allow, and at typical and slow transistors
+at 125 C with both supplies (doc/crossings.rst, ``make crossings``, run
+started 2026-12-24 09:17 UTC on commit 4377cd1, the present circuit).
+
+The noise figure at 28 GHz fails at 125 C on slow transistors: 7.32 dB
+at 2.375 V and 7.28 dB at 2.625 V, against 7 dB (failure note 7.1). On
+typical transistors at 125 C it is 6.85 dB (2.375 V) and 6.82 dB
+(2.625 V), and the band minimum S21 at the four points is 10.81 to
+13.55 dB. Where wcs HBTs meet bcs resistors and capacitors at 125 C the
+noise figure is 7.47 dB (failure notes 2.16 and 7.1; the duplexer alone
+has a 3.85 dB noise figure at 125 C), with a band minimum S21 of 10.06 dB
+and a tone gain after the wake of 10.50 dB. These misses are open in
+signoff/pending. Every other crossing meets its limits, every S11 is
+-9.06 dB or better and the lowest mu 1.085. The IREF detector released
+the stacks at 51.9 to 93.5 % of 200 uA and restored power-down at 36.7 to
+73.9 %; the upper end, at fast_hot, -40 C and 2.625 V, lies above 90 % of
+a 180 uA reference and is open in signoff/pending.
 
 The supply, enable and reference sequences (doc/sequencing.rst, ``make
-sequencing``, run started 2026-12-23 17:31 UTC on commit 6deb444, the
-present circuit) keep every VCE within 1.5 V except with VCC1 powered
+sequencing``, run started 2026-12-23 17:31 UTC on commit 6deb444, before
+the input spiral and the larger XC1 of failure note 7.1, and not rerun
+since) keep every VCE within 1.5 V except with VCC1 powered
 ahead of VCC, which section 3 excludes. EN pulses of 1 to 100 ns, low in
 receive or high from power-down, and EN edges under a -25 dBm tone reach
 1.495 V at most (Q3, 1 ns low at fast_hot), and the quiet wake 1.414 V
@@ -164,9 +173,8 @@ The transmit slot was run on the headroom bench with a 2 us burst at
 +17 dBm (doc/transmit.rst, ``make transmit``). The burst
 starts from the settled power-down state and EN rises as it ends, so the
 wake from the transmit state is inside the run. The runs used the
-schematic netlists and were started 2026-12-22 21:38 UTC on commit
-0ea4524, before the wake change of failure notes section 4, the redraw
-and the lower E1B hold of failure note 6.2, and have not been rerun since.
+schematic netlists and were started 2026-12-24 08:30 UTC on commit
+4377cd1, the present circuit.
 
 .. list-table::
    :header-rows: 1
@@ -179,30 +187,30 @@ and the lower E1B hold of failure note 6.2, and have not been rerun since.
      - Drift of X (mV/us)
    * - 2 us burst
      - fast_hot, 125 C, 2.625 V
-     - 1.487
-     - -1.223
-     - -2.0
+     - 1.461
+     - -0.930
+     - -4.6
    * - 2 us burst
      - slow_cold, -40 C, 2.625 V
-     - 1.423
-     - -1.023
-     - -6.4
+     - 1.412
+     - -0.739
+     - -3.1
    * - 2 us burst
      - slow_cold, 125 C, 2.625 V
-     - 1.480
-     - -1.260
-     - -0.1
+     - 1.435
+     - -0.980
+     - -0.8
    * - 200 ns burst, reltol 1e-4 and 1e-5
      - fast_hot, 125 C, 2.625 V
-     - 1.487
-     - -1.220, -1.222
-     - -5.7, -5.7
+     - 1.461
+     - -0.930, -0.933
+     - -8.3, -8.3
 
 The drift is taken over the last 20 ns of the burst, and the two step
 controls agree, so it is a measurement. Driven through the PA winding from
-50 ohm for 500 ns, with +16.72 dBm delivered to the antenna, the LNA winding
-absorbs +9.25 dBm (8.4 mW), which the transmit driver sees as loss, and the
-highest VCE is 1.449 V.
+50 ohm for 500 ns, with +17.01 dBm delivered to the antenna, the LNA winding
+absorbs +9.58 dBm (9.1 mW), which the transmit driver sees as loss, and the
+highest VCE is 1.399 V.
 
 6. Power-down and wake
 ======================
@@ -211,7 +219,7 @@ With EN low the footer under Q1 opens, Q1's base is clamped to GND, the
 stacks' mid nodes are held near half the supply by the always-on rhigh
 dividers and the reference leg is off. The power-down supply current at 125 C, bench reference excluded, is
 1.38 uA at slow_cold and 2.53 uA at fast_hot against the 5 uA limit
-(the local sign-off run of commit 8a9776e, orivane run started 2026-12-23 16:03 UTC).
+(the local sign-off run of commit 4377cd1, orivane run started 2026-12-24 08:32 UTC).
 
 EN high starts the wake. The bias rails rise first and release the RF
 devices once the detector sees IREF. The upper-base sources come back with
@@ -220,10 +228,10 @@ mirror current has charged a 100 fF node, which is about when Q1 and Q3
 start to conduct, so that the taps do not lift X and M3 ahead of the lower
 devices. At EN falling VB2 is emptied into X as the lower-base clamps act,
 so that Q2 cannot follow its base and lift X after Q1 turns off. The
-output tone is within 1 dB of its settled level 31.2 ns (fast_hot) to
-35.7 ns (slow_cold) after EN in an 80 ns run, against the
-50 ns limit, and the tone gain after the wake is 15.19 to 18.72 dB. After a
-1 us supply ramp the bias settles within 0.1 us (the local sign-off run of commit 8a9776e, orivane run started 2026-12-23 16:03 UTC).
+output tone is within 1 dB of its settled level 32.1 ns (fast_hot) to
+37.6 ns (slow_cold) after EN in an 80 ns run, against the
+50 ns limit, and the tone gain after the wake is 15.94 to 19.39 dB. After a
+1 us supply ramp the bias settles within 0.1 us (the local sign-off run of commit 4377cd1, orivane run started 2026-12-24 08:32 UTC).
 
 .. image:: plots/wake.png
 
@@ -254,10 +262,10 @@ four readings finds the same code.
 The trim bench runs exactly this search on each corner and on each of the
 20 fixed-seed mismatch samples, then holds the code over -40, 27 and
 125 C and 2.375, 2.5 and 2.625 V. In the local sign-off run of
-commit 8a9776e (orivane run started 2026-12-23 16:03 UTC) the worst error
+commit 4377cd1 (orivane run started 2026-12-24 08:32 UTC) the worst error
 after trim is 3.20 % at tt, 3.29 % at slow_cold and 2.72 % at fast_hot, and
-5.09 % over the mismatch samples (fast_hot, sample 20), against the 6 %
-limit. Untrimmed, at code 8, the samples spread from -9.13 to +14.17 % over
+5.04 % over the mismatch samples (tt, sample 7), against the 6 %
+limit. Untrimmed, at code 8, the samples spread from -9.20 to +14.13 % over
 the three corners. The tables per corner and per
 sample are in doc/trim.rst.
 
@@ -304,7 +312,7 @@ transmission, so that difference is the feedback it leaves out. Where the
 transistors compress by less than 0.3 dB before the ladder stops, v_sat is
 set to 0.3 dB at the stop and the compression point is given as a lower
 bound. In the run below that happens at no corner: at fast_hot the ladder
-stops at -15 dBm, where Q3 reaches 1.5 V with the transistors 0.56 dB
+stops at -16 dBm, where Q3 reaches 1.5 V with the transistors 0.39 dB
 compressed, and v_sat is fitted there. The transistors do not reach 1 dB
 of compression before that stop, so the model's fast_hot figure is an
 extrapolation beyond the largest safe input of section 3, not a property
@@ -312,7 +320,7 @@ of the transistors. The model is not meant to be driven above the largest
 safe input.
 
 The model's figures per corner in the local sign-off run of commit
-8a9776e (orivane run started 2026-12-23 16:03 UTC) are given below, with
+4377cd1 (orivane run started 2026-12-24 08:32 UTC) are given below, with
 the transistors' 1 dB point from the same ladder.
 
 .. list-table::
@@ -325,20 +333,20 @@ the transistors' 1 dB point from the same ladder.
      - Transistors' 1 dB point (dBm)
      - Model's 1 dB point (dBm)
    * - tt
-     - 0.116
-     - -17 dBm, Q3 at 1.507 V
-     - -17.19, before the stop
-     - -17.16
+     - 0.148
+     - -17 dBm, Q3 at 1.552 V
+     - -17.84, before the stop
+     - -17.81
    * - slow_cold
-     - 0.037
-     - none up to -10 dBm, 1.444 V at most
-     - -19.09
-     - -19.05
+     - 0.062
+     - none up to -10 dBm, 1.447 V at most
+     - -19.70
+     - -19.68
    * - fast_hot
-     - 0.090
-     - -15 dBm, Q3 at 1.582 V, 0.56 dB compressed
+     - 0.105
+     - -16 dBm, Q3 at 1.566 V, 0.39 dB compressed
      - not reached before the stop
-     - -12.74, fitted at the stop
+     - -12.17, fitted at the stop
 
 The model row has a planted fault (tests/faults/rl2_on_input.patch): the
 150 ohm resistor across L2 lands on stage two's input, which feeds the

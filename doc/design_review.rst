@@ -767,3 +767,26 @@ slow_cold, sample 7). Failure notes 6.1 and 6.2 give their causes and
 fixes, the replica split in two and E1B held at an eighth of VCC, and
 README section 2 gives both rows as the sign-off run of the fixed core
 printed them.
+
+10. Typical and slow transistors at 125 C
+-----------------------------------------
+
+The case below was found on the landed design and is covered by rows of
+the crossing configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - H1
+     - tt and ss at 125 C: NF 7.30 to 7.88 dB, band S21 9.99 dB at ss,
+       2.375 V.
+     - high
+     - 1 nH input spiral and 385 fF XC1: S21 met, NF met at tt, 7.32 dB
+       at ss open (failure note 7.1).
+     - ``make crossings``.

@@ -656,3 +656,61 @@ seeds each.
    against the circuit (2.6 pA at 2.625 V), and the same operating point
    then converges to ENCG at 2.5 V. The fault's copy then gives the model
    row 0.552 dB and fails it.
+
+7. Typical and slow transistors at 125 C
+----------------------------------------
+
+The sign-off's one hot corner pairs 125 C with bcs resistors, capacitors
+and HBTs. Typical and slow transistors at 125 C, with both ends of the
+supply range, are rows of benches/crossings.toml (tt_hot_low,
+tt_hot_high, ss_hot_low and ss_hot_high, where ss takes wcs resistors,
+capacitors and HBTs). Runs are the sp and noise benches of that
+configuration on the extracted core unless stated. Scratch runs are the
+same decks with the simulated netlist edited in a copy of the run folder.
+
+7.1 Noise figure and band S21 at 125 C
+   On commit 0280e22 (the circuit of b31f220) the four points gave a noise
+   figure at 28 GHz of 7.34, 7.30, 7.88 and 7.83 dB and a band minimum S21
+   of 12.32, 12.75, 9.99 and 10.39 dB. The gain falls by 4 to 5 dB from
+   27 to 125 C because the trim holds stage one's current within 6 % of
+   3.2 mA at every temperature, so each transconductance falls as 1/T, and
+   Q1's collector shot noise referred to the input grows as T squared. A
+   .noise breakdown at ss, 125 C and 2.375 V put 36 % of the output noise
+   in Q1 (20 % its collector shot noise), 20 % in the LNA winding, 9 % in
+   Q2, 6.5 % in the base clamp and 16 % in the source. A scratch source
+   pull at Q1's base (30 points) put the amplifier's own optimum near
+   11 + j25 ohm, with the clamp, while the duplexer behind XC1 presented
+   about 34 + j26 ohm. The changes tried were:
+
+   1. A series spiral of 100 to 300 pH at RFIN (scratch): 8.86 dB and
+      worse at ss, 125 C, 2.375 V, and S11 above -7 dB. Not kept.
+   2. XRL1 and XRL2 in rsil, whose 3100 ppm/K lets the loads rise as the
+      transconductance falls (scratch): band S21 there 9.99 to 10.55 dB,
+      noise figure 7.86 dB. With XRLX raised as well, K fell below 1 near
+      21 GHz. Not kept.
+   3. A shunt spiral at RFIN with a larger XC1 (scratch sweep of 600 pH to
+      2 nH and 300 to 490 fF). Smaller spirals gave less noise (7.17 dB at
+      600 pH with 490 fF) but took K below 1 near 21 GHz, where |S11|
+      exceeds 1, at the crossing of bcs HBTs with wcs resistors and
+      capacitors at 125 C. XLIN of 1 nH with a 385 fF XC1 keeps K at 50
+      there and was kept (commit 4377cd1). ``make crossings`` then gives
+      6.85, 6.82, 7.32 and 7.28 dB and 13.12, 13.55, 10.81 and 11.21 dB,
+      and the sign-off corners 5.55 dB (tt) to 6.47 dB (fast_hot).
+   4. The base clamp at 150 um instead of 200 um on top of 3 (scratch):
+      7.07 dB at ss, 125 C, 2.375 V, and 6.99 dB with LX at 170 pH and XC3
+      at 16 um as well, with S11 -8.36 dB and K 21 at the crossings. The
+      headroom bench at slow_cold, 125 C and 2.625 V (600 pH and 490 fF)
+      put Q2 at 1.486 V in the burst with a 150 um clamp, 1.656 V with
+      100 um and 1.453 V with 200 um. The layout's wiring estimate adds
+      about 0.23 dB at that point (7.55 against 7.32 dB on 3), so the
+      6.99 dB misses the limit on the layout as built, with 14 mV left in
+      the burst. Not kept.
+   5. The clamp moved to RFIN ahead of XC1 (scratch): 9.24 dB. Not kept.
+
+   With stage one's current held by the trim, the clamp held by the burst
+   and the duplexer fixed, the noise figure at ss and 125 C stays open in
+   signoff/pending with 7.32 dB (2.375 V) and 7.28 dB (2.625 V). The input
+   change also brought the hot wcs-HBT crossing from 8.02 to 7.47 dB and
+   its band S21 from 9.22 to 10.06 dB, ff at 125 C and 2.375 V from 7.29
+   to 6.81 dB, and the noise figure at fast_hot with the wiring estimate
+   from 7.09 to 6.69 dB.
