@@ -376,7 +376,7 @@ stand-in's. The design's own figures in the fix column name their runs.
      - high
      - The nominal trip was set near 65 % instead. It spanned 50 to 82 % of
        200 uA on the first drawn core, below the 90 % of a 180 uA
-       reference. On the redrawn core (make crossings on 5dbf8dc) it spans
+       reference. On the redrawn core (make crossings on 4377cd1) it spans
        51.9 to 93.5 %, above that bound at fast_hot, -40 C and 2.625 V,
        which stands open in signoff/pending.
      - detector bench in doc/crossings.rst; IREF 180 uA case in
@@ -477,7 +477,8 @@ run. A design target that was missed is marked so.
      - noise figure 7.42 dB at 28 GHz at the hot crossing of wcs HBT and
        bcs passives
      - 7 dB
-     - missed; open in signoff/pending after four recorded attempts
+     - missed; 7.47 dB with the input spiral of failure note 7.1, open
+       in signoff/pending
 
 The orivane run notes that headroom operating points needed ngspice's
 transient fallback (both slow_cold points at -40 C, by their logs). Those
@@ -622,7 +623,7 @@ RF resistor heads.
      - RF connections are straps on Metal5 and TopMetal1 with via arrays
        at every level, and the plates are reached through arrays. Q1's
        base path is 0.67 ohm and the X bypass 0.36 ohm. With every
-       connection's estimate added, the noise figure at fast_hot is 7.08 dB against 6.86 dB without them, which is open in signoff/pending (failure note 5.7).
+       connection's estimate added, the noise figure at fast_hot was 7.08 dB against 6.86 dB without them (failure note 5.7), and is 6.69 dB with the input spiral of failure note 7.1.
      - ``make layout`` (its printout), ``make wiring``.
    * - L2
      - XRF1 carried 3.2 mA through one Via1 at each end, 8 times the kit's

@@ -565,10 +565,10 @@ the extracted core at the corner named, unless stated.
       lowers Q1's emitter resistance from 0.78 to 0.62 ohm a half: 7.05 dB
       with the resistances, and narrowed to 0.5 um: 7.10 dB.
 
-   None gains more than 0.01 dB, so the figure stays open in
-   signoff/pending with 7.08 dB. The sign-off row is judged on the
+   None gains more than 0.01 dB. The sign-off row is judged on the
    capacitance-only netlist, which is the extraction that the
-   specification's flow simulates.
+   specification's flow simulates. The input spiral of note 7.1 brought
+   the figure with the resistances to 6.69 dB.
 
 5.8 Band edge at the hot wcs-HBT crossing
    The strap capacitance took the band minimum S21 at the crossing of wcs
@@ -577,8 +577,8 @@ the extracted core at the corner named, unless stated.
    retune). The retunes tried there, L1 and LX at 180 and 200, 170 and
    200, and 170 and 190 pH, gave 9.33, 9.55 and 9.77 dB, each with the
    noise figure at 7.96 to 7.98 dB. The last was kept, and ``make
-   crossings`` on the present layout gives 9.25 dB, open in
-   signoff/pending.
+   crossings`` on that layout gave 9.25 dB. With the input spiral of
+   note 7.1 it is 10.06 dB.
 
 5.9 Trim operating points with the unit-finger DAC
    With the DAC drawn in unit fingers the trim bench's operating point
@@ -643,8 +643,9 @@ seeds each.
    E1B starts lower when the footer closes. Q1's base-emitter junction
    now rests at about -0.3 V in power-down and reaches -0.85 V in the
    burst (-1.13 V before). X still drifts by -9 mV/us at the end of the
-   burst at fast_hot, 125 C (+2 mV/us before); ``make transmit`` has not
-   been rerun on this change.
+   burst at fast_hot, 125 C (+2 mV/us before); ``make transmit`` on
+   commit 4377cd1, with the input spiral of note 7.1, gives -4.6 mV/us
+   there over a 2 us burst.
 
 6.3 A false operating point in power-down
    In the copy with the rl2_on_input fault, the model bench's wake deck
