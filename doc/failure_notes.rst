@@ -681,7 +681,7 @@ same decks with the simulated netlist edited in a copy of the run folder.
    Q2, 6.5 % in the base clamp and 16 % in the source. A scratch source
    pull at Q1's base (30 points) put the amplifier's own optimum near
    11 + j25 ohm, with the clamp, while the duplexer behind XC1 presented
-   about 34 + j26 ohm. The changes tried were:
+   about 34 + j26 ohm (by hand, from its 33.5 + j45 ohm at RFIN). The changes tried were:
 
    1. A series spiral of 100 to 300 pH at RFIN (scratch): 8.86 dB and
       worse at ss, 125 C, 2.375 V, and S11 above -7 dB. Not kept.
@@ -712,6 +712,9 @@ same decks with the simulated netlist edited in a copy of the run folder.
    and the duplexer fixed, the noise figure at ss and 125 C stays open in
    signoff/pending with 7.32 dB (2.375 V) and 7.28 dB (2.625 V). The input
    change also brought the hot wcs-HBT crossing from 8.02 to 7.47 dB and
-   its band S21 from 9.22 to 10.06 dB, ff at 125 C and 2.375 V from 7.29
-   to 6.81 dB, and the noise figure at fast_hot with the wiring estimate
-   from 7.09 to 6.69 dB.
+   its band S21 from 9.22 to 10.06 dB, and ff at 125 C and 2.375 V from
+   7.29 to 6.81 dB (sp and noise of benches/crossings.toml on b31f220
+   against ``make crossings`` on 4377cd1), and the noise figure at
+   fast_hot with the wiring estimate from 7.08 dB (``make wiring`` on
+   de9ae28) to 6.69 dB (4377cd1). The wiring estimate uses the typical cut
+   resistances only; the maximum has not been run.
