@@ -114,7 +114,7 @@ them an npn13G2 sees more than 1.5 V between collector and emitter.
    * - Largest receive input with every VCE within 1.5 V
      - -24.5 dBm at the antenna (fast_hot, -40 C, 2.625 V)
      - headroom
-   * - Input 1 dB compression on the model
+   * - Input 1 dB compression on the model, against the -30 dBm gain
      - per corner in section 3 of the results below
      - model
 
@@ -308,12 +308,20 @@ Y21 and Y22 of the LNA alone between bare 50 ohm ports at 24.25, 28 and
 npn13G2 reaches 1.5 V. It then runs the model in the same chain and prints
 the difference in S21 at 28 GHz, which the model row judges, and the
 model's input 1 dB compression point. The model has no reverse
-transmission, so that difference is the feedback it leaves out. Where the
-transistors compress by less than 0.3 dB before the ladder stops, v_sat is
-set to 0.3 dB at the stop and the compression point is given as a lower
-bound. In the run below that happens at no corner: at fast_hot the ladder
-stops at -16 dBm, where Q3 reaches 1.5 V with the transistors 0.39 dB
-compressed, and v_sat is fitted there. The transistors do not reach 1 dB
+transmission, so that difference is the feedback it leaves out.
+
+The ladder's first step is -30 dBm at the antenna, held 2 ns, and each
+1 dB step after it is held 0.5 ns. Compression is taken against the gain
+of that first step, and v_sat is fitted to it, so the model's 1 dB point
+carries the same reference. These 1 dB points are therefore not the input
+1 dB compression point against the small-signal gain with a steady tone,
+which lies lower wherever the macro is already compressed at -30 dBm.
+
+Where the transistors compress by less than 0.3 dB before the ladder
+stops, v_sat is set to 0.3 dB at the stop and the compression point is
+given as a lower bound. In the run below that happens at no corner: at
+fast_hot the ladder stops at -16 dBm, where Q3 reaches 1.5 V with the
+transistors 0.39 dB compressed, and v_sat is fitted there. The transistors do not reach 1 dB
 of compression before that stop, so the model's fast_hot figure is an
 extrapolation beyond the largest safe input of section 3, not a property
 of the transistors. The model is not meant to be driven above the largest
@@ -321,7 +329,7 @@ safe input.
 
 The model's figures per corner in the local sign-off run of commit
 4377cd1 (orivane run started 2026-12-24 08:32 UTC) are given below, with
-the transistors' 1 dB point from the same ladder.
+the transistors' 1 dB point against the -30 dBm gain from the same ladder.
 
 .. list-table::
    :header-rows: 1
@@ -330,8 +338,8 @@ the transistors' 1 dB point from the same ladder.
    * - Corner
      - S21 error at 28 GHz (dB)
      - Ladder stop
-     - Transistors' 1 dB point (dBm)
-     - Model's 1 dB point (dBm)
+     - Transistors, 1 dB below the -30 dBm gain (dBm)
+     - Model, 1 dB below the -30 dBm gain (dBm)
    * - tt
      - 0.148
      - -17 dBm, Q3 at 1.552 V

@@ -584,6 +584,13 @@ the kit's HBTs, so the figures in the failing cases are the stand-in's.
        its input: the resistor across L2 lands on IN (failure note 3.7).
      - the [[fault]] with fails = "spec:model" in the sign-off
        configuration.
+   * - M12
+     - The 1 dB points are taken against the -30 dBm step's gain, not the
+       small-signal gain, so sit above the usual input 1 dB point.
+     - low
+     - Datasheet, README and results generator name the reference;
+       figures unchanged.
+     - none.
 
 The reviewer found the noise fit well posed, one input noise current
 enough to match the noise figure at 28 GHz, and the unilateral form within

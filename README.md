@@ -344,10 +344,11 @@ stage2: Y11, Y21 and Y22 of the LNA alone between bare 50 ohm ports, the
 chain's S21 and noise figure, the 80 ns wake and a 28 GHz power ladder that
 stops where any npn13G2 reaches 1.5 V. It then runs the model in the same
 chain and prints the S21 difference at 28 GHz, which the model row judges,
-and the model's input 1 dB compression point. Its parameters and figures
-per corner are section 3 of doc/results.rst, and the datasheet
-(doc/datasheet.rst, section 8) gives the equations. `make compression` and
-`make band` run the model alone, outside CI.
+and the model's input 1 dB compression point, taken against the gain at
+the ladder's first step of -30 dBm and not against the small-signal gain.
+Its parameters and figures per corner are section 3 of doc/results.rst, and
+the datasheet (doc/datasheet.rst, section 8) gives the equations.
+`make compression` and `make band` run the model alone, outside CI.
 
 The model row has a planted fault of its own,
 `tests/faults/rl2_on_input.patch`: the 150 ohm resistor across L2 lands on
