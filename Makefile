@@ -63,13 +63,27 @@ crossings:
 sequencing:
 	tclsh scripts/crossings.tcl sequencing
 
-# sp and noise at tt and fast_hot with the layout script's estimate of the
-# RF connections' series resistance put into the extracted core
+# sp and noise at tt and fast_hot, and the noise figure of tt and ss at
+# 125 C and 2.375 V from the crossing configuration, with the layout
+# script's estimate of the RF connections' series resistance put into the
+# extracted core, at typical cuts (core_series) and at maximum cuts
+# (core_series_max); about a minute; README section 3.2. The 125 C row
+# nf_28g_hot is open in signoff/pending, so its miss alone does not stop
+# the target, but a run that prints no figure does.
 wiring: layout
-	tclsh scripts/series_netlist.tcl circuit/core.sp build/gds/core_wiring.tsv \
-		build/extracted/core_sim.spice build/extracted/core_series.spice
-	signoff sim -j 3 --out build/wiring $(CONFIG) sp noise --corner tt,fast_hot \
-		-D core_netlist=build/extracted/core_series.spice
+	for cuts in "" _max; do \
+		tclsh scripts/series_netlist.tcl circuit/core.sp build/gds/core_wiring$$cuts.tsv \
+			build/extracted/core_sim.spice build/extracted/core_series$$cuts.spice || exit 1; \
+		signoff sim -j 3 --out build/wiring$$cuts $(CONFIG) sp noise --corner tt,fast_hot \
+			-D core_netlist=build/extracted/core_series$$cuts.spice || exit 1; \
+		signoff sim -j 2 --out build/wiring$$cuts/hot benches/crossings.toml noise \
+			--corner tt_hot_low,ss_hot_low -D core_netlist=build/extracted/core_series$$cuts.spice \
+			> build/wiring$$cuts.hot.log 2>&1; status=$$?; cat build/wiring$$cuts.hot.log; \
+		for corner in tt_hot_low ss_hot_low; do \
+			grep -q "^noise $$corner: nf_28g_db=" build/wiring$$cuts.hot.log || exit 1; \
+		done; \
+		[ $$status -eq 0 ] || grep -q "^row nf_28g_hot, missed" build/wiring$$cuts.hot.log || exit 1; \
+	done
 
 # about an hour on three cores; doc/transmit.rst
 transmit:

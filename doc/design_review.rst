@@ -629,8 +629,11 @@ RF resistor heads.
      - high
      - RF connections are straps on Metal5 and TopMetal1 with via arrays
        at every level, and the plates are reached through arrays. Q1's
-       base path is 0.67 ohm and the X bypass 0.36 ohm. With every
-       connection's estimate added, the noise figure at fast_hot was 7.08 dB against 6.86 dB without them (failure note 5.7), and is 6.69 dB with the input spiral of failure note 7.1.
+       base path is 0.66 ohm and the X bypass 0.36 ohm at typical cuts,
+       0.94 and 0.67 ohm at maximum cuts. With every connection's
+       estimate added, the noise figure at fast_hot was 7.08 dB against
+       6.86 dB without them (failure note 5.7), and is 6.69 dB with the
+       input spiral of failure note 7.1, 6.80 dB at maximum cuts.
      - ``make layout`` (its printout), ``make wiring``.
    * - L2
      - XRF1 carried 3.2 mA through one Via1 at each end, 8 times the kit's

@@ -716,5 +716,7 @@ same decks with the simulated netlist edited in a copy of the run folder.
    7.29 to 6.81 dB (sp and noise of benches/crossings.toml on b31f220
    against ``make crossings`` on 4377cd1), and the noise figure at
    fast_hot with the wiring estimate from 7.08 dB (``make wiring`` on
-   de9ae28) to 6.69 dB (4377cd1). The wiring estimate uses the typical cut
-   resistances only; the maximum has not been run.
+   de9ae28) to 6.69 dB (4377cd1). With the wiring at the maximum cut
+   resistances, ``make wiring`` (2026-12-24 16:09 UTC, the core of
+   4377cd1) gives 7.18 dB at tt and 7.65 dB at ss, both at 125 C and
+   2.375 V, and 6.80 dB at fast_hot.

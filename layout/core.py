@@ -449,10 +449,11 @@ def dac():
 # ==============================================================================
 
 # SG13G2 Process Specification Rev. 1.2, section 2.14 (Contact & Via
-# Resistances, typical) and section 2.15 (Maximum Current Densities, 11 years
-# at 105 C). A metal's limit is (mA up to a width, that width in um, mA/um
-# above it).
-CUT_OHM  = {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2}
+# Resistances, target and maximum) and section 2.15 (Maximum Current
+# Densities, 11 years at 105 C). A metal's limit is (mA up to a width, that
+# width in um, mA/um above it).
+CUT_OHM  = {"typical": {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2},
+            "maximum": {"Via1": 20.0, "Via2": 20.0, "Via3": 20.0, "Via4": 20.0, "TopVia1": 4.0}}
 CUT_MA   = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4}
 METAL_MA = {"Metal1": (0.36, 0.36, 1.0), "Metal2": (0.6, 0.3, 2.0), "Metal3": (0.6, 0.3, 2.0),
             "Metal4": (0.6, 0.3, 2.0),   "Metal5": (0.6, 0.3, 2.0), "TopMetal1": (0.0, 0.0, 15.0)}
@@ -495,12 +496,11 @@ def squares(layer, length, width):
     return SHEET[layer] * length / width
 
 
-def through(counts):
-    return sum(CUT_OHM[cut] / count for cut, count in counts.items())
+def through(counts, ohm_a_cut):
+    return sum(ohm_a_cut[cut] / count for cut, count in counts.items())
 
 
 DENSITY = []    # (net, terminal, layer, width in um or cut count, mA)
-SERIES = []     # (connection, net, device terminal, ohm)
 
 
 def carry(net, terminal, layer, size, current):
@@ -892,9 +892,6 @@ def stage_one():
 
         def label(net, layer, x, y):
             CLUSTER["labels"].append((net, layer, x, y))
-
-        def series(connection, net, terminal, ohm):
-            SERIES.append((connection, net, terminal, ohm))
 
         def carries(net, terminal, counts, current):
             for cut, count in counts.items():
@@ -1889,9 +1886,11 @@ if clashes:
 # Wiring table
 # ==============================================================================
 
-def series_table():
-    """Each RF connection's series resistance, typical cuts plus sheet, in front
-    of the device terminal it feeds; the star point is named in the comment."""
+def series_table(ohm_a_cut):
+    """Each RF connection's series resistance, the given cut resistances plus
+    sheet, in front of the device terminal it feeds; the star point is named
+    in the comment."""
+    vias = lambda counts: through(counts, ohm_a_cut)
     g = CLUSTER["geometry"]
     q, rows = g["q"], []
     sheet = lambda layer, length, width: squares(layer, max(length, 0.0), width)
@@ -1907,7 +1906,7 @@ def series_table():
     # a third of its squares.
     along = sheet("Metal5", half_span, SIDE) / 3
     for name in ("XQ1A", "XQ1B"):
-        rows.append(("Q1 base", "B1", f"{name} b", along + through(q["base"]) + bar))
+        rows.append(("Q1 base", "B1", f"{name} b", along + vias(q["base"]) + bar))
 
     # E1, star at the join under XC1, where both straps go on to the edge
     join_mid = (g["join"][1] + g["join"][3]) / 2
@@ -1915,9 +1914,9 @@ def series_table():
     # the emitter runs along its stacked straps to the exit at the outer end
     spread = 1 / (1 / sheet("Metal2", half_span, q["emitter_area"][3] - q["emitter_area"][1])
                   + 3 / sheet("Metal3", half_span, NECK)) / 3
-    rows.append(("Q1 emitter", "E1", "XQ1A e", through(q["emitter"]) + spread
+    rows.append(("Q1 emitter", "E1", "XQ1A e", vias(q["emitter"]) + spread
                  + sheet("TopMetal1", ROW_Y - join_mid, e1_a[2] - e1_a[0])))
-    rows.append(("Q1 emitter", "E1", "XQ1B e", through(q["emitter"]) + spread
+    rows.append(("Q1 emitter", "E1", "XQ1B e", vias(q["emitter"]) + spread
                  + sheet("TopMetal1", ROW_Y - join_mid, e1_b[2] - e1_b[0])))
     rows.append(("Q1 emitter", "E1", "port E1", sheet("TopMetal1", join_mid - g["bottom"], e1_a[2] - e1_a[0] + e1_b[2] - e1_b[0])))
 
@@ -1925,10 +1924,10 @@ def series_table():
     band = g["c1_band"]
     for name in ("XQ1A", "XQ1B"):
         middle = (g["q1"][name]["band"][0] + g["q1"][name]["band"][2]) / 2
-        rows.append(("Q1 collector", "C1", f"{name} c", through(q["collector"])
+        rows.append(("Q1 collector", "C1", f"{name} c", vias(q["collector"])
                      + sheet("TopMetal1", g["c3_plate"][0] - middle, band[3] - band[1])))
     strap = 5.0
-    rows.append(("Q1 collector", "C1", "XRLX 2", sheet("TopMetal1", g["c3_plate"][1] - g["bottom"], strap) + through(g["lx"]["C1"])))
+    rows.append(("Q1 collector", "C1", "XRLX 2", sheet("TopMetal1", g["c3_plate"][1] - g["bottom"], strap) + vias(g["lx"]["C1"])))
     rows.append(("Q1 collector", "C1", "port C1", sheet("TopMetal1", g["c3_plate"][1] - g["bottom"], strap)))
 
     # B2, star at XC3's bottom plate; its band runs under both halves, on
@@ -1939,46 +1938,53 @@ def series_table():
         run = (base[0] + base[2]) / 2 - lower[0]
         band = 1 / (1 / sheet("Metal5", run, b2[3] - b2[1]) + 2 / sheet("Metal3", run, lower[3] - lower[1]))
         rows.append(("Q2 base", "B2", f"{name} b", sheet("Metal5", lower[0] - g["c3_bottom"][2], b2[3] - b2[1])
-                     + band + through(q["base"]) + bar))
+                     + band + vias(q["base"]) + bar))
 
     # X, star at XC4L's top plate
     for name in ("XQ2A", "XQ2B"):
-        rows.append(("X bypass", "X", f"{name} e", through(q["emitter"])
+        rows.append(("X bypass", "X", f"{name} e", vias(q["emitter"])
                      + sheet("TopMetal1", ROW_Y - g["c4l_plate"][3], X_DROP) + spread))
     plate_high = g["c4l_plate"][3] - g["c4l_plate"][1]
     rows.append(("X bypass", "X", "XC4L PLUS", 0.0))
     rows.append(("X bypass", "X", "XC4H PLUS", sheet("TopMetal1", g["c4h_plate"][0] - g["q2"]["XQ2B"]["emitter_top"][2], plate_high)))
-    rows.append(("X bypass", "X", "XRLX 1", sheet("TopMetal1", g["c4l_plate"][1] - g["bottom"], 3.6) + through(g["lx"]["X"])))
+    rows.append(("X bypass", "X", "XRLX 1", sheet("TopMetal1", g["c4l_plate"][1] - g["bottom"], 3.6) + vias(g["lx"]["X"])))
     rows.append(("X bypass", "X", "port X", sheet("TopMetal1", g["c4l_plate"][1] - g["bottom"], 3.6)))
 
     # S1OUT, star where its band meets its strap
     band, strap = g["s1_band"], g["s1_strap"]
     for name in ("XQ2A", "XQ2B"):
         middle = (g["q2"][name]["band"][0] + g["q2"][name]["band"][2]) / 2
-        rows.append(("stage-one output", "S1OUT", f"{name} c", through(q["collector"])
+        rows.append(("stage-one output", "S1OUT", f"{name} c", vias(q["collector"])
                      + sheet("TopMetal1", strap[0] - middle, g["s1_top"] - band[1])))
-    rows.append(("stage-one output", "S1OUT", "XRL1 2", through(g["rl1"][1])))
+    rows.append(("stage-one output", "S1OUT", "XRL1 2", vias(g["rl1"][1])))
     rows.append(("stage-one output", "S1OUT", "port S1OUT", sheet("TopMetal1", band[1] - g["bottom"], strap[2] - strap[0])))
 
     # VF1, star at XCF1's top plate; VCC1 at its pin
-    rows.append(("L1 feed", "VF1", "XRF1 2", through(g["rf1"][1])))
-    rows.append(("L1 feed", "VF1", "XRL1 1", through(g["rl1"][0])))
+    rows.append(("L1 feed", "VF1", "XRF1 2", vias(g["rf1"][1])))
+    rows.append(("L1 feed", "VF1", "XRL1 1", vias(g["rl1"][0])))
     rows.append(("L1 feed", "VF1", "port VF1", sheet("TopMetal1", g["cf1_plate"][1] - g["bottom"], 6.0)))
-    rows.append(("L1 feed", "VCC1", "XRF1 1", through(g["rf1"][0])))
+    rows.append(("L1 feed", "VCC1", "XRF1 1", vias(g["rf1"][0])))
 
     # E1B, star at XCE1's top plate
     foot = g["foot"]
-    rows.append(("footer", "E1B", "XMFOOT d", through({cut: n for cut, n in foot["d"].items() if cut != "Via1"})
-                 + CUT_OHM["Via1"] / (foot["stripes"] // 2)))
+    rows.append(("footer", "E1B", "XMFOOT d", vias({cut: n for cut, n in foot["d"].items() if cut != "Via1"})
+                 + ohm_a_cut["Via1"] / (foot["stripes"] // 2)))
     rows.append(("footer", "E1B", "port E1B", sheet("TopMetal1", g["ce1_plate"][1] - g["bottom"], 8.0)))
     return rows
 
 
-SERIES = series_table()
-base_path = SERIES[0][3] + 1 / sum(1 / row[3] for row in SERIES if row[0] == "Q1 base")
-emitters = 1 / sum(1 / row[3] for row in SERIES if row[0] == "X bypass" and row[2].endswith(" e"))
-bypass = emitters + max(row[3] for row in SERIES if row[2] in ("XC4L PLUS", "XC4H PLUS"))
-TOTALS = [("Q1 base path, RFIN to the base bars", "B1", base_path), ("X bypass, Q2 emitters to both C4 plates", "X", bypass)]
+def with_totals(rows):
+    """The rows and two path totals: RFIN through both base stacks in
+    parallel, and both Q2 emitters in parallel to the farther C4 plate."""
+    base_path = rows[0][3] + 1 / sum(1 / row[3] for row in rows if row[0] == "Q1 base")
+    emitters = 1 / sum(1 / row[3] for row in rows if row[0] == "X bypass" and row[2].endswith(" e"))
+    bypass = emitters + max(row[3] for row in rows if row[2] in ("XC4L PLUS", "XC4H PLUS"))
+    return rows + [("Q1 base path, RFIN to the base bars", "B1", "total", base_path),
+                   ("X bypass, Q2 emitters to both C4 plates", "X", "total", bypass)]
+
+# The LEF's sheet resistances are the specification's maxima, so the maximum
+# table is a slow metal lot throughout.
+SERIES = {corner: with_totals(series_table(table)) for corner, table in CUT_OHM.items()}
 
 worst = {}
 for net, terminal, layer, size, current in DENSITY:
@@ -1986,11 +1992,10 @@ for net, terminal, layer, size, current in DENSITY:
     if ratio > worst.get(net, (0.0,))[0]:
         worst[net] = (ratio, terminal, layer, size, current)
 
-print("series resistance, typical cuts plus sheet")
-for connection, net, terminal, ohm in SERIES:
-    print(f"  {connection:18s} {net:6s} {terminal:12s} {ohm:7.3f} ohm")
-for name, net, ohm in TOTALS:
-    print(f"  {name:44s} {ohm:7.3f} ohm")
+print("series resistance in ohm, sheet plus typical and maximum cuts")
+for row, high in zip(SERIES["typical"], SERIES["maximum"]):
+    connection, net, terminal, ohm = row
+    print(f"  {connection:40s} {net:6s} {terminal:12s} {ohm:7.3f} {high[3]:7.3f}")
 print(f"worst current-density ratio per net, limits halved for 125 C")
 for net in sorted(worst):
     ratio, terminal, layer, size, current = worst[net]
@@ -2044,15 +2049,17 @@ lines += ["  END", "END core", "", "END LIBRARY", ""]
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 with open(os.path.join(os.path.dirname(OUTPUT), "core.lef"), "w") as stream:
     stream.write("\n".join(lines))
-with open(os.path.join(os.path.dirname(OUTPUT), "core_wiring.tsv"), "w") as stream:
-    stream.write("kind\tname\tnet\tdevice_terminal\tvalue\tunit\n")
-    for connection, net, terminal, ohm in SERIES:
-        stream.write(f"series\t{connection}\t{net}\t{terminal}\t{ohm:.4f}\tohm\n")
-    for name, net, ohm in TOTALS:
-        stream.write(f"series\t{name}\t{net}\ttotal\t{ohm:.4f}\tohm\n")
-    for net in sorted(worst):
-        ratio, terminal, layer, size, current = worst[net]
-        stream.write(f"density\t{layer} {size:g}\t{net}\t{terminal}\t{ratio:.3f}\tratio\n")
+# core_wiring.tsv at typical cuts with the density ratios, and
+# core_wiring_max.tsv at maximum cuts
+for corner, suffix in (("typical", ""), ("maximum", "_max")):
+    with open(os.path.join(os.path.dirname(OUTPUT), f"core_wiring{suffix}.tsv"), "w") as stream:
+        stream.write("kind\tname\tnet\tdevice_terminal\tvalue\tunit\n")
+        for connection, net, terminal, ohm in SERIES[corner]:
+            stream.write(f"series\t{connection}\t{net}\t{terminal}\t{ohm:.4f}\tohm\n")
+        if corner == "typical":
+            for net in sorted(worst):
+                ratio, terminal, layer, size, current = worst[net]
+                stream.write(f"density\t{layer} {size:g}\t{net}\t{terminal}\t{ratio:.3f}\tratio\n")
 
 layout.write(OUTPUT)
 print(f"wrote {OUTPUT}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um, {len(placed)} instances")

@@ -109,9 +109,9 @@ collects them.
 The core is drawn by one KLayout script, `layout/core.py`, which places the
 kit's PCells (library SG13_dev) for every device of `circuit/core.sp` and
 writes `build/gds/core.gds` with top cell `core`, its LEF view
-`build/gds/core.lef` and the wiring table `build/gds/core_wiring.tsv`. Stage
-one and its replicas are one cluster at the right end of the block, with
-every RF connection drawn as a strap. The bias and logic devices stand in
+`build/gds/core.lef` and the wiring tables `build/gds/core_wiring.tsv` and
+`build/gds/core_wiring_max.tsv`. Stage one and its replicas are one cluster
+at the right end of the block, with every RF connection drawn as a strap. The bias and logic devices stand in
 two rows on either side of a routing channel: NMOS logic, switches, DAC and
 bias HBTs above, with the resistors and small capacitors in a second tier
 behind them, and the PMOS logic, switches and mirror below, with the bias
@@ -175,45 +175,51 @@ nets whose spans do not overlap share a track.
 ### 3.2 Wiring resistance and current density
 
 The extraction is capacitance only, so the script estimates each RF
-connection's series resistance from its own geometry, at the typical cut
-resistances of the SG13G2 Process Specification (section 2.14, Contact and
-Via Resistances) and the sheet resistances of the kit's technology LEF. A
-strap fed at one end and drawn along its length counts a third of its
-squares. The table below gives the resistance in front of each terminal,
-from a star point on each net, as `make layout` prints it.
+connection's series resistance from its own geometry, at both the target
+and the maximum cut resistances of the SG13G2 Process Specification
+(section 2.14, Contact and Via Resistances): 9 and 20 ohm a Via1 to Via4
+cut, 2.2 and 4 ohm a TopVia1. The sheet resistances are those of the kit's
+technology LEF, which are the maxima of the same document's section 2.13
+(Resistances, Line Width Deltas, Temperature Coefficients), so the maximum
+column is a slow metal lot throughout. Neither column raises
+a resistance with temperature. A strap fed at one end and drawn along its
+length counts a third of its squares. The table below gives the resistance
+in front of each terminal, from a star point on each net, as `make layout`
+prints it for the core as drawn since commit 4377cd1, into
+`build/gds/core_wiring.tsv` and `build/gds/core_wiring_max.tsv`.
 
-| Connection | Net | Terminal | Series (ohm) |
-|---|---|---|---|
-| input | RFIN | port RFIN | 0.23 |
-| Q1 base | B1 | XQ1A b | 0.86 |
-| Q1 base | B1 | XQ1B b | 0.86 |
-| Q1 emitter | E1 | XQ1A e | 0.78 |
-| Q1 emitter | E1 | XQ1B e | 0.78 |
-| Q1 emitter | E1 | port E1 | 0.11 |
-| Q1 collector | C1 | XQ1A c | 0.97 |
-| Q1 collector | C1 | XQ1B c | 0.65 |
-| Q1 collector | C1 | XRLX 2 | 0.96 |
-| Q1 collector | C1 | port C1 | 0.26 |
-| Q2 base | B2 | XQ2A b | 0.69 |
-| Q2 base | B2 | XQ2B b | 0.95 |
-| X bypass | X | XQ2A e | 0.73 |
-| X bypass | X | XQ2B e | 0.73 |
-| X bypass | X | XC4L PLUS | 0.00 |
-| X bypass | X | XC4H PLUS | 0.00 |
-| X bypass | X | XRLX 1 | 0.74 |
-| X bypass | X | port X | 0.04 |
-| stage-one output | S1OUT | XQ2A c | 0.86 |
-| stage-one output | S1OUT | XQ2B c | 0.76 |
-| stage-one output | S1OUT | XRL1 2 | 0.67 |
-| stage-one output | S1OUT | port S1OUT | 0.43 |
-| L1 feed | VF1 | XRF1 2 | 0.78 |
-| L1 feed | VF1 | XRL1 1 | 0.65 |
-| L1 feed | VF1 | port VF1 | 0.03 |
-| L1 feed | VCC1 | XRF1 1 | 0.81 |
-| footer | E1B | XMFOOT d | 0.43 |
-| footer | E1B | port E1B | 0.03 |
-| Q1 base path, RFIN to the base bars | B1 | | 0.66 |
-| X bypass, Q2 emitters to both C4 plates | X | | 0.36 |
+| Connection | Net | Terminal | Typical cuts (ohm) | Maximum cuts (ohm) |
+|---|---|---|---|---|
+| input | RFIN | port RFIN | 0.23 | 0.23 |
+| Q1 base | B1 | XQ1A b | 0.86 | 1.42 |
+| Q1 base | B1 | XQ1B b | 0.86 | 1.42 |
+| Q1 emitter | E1 | XQ1A e | 0.79 | 1.39 |
+| Q1 emitter | E1 | XQ1B e | 0.79 | 1.39 |
+| Q1 emitter | E1 | port E1 | 0.11 | 0.11 |
+| Q1 collector | C1 | XQ1A c | 0.97 | 1.58 |
+| Q1 collector | C1 | XQ1B c | 0.65 | 1.26 |
+| Q1 collector | C1 | XRLX 2 | 0.96 | 1.76 |
+| Q1 collector | C1 | port C1 | 0.26 | 0.26 |
+| Q2 base | B2 | XQ2A b | 0.69 | 1.25 |
+| Q2 base | B2 | XQ2B b | 0.95 | 1.51 |
+| X bypass | X | XQ2A e | 0.73 | 1.33 |
+| X bypass | X | XQ2B e | 0.73 | 1.33 |
+| X bypass | X | XC4L PLUS | 0.00 | 0.00 |
+| X bypass | X | XC4H PLUS | 0.00 | 0.00 |
+| X bypass | X | XRLX 1 | 0.75 | 1.55 |
+| X bypass | X | port X | 0.05 | 0.05 |
+| stage-one output | S1OUT | XQ2A c | 0.86 | 1.47 |
+| stage-one output | S1OUT | XQ2B c | 0.76 | 1.38 |
+| stage-one output | S1OUT | XRL1 2 | 0.67 | 1.45 |
+| stage-one output | S1OUT | port S1OUT | 0.43 | 0.43 |
+| L1 feed | VF1 | XRF1 2 | 0.78 | 1.73 |
+| L1 feed | VF1 | XRL1 1 | 0.65 | 1.42 |
+| L1 feed | VF1 | port VF1 | 0.03 | 0.03 |
+| L1 feed | VCC1 | XRF1 1 | 0.81 | 1.77 |
+| footer | E1B | XMFOOT d | 0.43 | 0.96 |
+| footer | E1B | port E1B | 0.02 | 0.02 |
+| Q1 base path, RFIN to the base bars | B1 |  | 0.66 | 0.94 |
+| X bypass, Q2 emitters to both C4 plates | X |  | 0.36 | 0.67 |
 
 Each terminal's metal widths and cut counts, the PCells' own contacts and
 bars included, are sized from a table of its current against the Maximum
@@ -248,26 +254,37 @@ none is above 0.85.
 The RF currents of XRLX and XRL1 are estimates from the share of the swing
 that their inductor leaves them.
 
-`make wiring` inserts the resistances of `build/gds/core_wiring.tsv` into a
-copy of the simulated netlist and runs the sp and noise benches on it at tt
-and fast_hot. The figures below come from the series netlist and the
-`signoff sim` of `make wiring` on commit 4377cd1, beside the sign-off
-figures of the capacitance-only netlist from the orivane run of the same
-commit.
+`make wiring` inserts the resistances of each wiring table into a copy of
+the simulated netlist and runs the sp and noise benches on it at tt and
+fast_hot, and the noise bench of the crossing configuration at tt and ss,
+125 C and 2.375 V. The figures below come from the series netlists and the
+`signoff sim` runs of `make wiring` (2026-12-24 16:09 UTC, on the core as
+drawn since commit 4377cd1), beside the sign-off figures of the
+capacitance-only netlist from the orivane run of commit 4377cd1 and the
+125 C figures of `make crossings` on the same commit.
 
 | Netlist | Corner | S21 band minimum (dB) | S11 worst (dB) | NF at 28 GHz (dB) |
 |---|---|---|---|---|
 | capacitance only (sign-off) | tt | 17.82 | -10.64 | 5.55 |
-| with the wiring resistance | tt | 17.07 | -10.87 | 5.75 |
+| wiring at typical cuts | tt | 17.07 | -10.87 | 5.75 |
+| wiring at maximum cuts | tt | 16.58 | -11.05 | 5.85 |
 | capacitance only (sign-off) | fast_hot | 15.60 | -11.48 | 6.47 |
-| with the wiring resistance | fast_hot | 14.84 | -11.65 | 6.69 |
+| wiring at typical cuts | fast_hot | 14.84 | -11.65 | 6.69 |
+| wiring at maximum cuts | fast_hot | 14.36 | -11.81 | 6.80 |
+
+| Netlist | NF at tt, 125 C, 2.375 V (dB) | NF at ss, 125 C, 2.375 V (dB) |
+|---|---|---|
+| capacitance only | 6.85 | 7.32 |
+| wiring at typical cuts | 7.08 | 7.55 |
+| wiring at maximum cuts | 7.18 | 7.65 |
 
 The wiring resistance costs about 0.75 dB of S21 and 0.2 dB of noise
-figure, most of it in Q1's emitter straps (failure note 5.7). The same
-series netlist in the crossing configuration gives 7.08 dB at tt, 125 C
-and 2.375 V and 7.55 dB at ss, 125 C and 2.375 V, against 6.85 and
-7.32 dB without it (failure note 7.1), and both are open in
-`signoff/pending`. The estimate uses the typical cut resistances only.
+figure at typical cuts and about 1.2 dB and 0.3 dB at maximum cuts, most
+of it in Q1's emitter straps (failure note 5.7). On these two corners the
+S21, S11, noise-figure and stability rows of the sign-off stay met with
+either table; slow_cold was not run with them. The noise figure at 125 C,
+over 7 dB at tt and ss with either table, is open in `signoff/pending`
+(failure note 7.1).
 
 ### 3.3 Simulated netlist
 
@@ -367,6 +384,7 @@ python3), tclsh 8.6 and GNU make.
     make model       # build/model/orivane_lna.osdi from model/orivane_lna.va
     make sim         # typical-corner results of every bench
     make test        # measurement tests, the layout, the model, then both sign-off runs
+    make wiring      # sp and noise with the wiring resistance at typical and maximum cuts, outside CI
     make crossings   # corner crossings into doc/crossings.rst, outside CI
     make sequencing  # supply, enable and reference cases into doc/sequencing.rst
     make transmit    # long transmit slots into doc/transmit.rst, outside CI
