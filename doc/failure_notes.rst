@@ -681,7 +681,8 @@ same decks with the simulated netlist edited in a copy of the run folder.
    Q2, 6.5 % in the base clamp and 16 % in the source. A scratch source
    pull at Q1's base (30 points) put the amplifier's own optimum near
    11 + j25 ohm, with the clamp, while the duplexer behind XC1 presented
-   about 34 + j26 ohm (by hand, from its 33.5 + j45 ohm at RFIN). The changes tried were:
+   about 34 + j26 ohm (by hand, from its 33.5 + j45 ohm at RFIN). The
+   changes tried were:
 
    1. A series spiral of 100 to 300 pH at RFIN (scratch): 8.86 dB and
       worse at ss, 125 C, 2.375 V, and S11 above -7 dB. Not kept.

@@ -111,8 +111,9 @@ kit's PCells (library SG13_dev) for every device of `circuit/core.sp` and
 writes `build/gds/core.gds` with top cell `core`, its LEF view
 `build/gds/core.lef` and the wiring tables `build/gds/core_wiring.tsv` and
 `build/gds/core_wiring_max.tsv`. Stage one and its replicas are one cluster
-at the right end of the block, with every RF connection drawn as a strap. The bias and logic devices stand in
-two rows on either side of a routing channel: NMOS logic, switches, DAC and
+at the right end of the block, with every RF connection drawn as a strap.
+The bias and logic devices stand in two rows on either side of a routing
+channel: NMOS logic, switches, DAC and
 bias HBTs above, with the resistors and small capacitors in a second tier
 behind them, and the PMOS logic, switches and mirror below, with the bias
 capacitors in a second tier under them. Each of their terminals is taken up
