@@ -1432,45 +1432,100 @@ WIDE_ENDS = {("STAGE1", "VB1"): WIDE, ("STAGE1", "E1R"): WIDE, ("XQ3R", "c"): LE
 # Floorplan
 # ==============================================================================
 
-# Rows run left to right with a gap between neighbours; "+N" widens the next
-# gap by N um. Rows above the channel hang their stubs down into it, rows
-# below reach up. A second tier stands behind the first, each device as
-# close as the first-tier devices under it allow, and its stubs pass over
-# them on Metal4. Taps are placed by name: PT (substrate) and NT (NWell).
+# Each device's cell origin (x, y) in its row's own coordinates: x from the
+# channel's left end, y = 0 at the row's edge next to the channel. Rows above
+# the channel hang their stubs down into it, rows below reach up. A second
+# tier stands behind the first and its stubs pass over the first tier on
+# Metal4. Neighbours stand GAP apart or more. Where a stub of the row below
+# and one of the row above share a column, the lower one's net has the lower
+# track in TRACKS; the crossing check after the drawing names any stub that
+# would meet another net's. Taps are named by kind, PT (substrate) and NT
+# (NWell).
 GAP = 1.6
-TIER_GAP = 3.0
 ROWS = [
     # above the channel, the logic and switches over their PMOS, the DAC over the mirror
     ("above", 0, [
-        "PT", "XMINV1N", "XMIOK1N", "XMIOK2N", "XMIOK3N", "XMNA1", "XMNA2", "XMINV2N", "XMINV3N", "XMINV4N",
-        "PT", "XMLATER", "XMINV5N", "XMINV6N", "PT", "XMDRS", "XMDET", "XMDETHC", "XMDETH", "PT", "+2",
-        "XMVB1CL", "XMVB3CL", "XMSK1", "XMSK2", "XMBOT1", "XMBOT2", "PT", "+2",
-        "XMIREFCL", "XMS3", "XMS2", "XMS1", "XMS0", "PT", "DAC", "PT", "+3",
-        "XQ3R", "XQS1", "XQS2", "XQD4",
+        ("PT0", 0.03, 0.03), ("XMINV1N", 3.74, 0.9), ("XMIOK1N", 7.82, 0.9), ("XMIOK2N", 11.9, 0.9),
+        ("XMIOK3N", 15.98, 0.9), ("XMNA1", 20.06, 0.9), ("XMNA2", 24.14, 0.9), ("XMINV2N", 28.22, 0.9),
+        ("XMINV3N", 32.3, 0.9), ("XMINV4N", 36.38, 0.9), ("PT10", 39.41, 0.03), ("XMLATER", 43.12, 0.9),
+        ("XMINV5N", 47.2, 0.9), ("XMINV6N", 51.28, 0.9), ("PT14", 54.31, 0.03), ("XMDRS", 58.02, 0.9),
+        ("XMDET", 62.1, 0.9), ("XMDETHC", 74.87, 0.9), ("XMDETH", 80.5, 0.9), ("PT19", 83.53, 0.03),
+        ("XMVB1CL", 89.24, 0.9), ("XMVB3CL", 93.32, 0.9), ("XMSK1", 97.4, 0.9), ("XMSK2", 102.03, 0.9),
+        ("XMBOT1", 106.66, 0.9), ("XMBOT2", 112.67, 0.9), ("PT27", 117.63, 0.03), ("XMIREFCL", 123.34, 0.9),
+        ("XMS3", 127.42, 0.9), ("XMS2", 131.5, 0.9), ("XMS1", 135.58, 0.9), ("XMS0", 139.66, 0.9),
+        ("PT34", 142.69, 0.03), ("DAC", 145.85, 2.73), ("PT36", 386.59, 0.03), ("XQ3R", 395.57, 3.33),
+        ("XQS1", 403.945, 3.33), ("XQS2", 412.245, 3.33), ("XQD4", 420.545, 3.33),
     ]),
     # behind them, the resistors and the small capacitors
     ("above", 1, [
-        "XCDET", "XCLATE", "XCENK", "XRENC", "XRENK", "XRDR", "XRUP2", "XRUP4", "XRS1", "XRS2", "XRTT1", "XRTB1", "XRTT2", "XRTB2",
-        "XRHV2", "XRHV4", "XRHM", "XRHT", "XRHB", "XRHE", "XRHX", "XRB3R",
+        ("XCDET", 3.6, 6.73), ("XCLATE", 15.85, 9.73), ("XCENK", 28.1, 13.73), ("XRENC", 64.95, 10.74),
+        ("XRENK", 71.95, 10.74), ("XRDR", 84.95, 15.74), ("XRUP2", 104.45, 15.74), ("XRUP4", 114.45, 15.74),
+        ("XRS1", 124.7, 15.74), ("XRS2", 132.95, 9.74), ("XRTT1", 140.95, 12.65), ("XRTB1", 151.7, 12.65),
+        ("XRTT2", 158.7, 12.65), ("XRTB2", 165.7, 12.65), ("XRHV2", 172.7, 12.65), ("XRHV4", 182.7, 12.65),
+        ("XRHM", 192.7, 12.65), ("XRHT", 195.95, 12.65), ("XRHB", 231.45, 12.65), ("XRHE", 256.45, 12.65),
+        ("XRHX", 266.45, 12.65), ("XRB3R", 273.45, 12.65),
     ]),
     # below the channel, the PMOS logic and switches, the mirror, then the stage-one cluster
     ("below", 0, [
-        "NT", "XMINV1P", "+1.2", "XMIOK1P", "XMIOK2P", "+1", "XMIOK3P", "XMNA3", "XMNA4", "NT",
-        "XMINV2P", "+1", "XMINV3P", "XMINV4P", "NT", "XMINV5P", "XMINV6P", "XMLATE", "XMTIE2", "NT", "+2", "XMDR", "XMDS", "XMDETP", "NT", "+3",
-        "XMPOFF", "XMUP2", "XMUP4", "NT", "XMTOP1", "XMTOP2", "NT", "+3",
-        "NT", "DMP.1", "XMP3A", "XMP1A", "XMP1B", "NT", "XMP0.1", "XMP1C", "XMP1D", "XMP3B", "NT",
-        "XMP3C", "XMP1E", "XMP1F", "XMP0.2", "NT", "XMP1G", "XMP1H", "XMP3D", "DMP.2", "NT", "+5",
-        "STAGE1",
+        ("NT0", 0.24, -1.24), ("XMINV1P", 4.16, -3.23), ("XMIOK1P", 9.79, -3.23), ("XMIOK2P", 14.22, -3.23),
+        ("XMIOK3P", 19.65, -5.23), ("XMNA3", 24.08, -5.23), ("XMNA4", 28.51, -5.23), ("NT9", 32.1, -1.24),
+        ("XMINV2P", 36.02, -9.23), ("XMINV3P", 42.28, -5.23), ("XMINV4P", 46.71, -9.23),
+        ("NT14", 51.13, -1.24), ("XMINV5P", 55.05, -9.23), ("XMINV6P", 59.48, -5.23),
+        ("XMLATE", 63.91, -11.23), ("XMTIE2", 68.89, -13.23), ("NT19", 72.48, -1.24), ("XMDR", 78.4, -9.23),
+        ("XMDS", 84.38, -9.23), ("XMDETP", 90.36, -2.23), ("NT24", 93.95, -1.24), ("XMPOFF", 100.87, -5.23),
+        ("XMUP2", 105.3, -11.23), ("XMUP4", 111.66, -11.23), ("NT29", 117.18, -1.24),
+        ("XMTOP1", 121.1, -11.23), ("XMTOP2", 130.22, -11.23), ("NT32", 138.5, -1.24),
+        ("NT34", 144.58, -1.24), ("DMP.1", 148.5, -11.23), ("XMP3A", 153.48, -11.23),
+        ("XMP1A", 158.46, -11.23), ("XMP1B", 164.94, -11.23), ("NT39", 169.08, -1.24),
+        ("XMP0.1", 173, -11.23), ("XMP1C", 177.98, -11.23), ("XMP1D", 182.96, -11.23),
+        ("XMP3B", 187.94, -11.23), ("NT44", 192.08, -1.24), ("XMP3C", 196, -11.23), ("XMP1E", 200.98, -11.23),
+        ("XMP1F", 205.96, -11.23), ("XMP0.2", 210.94, -11.23), ("NT49", 215.08, -1.24),
+        ("XMP1G", 219, -11.23), ("XMP1H", 223.98, -11.23), ("XMP3D", 228.96, -11.23),
+        ("DMP.2", 233.94, -11.23), ("NT54", 238.08, -1.24), ("STAGE1", 245.92, 0),
     ]),
     # the bias capacitors under the PMOS
-    ("below", 1, ["XCVB1", "XCVB3", "XCT1L", "XCT1H", "XCT2L", "XCT2H"]),
+    ("below", 1, [
+        ("XCVB1", 3.1, -52.11), ("XCVB3", 42.4, -45.41), ("XCT1L", 73, -41.41), ("XCT1H", 105.1, -43.41),
+        ("XCT2L", 136.45, -43.41), ("XCT2H", 166.55, -43.41),
+    ]),
 ]
 
-# Channel tracks from the bottom up: every net packed by its span. The RF
-# nets stay inside the stage-one cluster; X has a track only for the TAP1
-# leg.
-SPACER = None
-RF_TRACKS = [
+# Channel tracks from the bottom up, TRACK_PITCH apart beyond their widths.
+# Nets on one line share a track end to end; the RF nets stay inside the
+# stage-one cluster, and X has a track only for the TAP1 leg.
+TRACKS = [
+    ["TRIM3", "TTOP2", "E1H", "B1R"],
+    ["TRIM1", "NE2"],
+    ["VB4"],
+    ["VCC"],
+    ["TRIM2", "D1", "B3R"],
+    ["TRIM0", "E1R"],
+    ["TAP2"],
+    ["VCC.above"],
+    ["GND"],
+    ["VB3"],
+    ["VB1"],
+    ["ENK", "NS2", "D0"],
+    ["ENL", "TBOT2"],
+    ["PDAC"],
+    ["ENCG"],
+    ["X"],
+    ["NDR", "TAP1"],
+    ["IREF"],
+    ["IOKB", "NS1", "D3"],
+    ["IOK1", "NUP2", "NUP4", "TTOP1"],
+    ["ENX", "D2"],
+    ["IOK2", "DETH", "TBOT1"],
+    ["EN"],
+    ["IOK"],
+    ["ENB"],
+    ["NAND", "ENA"],
+    ["ENS", "VB2"],
+    ["NLATE"],
+    ["ENC"],
+    ["ENLB"],
+    ["GND.above"],
+    ["NDRS", "NE1"],
 ]
 TRACK_WIDTH = {"VCC": 2.0, "GND": 2.0, "VCC.above": 2.0, "GND.above": 2.0, "VB1": 0.8, "E1R": 0.8}
 
@@ -1493,164 +1548,43 @@ def track_of(net, row):
     return SPLIT[net] if row == "above" and net in SPLIT else net
 
 
-def entry_of(entry, count):
-    """Name, cell, terminals and nets of one entry of a row."""
-    if entry in ("PT", "NT"):
-        cell, ends = tap("ptap1" if entry == "PT" else "ntap1")
-        return f"{entry}{count}", cell, ends, {"t": "GND" if entry == "PT" else "VCC"}
-    builder, nets = DEVICE[entry]
+def entry_of(name):
+    """Cell, terminals and nets of one device or tap of a row."""
+    if name[:2] in ("PT", "NT") and name[2:].isdigit():
+        cell, ends = tap("ptap1" if name[:2] == "PT" else "ntap1")
+        return cell, ends, {"t": "GND" if name[:2] == "PT" else "VCC"}
+    builder, nets = DEVICE[name]
     cell, ends = builder()
-    return entry, cell, ends, nets
+    return cell, ends, nets
 
 
 def points(ends, role):
     return ends[role] if isinstance(ends[role], list) else [ends[role]]
 
 
-RF_NETS = {net for net, _ in RF_TRACKS if net is not SPACER}
-
-
-def columns(name, row, nets, trans, ends):
-    """Each stub's x extent, as (key, row, left, right)."""
-    found = []
-    for role, net in nets.items():
-        width = max(PAD_LONG, WIDE_ENDS.get((name, role), 0))
-        for end in points(ends, role):
-            x = (trans * pya.DPoint(*end[:2])).x
-            found.append((track_of(net, row), row, x - width / 2, x + width / 2))
-    return found
-
-
-# A stub of the row below and one of the row above on the same column pass
-# each other only if the first net's track lies below the second's. These
-# orders are collected while placing and must stay free of cycles. The RF
-# tracks lie lowest of all.
-lower = {}      # key: keys whose tracks must lie below its own
-
-
-def reaches(start, goal):
-    seen, todo = set(), [start]
-    while todo:
-        key = todo.pop()
-        if key == goal:
-            return True
-        if key not in seen:
-            seen.add(key)
-            todo += lower.get(key, ())
-    return False
-
-
-def orders(mine, others):
-    """New (low, high) track orders, or None where a stub would meet another net's."""
-    found = set()
-    for key, row, left, right in mine:
-        for other_key, other_row, other_left, other_right in others:
-            if key == other_key or left - LINE_SPACE >= other_right or right + LINE_SPACE <= other_left:
-                continue
-            if row == other_row:
-                return None
-            low, high = (key, other_key) if row == "below" else (other_key, key)
-            if high in RF_NETS:
-                return None
-            if low not in RF_NETS:
-                found.add((low, high))
-    for low, high in found:
-        if reaches(low, high):
-            return None
-    return found
-
-
-# A device is nudged right until none of its stubs can meet another net's.
-# Coordinates are the rows' own until the channel is known: y = 0 is the
-# row's edge next to the channel.
-NUDGE = 0.25
 ROW_GAP = 3.0
 placed = []     # (name, row, nets, trans, ends, cell)
-taken = []      # stub columns placed so far
-outline = {("above", 0): [], ("below", 0): []}
-
 for row, tier, entries in ROWS:
-    x = 0.0
-    extra = 0.0
-    for count, entry in enumerate(entries):
-        if entry.startswith("+"):
-            extra += float(entry[1:])
-            continue
-        name, cell, ends, nets = entry_of(entry, count)
-        bbox = cell.dbbox()
-        dx = snap(x + extra - bbox.left)
-        extra = 0.0
-        while True:
-            left, right = dx + bbox.left - GAP, dx + bbox.right + GAP
-            under = [b for b in outline[(row, 0)] if b.right > left and b.left < right] if tier else []
-            if row == "above":
-                edge = max([b.top + TIER_GAP for b in under] + [0.0])
-                trans = pya.DTrans(dx, snap(edge - bbox.bottom))
-            else:
-                edge = min([b.bottom - TIER_GAP for b in under] + [0.0])
-                trans = pya.DTrans(dx, snap(edge - bbox.top))
-            mine = columns(name, row, nets, trans, ends)
-            found = orders(mine, taken)
-            if found is not None:
-                break
-            dx = snap(dx + NUDGE)
-        for low, high in found:
-            lower.setdefault(high, set()).add(low)
-        taken += mine
-        if tier == 0:
-            outline[(row, 0)].append(bbox.transformed(trans))
-        placed.append((name, row, nets, trans, ends, cell))
-        x = bbox.transformed(trans).right + GAP
+    for name, x, y in entries:
+        cell, ends, nets = entry_of(name)
+        placed.append((name, row, nets, pya.DTrans(x, y), ends, cell))
 
 # ==============================================================================
 # Channel
 # ==============================================================================
 
-# Left-edge packing from the row below up: nets sorted by the left end of
-# their span fill a track where they fit, once every net that must lie
-# below them has a track.
-TRACK_SPACE = 1.0
-span = {}
-for key, _, left, right in taken:
-    low, high = span.get(key, (left, right))
-    span[key] = (min(low, left), max(high, right))
-
-# split tracks reach the joints at both ends
-whole = (min(left for left, _ in span.values()), max(right for _, right in span.values()))
-for net, other in SPLIT.items():
-    if net in span and other in span:
-        span[net] = span[other] = whole
-
-# ports that leave by the channel run their tracks out to the left edge
-cluster_pins = {net for net, _, _ in CLUSTER["pins"]}
-for net in PORTS:
-    if net in span and net not in cluster_pins and net not in SPLIT:
-        span[net] = (whole[0], span[net][1])
-
-lanes = [(net, width) for net, width in RF_TRACKS if net is SPACER or net in span]
-done = set(RF_NETS)
-waiting = sorted((key for key in span if key not in RF_NETS), key=lambda k: span[k])
-while waiting:
-    keys, end = [], None
-    for key in waiting:
-        if (end is None or end + TRACK_SPACE + PAD < span[key][0]) and lower.get(key, set()) <= done:
-            keys.append(key)
-            end = span[key][1]
-    if not keys:
-        sys.exit("error: core.py: the track orders have a cycle")
-    done.update(keys)
-    waiting = [key for key in waiting if key not in keys]
-    lanes.append((keys, max(TRACK_WIDTH.get(key, TRACK) for key in keys)))
-
 track_y, y = {}, 0.0
-for keys, width in lanes:
+for keys in TRACKS:
+    width = max(TRACK_WIDTH.get(key, TRACK) for key in keys)
     y = snap(y + width / 2)
-    for key in ([keys] if isinstance(keys, str) else keys or []):
-        track_y[key] = (y, TRACK_WIDTH.get(key, width if key in RF_NETS else TRACK))
+    for key in keys:
+        track_y[key] = (y, TRACK_WIDTH.get(key, TRACK))
     y = snap(y + width / 2 + TRACK_PITCH - TRACK)
 channel_top = y
-shared = sum(1 for keys, _ in lanes if isinstance(keys, list) and len(keys) > 1)
-print(f"channel: {len(track_y)} nets on {sum(1 for keys, _ in lanes if keys)} tracks ({shared} shared)")
+wanted = {track_of(net, row) for _, row, nets, *_ in placed for net in nets.values()}
+if wanted - set(track_y):
+    sys.exit(f"error: core.py: no track in TRACKS for {', '.join(sorted(wanted - set(track_y)))}")
+print(f"channel: {len(track_y)} nets on {len(TRACKS)} tracks ({sum(len(keys) > 1 for keys in TRACKS)} shared)")
 
 # rows moved to their sides of the channel
 shift = {"above": channel_top + ROW_GAP, "below": -ROW_GAP}
@@ -1758,6 +1692,13 @@ for rank, (net, other) in enumerate(joined):
         box(top, "Metal4", x - 1.0, low, x + 1.0, high)
         reach[net].append(x)
         reach[other].append(x)
+
+# nets that share a track stay clear of each other along it
+for keys in TRACKS:
+    ends = sorted((min(reach[key]) - PAD, max(reach[key]) + PAD, key) for key in keys if key in reach)
+    for (_, right, one), (left, _, other) in zip(ends, ends[1:]):
+        if left - right < LINE_SPACE:
+            sys.exit(f"error: core.py: {one} and {other} meet on their shared track")
 
 for net, xs in reach.items():
     ty, width = track_y[net]

@@ -170,8 +170,14 @@ segments of about 12 um, so no resistor is taller than a MOS of its row
 ends, about 70 ohm on a 1 um rppd and 320 ohm on a 0.5 um rhigh, so the
 extracted resistors are 1.4 to 2.0 % (rppd) and 0.7 to 0.8 % (rhigh) above
 their schematic values. Both legs of each tap divider have 3 segments, so
-their ratio holds. Channel tracks are packed by span at a 0.7 um pitch, and
-nets whose spans do not overlap share a track.
+their ratio holds.
+
+The floorplan is two tables of the script: ROWS gives every device's origin
+in its row and TRACKS the channel's tracks from the bottom up, at a 0.7 um
+pitch, with nets that do not overlap sharing a track. The script places and
+routes nothing by search. It stops, naming the nets, where stubs of two
+nets would meet on one column, where two nets on one track would meet, or
+where a net has no track.
 
 ### 3.2 Wiring resistance and current density
 
