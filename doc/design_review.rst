@@ -801,3 +801,27 @@ the crossing configuration.
      - 1 nH input spiral and 385 fF XC1: S21 met, NF met at tt, 7.32 dB
        at ss open (failure note 7.1).
      - ``make crossings``.
+
+11. Latch-up ties of the drawn core
+-----------------------------------
+
+The case below was found on commit 5cf4e2f, with each part of N+Activ
+measured against LU.b rather than each shape as the kit's deck does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - U1
+     - The middles of XMFOOT's and XMCLAMP's finger rows, at (334.7,
+       74.3) and (411.2, 39.5) um, lay more than 20 um from a substrate
+       tie (LU.b).
+     - high
+     - A ptap strip along each source strap (failure note 5.11); the
+       script refuses N+Activ beyond 20 um of a tie.
+     - ``make gds``, ``signoff run`` of the core.

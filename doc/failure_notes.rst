@@ -597,6 +597,18 @@ the extracted core at the corner named, unless stated.
    nets stay inside the cluster, which gives 660.9 x 149.2 um (98,604
    um2).
 
+5.11 Long NMOS rows beyond the reach of their substrate ties
+   XMFOOT (60 fingers, 50 um) and XMCLAMP (40 fingers, 33.5 um) were tied
+   to the substrate only beside their ends, which left 28.4 um of XMFOOT's
+   row and 25.8 um of XMCLAMP's more than 20 um from a tie, against the
+   kit's latch-up rule LU.b. The kit's KLayout deck flags an N+Activ shape
+   only when no grown tie touches it at all, so the sign-off's DRC passed
+   both. Each now has a ptap strip along its source strap, arrayed up into
+   the strap's Metal2, and layout/core.py stops where any part of N+Activ
+   outside NWell is more than 20 um from a tie. The strips moved S21, S11
+   and the noise figure at tt by under 0.003 dB (sp and noise, ``signoff
+   sim`` at tt: 17.820 dB, -10.643 dB and 5.555 dB).
+
 6. Redrawn core, second pass
 ----------------------------
 

@@ -755,9 +755,17 @@ def hbt_replica(nx):
     return wrap(("hbt_replica", nx), body)
 
 
-def strapped_mos(w, l, ng, drain_top=False, source_top=False):
+TIE_GAP = 0.3         # tie Activ to the source strap's Metal2 edge
+TIE_WIDTH = 1.0       # a tie strip across, one contact row
+
+
+def strapped_mos(w, l, ng, drain_top=False, source_top=False, tie=False):
     """hv NMOS of mos() with both straps widened and arrayed up to Metal4, and on
-    to TopMetal1 away from the fingers where asked."""
+    to TopMetal1 away from the fingers where asked. With tie, a substrate tie
+    strip runs the length of the source strap on its far side, its Metal1
+    arrayed up into the strap's Metal2: a row of fingers longer than twice the
+    20 um of the kit's latch-up rule LU.b has no part within reach of ties at
+    its two ends."""
     def body():
         inner, ends = mos(NMOS, w, l, ng)
         device = pcell(NMOS, w=w, l=l, ng=ng)
@@ -783,9 +791,16 @@ def strapped_mos(w, l, ng, drain_top=False, source_top=False):
             info[role] = counts
             info[role + "_area"] = area
             info[role + "_count"] = len(picked)
+        if tie:
+            left, bottom, right = info["s_area"][0], info["s_area"][1], info["s_area"][2]
+            strip = pcell("ptap1", w=f"{snap(right - left)}u", l=f"{TIE_WIDTH}u")
+            low = snap(bottom - TIE_GAP - TIE_WIDTH)
+            cell.insert(pya.DCellInstArray(strip.cell_index(), pya.DTrans(left, low)))
+            metal = (snap(left + 0.2), snap(low + 0.2), snap(right - 0.2), snap(low + TIE_WIDTH - 0.2))
+            info["tie_via1"] = array(cell, "Metal1", metal, (metal[0], metal[1], metal[2], snap(bottom + 0.5)))
         info["g"] = ends["g"]
         return cell, info
-    return wrap(("strapped_mos", w, l, ng, drain_top, source_top), body)
+    return wrap(("strapped_mos", w, l, ng, drain_top, source_top, tie), body)
 
 
 def cmim(w, l):
@@ -909,7 +924,7 @@ def stage_one():
             x = frame.transformed(trans).right + GAP
 
         # ==== footer, its replica, E1B switch and bypass ====
-        footer, foot = strapped_mos("600u", "0.45u", 60, drain_top=True, source_top=True)
+        footer, foot = strapped_mos("600u", "0.45u", 60, drain_top=True, source_top=True, tie=True)
         replica, copy = strapped_mos("75u", "0.45u", 8, source_top=True)
         switch, switch_ends = mos(NMOS, "4u", "0.45u")
         tap_cell, tap_ends = tap("ptap1")
@@ -1058,7 +1073,7 @@ def stage_one():
             join_cuts[name] = array(cell, "Metal5", (strap[0], join[1], strap[2], join[3]), (strap[0], join[1], strap[2], join[3]))
 
         # clamp under the E1 join, its drain up into the B1 band
-        clamp, hold = strapped_mos("200u", "0.45u", 40)
+        clamp, hold = strapped_mos("200u", "0.45u", 40, tie=True)
         clamp_drain = hold["d_area"]
         link_right = snap(c1_bottom[2] + 0.6 + 1.0 + 1.2)
         t_clamp = place(clamp, snap(link_right - clamp_drain[2]), snap(join[1] - 1.2 - clamp_drain[3]), name="XMCLAMP")
@@ -1946,6 +1961,31 @@ short = [f"{terminal} ({net}): {layer} {size:g} carries {current:.3g} mA, {curre
          for net, terminal, layer, size, current in DENSITY if current > capacity(layer, size) + 1e-9]
 if short:
     sys.exit("error: core.py: drawn short of the current table:\n  " + "\n  ".join(short))
+
+# ==============================================================================
+# Latch-up
+# ==============================================================================
+
+# LU.b of the kit's layout rules: every part of N+Activ outside NWell lies
+# within 20 um of a substrate tie. The kit's deck flags only an N+Activ shape
+# that no grown tie touches at all, so a long row of fingers tied at its ends
+# passes there; here each part is measured. The ties are grown as the deck
+# grows them, in 0.5 um octagon steps.
+def drawn(name):
+    return pya.Region(top.begin_shapes_rec(index(name)))
+
+
+well = pya.Region(top.bbox()) - drawn("NWell")
+n_activ = (drawn("Activ") - drawn("pSD")) & well
+reach = (drawn("Activ") & drawn("pSD")) & well
+for _ in range(int(RULE["LU_b"] / 0.5)):
+    reach = reach.sized(int(0.5 / layout.dbu), int(0.5 / layout.dbu), 1)
+far = n_activ - reach
+if not far.is_empty():
+    corner = top.dbbox().p1        # the written GDS has its origin here
+    sys.exit("error: core.py: N+Activ more than 20 um from a substrate tie (LU.b) at " +
+             ", ".join(f"({b.center().x - corner.x:.2f}, {b.center().y - corner.y:.2f})"
+                       for b in (polygon.bbox().to_dtype(layout.dbu) for polygon in far.each())))
 
 # ==============================================================================
 # Outline, LEF and output

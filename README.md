@@ -142,7 +142,11 @@ straight into XC4L's top plate, which is bridged to XC4H's. Every MIM plate
 is reached through arrays of Via4 or TopVia1, or directly on its own metal.
 The base clamp XMCLAMP and the footer XMFOOT are one PCell each with the ng
 of the schematic, and their drains and sources are strapped over every
-finger.
+finger. Each has a substrate tie strip (ptap1, 1 um across) the length of
+its source strap, 0.3 um beyond it and arrayed up into the strap's
+Metal2, because their rows of fingers (33.5 and 50 um) are too long for
+ties at their ends alone to reach every part within the 20 um of the
+kit's latch-up rule LU.b.
 
 The matching is drawn as follows.
 
@@ -177,7 +181,10 @@ in its row and TRACKS the channel's tracks from the bottom up, at a 0.7 um
 pitch, with nets that do not overlap sharing a track. The script places and
 routes nothing by search. It stops, naming the nets, where stubs of two
 nets would meet on one column, where two nets on one track would meet, or
-where a net has no track.
+where a net has no track. It also stops where any part of N+Activ outside
+NWell is more than 20 um from a substrate tie (LU.b), measured part by
+part: the kit's KLayout deck, which the sign-off's DRC runs, flags only an
+N+Activ shape that no grown tie touches at all.
 
 ### 3.2 Wiring resistance and current density
 
@@ -192,7 +199,7 @@ column is a slow metal lot throughout. Neither column raises
 a resistance with temperature. A strap fed at one end and drawn along its
 length counts a third of its squares. The table below gives the resistance
 in front of each terminal, from a star point on each net, as `make layout`
-prints it for the core as drawn since commit 4377cd1, into
+prints it, unchanged since commit 4377cd1, into
 `build/gds/core_wiring.tsv` and `build/gds/core_wiring_max.tsv`.
 
 | Connection | Net | Terminal | Typical cuts (ohm) | Maximum cuts (ohm) |
@@ -265,10 +272,10 @@ that their inductor leaves them.
 the simulated netlist and runs the sp and noise benches on it at tt and
 fast_hot, and the noise bench of the crossing configuration at tt and ss,
 125 C and 2.375 V. The figures below come from the series netlists and the
-`signoff sim` runs of `make wiring` (2026-12-24 16:09 UTC, on the core as
-drawn since commit 4377cd1), beside the sign-off figures of the
-capacitance-only netlist from the orivane run of commit 4377cd1 and the
-125 C figures of `make crossings` on the same commit.
+`signoff sim` runs of `make wiring` (2026-12-24 16:09 UTC, on the core of
+commit 4377cd1, before the tie strips of section 3.1), beside the sign-off
+figures of the capacitance-only netlist from the orivane run of commit
+4377cd1 and the 125 C figures of `make crossings` on the same commit.
 
 | Netlist | Corner | S21 band minimum (dB) | S11 worst (dB) | NF at 28 GHz (dB) |
 |---|---|---|---|---|
