@@ -797,7 +797,7 @@ def strapped_mos(w, l, ng, drain_top=False, source_top=False, tie=False):
             low = snap(bottom - TIE_GAP - TIE_WIDTH)
             cell.insert(pya.DCellInstArray(strip.cell_index(), pya.DTrans(left, low)))
             metal = (snap(left + 0.2), snap(low + 0.2), snap(right - 0.2), snap(low + TIE_WIDTH - 0.2))
-            info["tie_via1"] = array(cell, "Metal1", metal, (metal[0], metal[1], metal[2], snap(bottom + 0.5)))
+            array(cell, "Metal1", metal, (metal[0], metal[1], metal[2], snap(bottom + 0.5)))
         info["g"] = ends["g"]
         return cell, info
     return wrap(("strapped_mos", w, l, ng, drain_top, source_top, tie), body)
@@ -1093,7 +1093,6 @@ def stage_one():
         ground_x = snap(x_q + 0.1)
         source_y = snap((clamp_source[1] + clamp_source[3]) / 2)
         box(cell, "Metal2", ground_x - PAD / 2, source_y - PAD / 2, clamp_source[0] + 0.5, source_y + PAD / 2)
-        place(tap_cell, snap(ground_x - 0.5), snap(source_y - 0.5))
         drop(cell, ground_x, source_y, "Metal2", "Metal4")
         stub("GND", ground_x, source_y)
         oxide.append(clamp.dbbox().transformed(t_clamp) + pya.DBox(ground_x - 0.6, source_y - 0.6, ground_x + 0.6, source_y + 0.6))
