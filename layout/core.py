@@ -1093,6 +1093,9 @@ def stage_one():
         ground_x = snap(x_q + 0.1)
         source_y = snap((clamp_source[1] + clamp_source[3]) / 2)
         box(cell, "Metal2", ground_x - PAD / 2, source_y - PAD / 2, clamp_source[0] + 0.5, source_y + PAD / 2)
+        # a tie at the GND stub as well as the strip: without it the
+        # headroom transient at tt, -40 C, 2.375 V stops on ngspice's timestep
+        place(tap_cell, snap(ground_x - 0.5), snap(source_y - 0.5))
         drop(cell, ground_x, source_y, "Metal2", "Metal4")
         stub("GND", ground_x, source_y)
         oxide.append(clamp.dbbox().transformed(t_clamp) + pya.DBox(ground_x - 0.6, source_y - 0.6, ground_x + 0.6, source_y + 0.6))
